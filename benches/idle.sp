@@ -1,0 +1,31 @@
+metia idle: offset, power and common-mode loop state, sensitive range, from a supply ramp
+.include ../spice/metia_channel.spice
+
+vdd vdd 0 pwl(0 0 1u {vdd})
+vrange range 0 0
+
+cpd inp 0 1p
+cdummy inn 0 1p
+
+xdut vdd 0 inp inn outp outn range metia_channel
+cloadp outp 0 0.5p
+cloadn outn 0 0.5p
+
+.control
+set num_threads=1
+save v(outp) v(outn) v(vdd) i(vdd) v(xdut.vcm) v(xdut.xcmfb.vref) v(xdut.ib_core)
+tran 5n 10u
+let vdiff = v(outp) - v(outn)
+let vcmdiff = v(xdut.vcm) - v(xdut.xcmfb.vref)
+meas tran vod avg vdiff from=6u to=10u
+meas tran idd avg i(vdd) from=6u to=10u
+meas tran vcm_err avg vcmdiff from=6u to=10u
+meas tran vref_v avg v(xdut.xcmfb.vref) from=6u to=10u
+meas tran ib_core_vgs avg v(xdut.ib_core) from=6u to=10u
+let vos_sens_mv = 1000*vod
+let power_mw = -1000*idd*v(vdd)[length(v(vdd))-1]
+let vcm_err_mv = 1000*vcm_err
+let ib_core_vgs_mv = 1000*ib_core_vgs
+print vos_sens_mv power_mw vcm_err_mv ib_core_vgs_mv
+.endc
+.end

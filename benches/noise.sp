@@ -1,0 +1,22 @@
+metia noise: input-referred noise current, sensitive range, from .noise
+.include ../spice/metia_channel.spice
+
+vdd vdd 0 {vdd}
+vrange range 0 0
+
+ipd inp 0 dc 0 ac 1
+cpd inp 0 1p
+cdummy inn 0 1p
+
+xdut vdd 0 inp inn outp outn range metia_channel
+cloadp outp 0 0.5p
+cloadn outn 0 0.5p
+
+.control
+set num_threads=1
+noise v(outp,outn) ipd dec 20 1k 50meg 1
+setplot noise2
+let in_rms_na = 1e9*inoise_total
+print in_rms_na
+.endc
+.end

@@ -1,0 +1,26 @@
+metia thd: overload range, 50 uA plus 50 uA peak at 1 MHz drawn from inp
+.include ../spice/metia_channel.spice
+
+vdd vdd 0 {vdd}
+erange rs 0 vdd 0 1
+rrange rs range 1k
+
+vpd inp pd 0
+ipd pd 0 sin(50u 50u 1meg)
+cpd inp 0 1p
+cdummy inn 0 1p
+
+xdut vdd 0 inp inn outp outn range metia_channel
+cloadp outp 0 0.5p
+cloadn outn 0 0.5p
+
+.control
+set num_threads=1
+save v(outp) v(outn) v(xdut.xcore.tail)
+tran 1n 6u
+write thd.raw v(outp) v(outn)
+meas tran tail_vds_min_v min v(xdut.xcore.tail) from=2u to=6u
+meas tran sinkp_vds_min_v min v(outp) from=2u to=6u
+meas tran sinkn_vds_min_v min v(outn) from=2u to=6u
+.endc
+.end

@@ -1,0 +1,45 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tools"))
+
+import loop_break  # noqa: E402
+
+CORE = """** sch_path: cells/metia_tia_core.sch
+.subckt metia_tia_core vdd vss inp inn outp outn vcm vcmfb range ib
+XM1 outp inp tail vss sg13_lv_nmos w=60u l=1u ng=6 m=1
+XM2 outn inn tail vss sg13_lv_nmos w=60u l=1u ng=6 m=1
+XRf outp inp vss rppd w=1e-6 l=3.6e-6 m=1 b=0
+XCw inp vss cparasitic C=20f
+.ends
+"""
+
+
+def test_pair_gates_move_to_new_ports():
+    text = loop_break.open_loop(CORE)
+    assert ".subckt metia_tia_core_loop vdd vss inp inn outp outn vcm vcmfb range ib gp gn" in text
+    assert "XM1 outp gp tail vss sg13_lv_nmos" in text
+    assert "XM2 outn gn tail vss sg13_lv_nmos" in text
+    # the feedback network and the wire load stay on the input
+    assert "XRf outp inp vss rppd" in text
+    assert "XCw inp vss cparasitic" in text
+
+
+def test_missing_pair_device_fails():
+    broken = CORE.replace("XM2 outn inn tail", "XM2 outn vss tail")
+    with pytest.raises(ValueError, match="pair device"):
+        loop_break.open_loop(broken)
+
+
+def test_missing_cell_fails_with_exit_code(tmp_path):
+    source = tmp_path / "other.spice"
+    source.write_text(".subckt other a b\n.ends\n")
+    done = subprocess.run([sys.executable, str(ROOT / "tools/loop_break.py"), str(source), str(tmp_path / "out.spice")],
+                          capture_output=True, text=True)
+    assert done.returncode == 1
+    assert "not found" in done.stderr
+    assert not (tmp_path / "out.spice").exists()

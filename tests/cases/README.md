@@ -1,0 +1,14 @@
+# Test cases for the post scripts
+
+The decks in this folder generate the ngspice raw files that the tests of the post scripts read. The fixture `cases` in tests/conftest.py runs each deck once a session in a temporary folder, so no raw file is committed (the project ignores `*.raw`). The title line of every raw file names its deck.
+
+The circuits are ideal networks whose figures are known in closed form, and the tests derive the expected values from the same component values.
+
+| deck | raw files | content |
+|---|---|---|
+| ac.sp | rc_sens.raw, rc_sens_ascii.raw, rc_over.raw, rlc_peak.raw | differential AC impedance: 20 kOhm with a 100 MHz corner, 2 kOhm with a 60 MHz corner, and a peaking RLC of 2 kOhm |
+| pulse.sp | pulse_a.raw, pulse_b.raw | current pulses of 1x and 5x the unit into 20 kOhm and 2 kOhm, with opposite signs of i(vpd) |
+| thd.sp | thd_sine.raw | 1 MHz differential sine of 100 mV peak with known HD2, HD3 and HD5 |
+| loop.sp | loop_p2_100meg.raw, loop_p2_50meg.raw, loop_p2_25meg.raw | tv and ti of two-pole loops with a low-frequency gain of 500 |
+
+When a deck changes, its file list in tests/conftest.py and the expected values in the tests must follow.
