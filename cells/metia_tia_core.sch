@@ -66,13 +66,13 @@ C {sg13g2_pr/cap_cmim.sym} 600 240 0 0 {name=Cfn model=cap_cmim w=2.5e-6 l=2.5e-
 C {lab_pin.sym} 600 210 0 0 {name=l31 lab=outn}
 C {lab_pin.sym} 600 270 0 0 {name=l32 lab=inn}
 T {Cf sens: 10 fF} 560 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 240 0 0 {name=Msfp l=0.13u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 240 0 0 {name=Msfp l=0.13u w=60u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 210 0 0 {name=l33 lab=outp}
 C {lab_pin.sym} 780 240 0 0 {name=l34 lab=rangeb}
 C {lab_pin.sym} 820 270 0 0 {name=l35 lab=xp}
 C {lab_pin.sym} 820 240 0 0 {name=l36 lab=outp}
 T {Rf switch: 140 Ohm, n-well on outp} 760 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 240 0 0 {name=Msfn l=0.13u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 240 0 0 {name=Msfn l=0.13u w=60u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 210 0 0 {name=l37 lab=outn}
 C {lab_pin.sym} 980 240 0 0 {name=l38 lab=rangeb}
 C {lab_pin.sym} 1020 270 0 0 {name=l39 lab=xn}
@@ -86,89 +86,97 @@ C {sg13g2_pr/rppd.sym} 200 480 0 0 {name=Rxn[1:0] w=1e-6 l=3.6e-6 model=rppd bod
 C {lab_pin.sym} 200 450 0 0 {name=l43 lab=xn,sxn}
 C {lab_pin.sym} 200 510 0 0 {name=l44 lab=sxn,yn}
 T {Rf over: 2 units series} 160 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 480 0 0 {name=Rxp2[1:0] w=1e-6 l=3.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 400 450 0 0 {name=l45 lab=yp,yp}
-C {lab_pin.sym} 400 510 0 0 {name=l46 lab=inp,inp}
-T {Rf over: 2 units parallel} 360 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 600 480 0 0 {name=Rxn2[1:0] w=1e-6 l=3.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 600 450 0 0 {name=l47 lab=yn,yn}
-C {lab_pin.sym} 600 510 0 0 {name=l48 lab=inn,inn}
-T {Rf over: 2 units parallel} 560 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 800 480 0 0 {name=Cxp model=cap_cmim w=6.2e-6 l=6.2e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 800 450 0 0 {name=l49 lab=xp}
-C {lab_pin.sym} 800 510 0 0 {name=l50 lab=inp}
-T {Cf over: 60 fF, sets over bandwidth} 760 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 480 0 0 {name=Cxn model=cap_cmim w=6.2e-6 l=6.2e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1000 450 0 0 {name=l51 lab=xn}
-C {lab_pin.sym} 1000 510 0 0 {name=l52 lab=inn}
-T {Cf over: 60 fF} 960 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 720 0 0 {name=Rlp w=0.5e-6 l=29e-6 model=rppd body=vss spiceprefix=X b=1 m=1}
-C {lab_pin.sym} 0 690 0 0 {name=l53 lab=outp}
-C {lab_pin.sym} 0 750 0 0 {name=l54 lab=vcm}
-T {RL sens half: 30 kOhm, CM sense} -40 770 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 200 720 0 0 {name=Rln w=0.5e-6 l=29e-6 model=rppd body=vss spiceprefix=X b=1 m=1}
-C {lab_pin.sym} 200 690 0 0 {name=l55 lab=outn}
-C {lab_pin.sym} 200 750 0 0 {name=l56 lab=vcm}
-T {RL sens half: 30 kOhm} 160 770 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 400 720 0 0 {name=Csp model=cap_cmim w=8.2e-6 l=8.2e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 400 480 0 0 {name=Rxp2 w=1e-6 l=3.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 450 0 0 {name=l45 lab=yp}
+C {lab_pin.sym} 400 510 0 0 {name=l46 lab=inp}
+T {Rf over: 1 unit across 2 units, 0.67 kOhm} 360 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 600 480 0 0 {name=Rxp3[1:0] w=1e-6 l=3.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 450 0 0 {name=l47 lab=yp,zp}
+C {lab_pin.sym} 600 510 0 0 {name=l48 lab=zp,inp}
+T {Rf over: the 2 units} 560 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 800 480 0 0 {name=Rxn2 w=1e-6 l=3.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 800 450 0 0 {name=l49 lab=yn}
+C {lab_pin.sym} 800 510 0 0 {name=l50 lab=inn}
+T {Rf over: 1 unit across 2 units, 0.67 kOhm} 760 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1000 480 0 0 {name=Rxn3[1:0] w=1e-6 l=3.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1000 450 0 0 {name=l51 lab=yn,zn}
+C {lab_pin.sym} 1000 510 0 0 {name=l52 lab=zn,inn}
+T {Rf over: the 2 units} 960 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 720 0 0 {name=Cxp model=cap_cmim w=6.2e-6 l=6.2e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 690 0 0 {name=l53 lab=xp}
+C {lab_pin.sym} 0 750 0 0 {name=l54 lab=inp}
+T {Cf over: 60 fF, sets over bandwidth} -40 770 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 200 720 0 0 {name=Cxn model=cap_cmim w=6.2e-6 l=6.2e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 200 690 0 0 {name=l55 lab=xn}
+C {lab_pin.sym} 200 750 0 0 {name=l56 lab=inn}
+T {Cf over: 60 fF} 160 770 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 400 720 0 0 {name=Rlp w=0.5e-6 l=29e-6 model=rppd body=vss spiceprefix=X b=1 m=1}
 C {lab_pin.sym} 400 690 0 0 {name=l57 lab=outp}
 C {lab_pin.sym} 400 750 0 0 {name=l58 lab=vcm}
-T {100 fF: cancels the CM sense pole} 360 770 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 600 720 0 0 {name=Csn model=cap_cmim w=8.2e-6 l=8.2e-6 m=1 spiceprefix=X}
+T {RL sens half: 30 kOhm, CM sense} 360 770 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 600 720 0 0 {name=Rln w=0.5e-6 l=29e-6 model=rppd body=vss spiceprefix=X b=1 m=1}
 C {lab_pin.sym} 600 690 0 0 {name=l59 lab=outn}
 C {lab_pin.sym} 600 750 0 0 {name=l60 lab=vcm}
-T {100 fF: matches Csp} 560 770 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 800 720 0 0 {name=Rop[1:0] w=1e-6 l=3.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 800 690 0 0 {name=l61 lab=outp,outp}
-C {lab_pin.sym} 800 750 0 0 {name=l62 lab=ap,ap}
-T {RL over half: 2 units parallel} 760 770 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1000 720 0 0 {name=Ron[1:0] w=1e-6 l=3.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1000 690 0 0 {name=l63 lab=outn,outn}
-C {lab_pin.sym} 1000 750 0 0 {name=l64 lab=an,an}
-T {RL over half: 2 units parallel} 960 770 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 960 0 0 {name=Msl l=0.13u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 930 0 0 {name=l65 lab=ap}
-C {lab_pin.sym} -20 960 0 0 {name=l66 lab=rangeb}
-C {lab_pin.sym} 20 990 0 0 {name=l67 lab=an}
-C {lab_pin.sym} 20 960 0 0 {name=l68 lab=ap}
-T {RL switch at the centre: no swing} -40 1010 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 960 0 0 {name=Mi1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 930 0 0 {name=l69 lab=rangeb}
-C {lab_pin.sym} 180 960 0 0 {name=l70 lab=range}
-C {lab_pin.sym} 220 990 0 0 {name=l71 lab=vss}
-C {lab_pin.sym} 220 960 0 0 {name=l72 lab=vss}
-T {range inverter} 160 1010 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 960 0 0 {name=Mi2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 930 0 0 {name=l73 lab=vdd}
-C {lab_pin.sym} 380 960 0 0 {name=l74 lab=range}
-C {lab_pin.sym} 420 990 0 0 {name=l75 lab=rangeb}
-C {lab_pin.sym} 420 960 0 0 {name=l76 lab=vdd}
-T {range inverter} 360 1010 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 600 960 0 0 {name=Cw_inp model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 600 930 0 0 {name=l77 lab=inp}
-C {lab_pin.sym} 600 990 0 0 {name=l78 lab=vss}
-T {wire inp} 560 1010 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 800 960 0 0 {name=Cw_inn model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 800 930 0 0 {name=l79 lab=inn}
-C {lab_pin.sym} 800 990 0 0 {name=l80 lab=vss}
-T {wire inn} 760 1010 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1000 960 0 0 {name=Cw_outp model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 1000 930 0 0 {name=l81 lab=outp}
+T {RL sens half: 30 kOhm} 560 770 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 800 720 0 0 {name=Csp model=cap_cmim w=8.2e-6 l=8.2e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 800 690 0 0 {name=l61 lab=outp}
+C {lab_pin.sym} 800 750 0 0 {name=l62 lab=vcm}
+T {100 fF: cancels the CM sense pole} 760 770 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 720 0 0 {name=Csn model=cap_cmim w=8.2e-6 l=8.2e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1000 690 0 0 {name=l63 lab=outn}
+C {lab_pin.sym} 1000 750 0 0 {name=l64 lab=vcm}
+T {100 fF: matches Csp} 960 770 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 960 0 0 {name=Rop[1:0] w=1e-6 l=3.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 930 0 0 {name=l65 lab=outp,outp}
+C {lab_pin.sym} 0 990 0 0 {name=l66 lab=ap,ap}
+T {RL over half: 2 units parallel} -40 1010 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 200 960 0 0 {name=Ron[1:0] w=1e-6 l=3.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 930 0 0 {name=l67 lab=outn,outn}
+C {lab_pin.sym} 200 990 0 0 {name=l68 lab=an,an}
+T {RL over half: 2 units parallel} 160 1010 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 960 0 0 {name=Msl l=0.13u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 930 0 0 {name=l69 lab=ap}
+C {lab_pin.sym} 380 960 0 0 {name=l70 lab=rangeb}
+C {lab_pin.sym} 420 990 0 0 {name=l71 lab=an}
+C {lab_pin.sym} 420 960 0 0 {name=l72 lab=ap}
+T {RL switch at the centre: no swing} 360 1010 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 960 0 0 {name=Mi1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 930 0 0 {name=l73 lab=rangeb}
+C {lab_pin.sym} 580 960 0 0 {name=l74 lab=range}
+C {lab_pin.sym} 620 990 0 0 {name=l75 lab=vss}
+C {lab_pin.sym} 620 960 0 0 {name=l76 lab=vss}
+T {range inverter} 560 1010 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 960 0 0 {name=Mi2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 930 0 0 {name=l77 lab=vdd}
+C {lab_pin.sym} 780 960 0 0 {name=l78 lab=range}
+C {lab_pin.sym} 820 990 0 0 {name=l79 lab=rangeb}
+C {lab_pin.sym} 820 960 0 0 {name=l80 lab=vdd}
+T {range inverter} 760 1010 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1000 960 0 0 {name=Cw_inp model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1000 930 0 0 {name=l81 lab=inp}
 C {lab_pin.sym} 1000 990 0 0 {name=l82 lab=vss}
-T {wire outp} 960 1010 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1200 0 0 {name=Cw_outn model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 0 1170 0 0 {name=l83 lab=outn}
+T {wire inp} 960 1010 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 0 1200 0 0 {name=Cw_inn model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 0 1170 0 0 {name=l83 lab=inn}
 C {lab_pin.sym} 0 1230 0 0 {name=l84 lab=vss}
-T {wire outn} -40 1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 200 1200 0 0 {name=Cw_tail model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 200 1170 0 0 {name=l85 lab=tail}
+T {wire inn} -40 1250 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 200 1200 0 0 {name=Cw_outp model=cparasitic C=15f spiceprefix=X}
+C {lab_pin.sym} 200 1170 0 0 {name=l85 lab=outp}
 C {lab_pin.sym} 200 1230 0 0 {name=l86 lab=vss}
-T {wire tail} 160 1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 400 1200 0 0 {name=Cw_vcm model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 400 1170 0 0 {name=l87 lab=vcm}
+T {wire outp} 160 1250 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 400 1200 0 0 {name=Cw_outn model=cparasitic C=15f spiceprefix=X}
+C {lab_pin.sym} 400 1170 0 0 {name=l87 lab=outn}
 C {lab_pin.sym} 400 1230 0 0 {name=l88 lab=vss}
-T {wire vcm} 360 1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 600 1200 0 0 {name=Cw_vcmfb model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 600 1170 0 0 {name=l89 lab=vcmfb}
+T {wire outn} 360 1250 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 600 1200 0 0 {name=Cw_tail model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 600 1170 0 0 {name=l89 lab=tail}
 C {lab_pin.sym} 600 1230 0 0 {name=l90 lab=vss}
-T {wire vcmfb} 560 1250 0 0 0.2 0.2 {}
+T {wire tail} 560 1250 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 800 1200 0 0 {name=Cw_vcm model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 800 1170 0 0 {name=l91 lab=vcm}
+C {lab_pin.sym} 800 1230 0 0 {name=l92 lab=vss}
+T {wire vcm} 760 1250 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1000 1200 0 0 {name=Cw_vcmfb model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1000 1170 0 0 {name=l93 lab=vcmfb}
+C {lab_pin.sym} 1000 1230 0 0 {name=l94 lab=vss}
+T {wire vcmfb} 960 1250 0 0 0.2 0.2 {}
