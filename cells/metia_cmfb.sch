@@ -72,7 +72,7 @@ C {lab_pin.sym} 820 210 0 0 {name=l39 lab=vdd}
 C {lab_pin.sym} 780 240 0 0 {name=l40 lab=vcmfb}
 C {lab_pin.sym} 820 270 0 0 {name=l41 lab=vcmfb}
 C {lab_pin.sym} 820 240 0 0 {name=l42 lab=vdd}
-T {diode: core loads mirror it 1:2.5, gm for a high second pole} 760 290 0 0 0.2 0.2 {}
+T {diode: core loads mirror it 1:2.7, gm for a high second pole} 760 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1000 240 0 0 {name=Cw_vref model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 1000 210 0 0 {name=l43 lab=vref}
 C {lab_pin.sym} 1000 270 0 0 {name=l44 lab=vss}

@@ -71,7 +71,7 @@ C {lab_pin.sym} 820 210 0 0 {name=l33 lab=outp}
 C {lab_pin.sym} 780 240 0 0 {name=l34 lab=rangeb}
 C {lab_pin.sym} 820 270 0 0 {name=l35 lab=xp}
 C {lab_pin.sym} 820 240 0 0 {name=l36 lab=outp}
-T {Rf switch: 140 Ohm, n-well on outp} 760 290 0 0 0.2 0.2 {}
+T {Rf switch: about 90 Ohm, n-well on outp} 760 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 240 0 0 {name=Msfn l=0.13u w=60u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 210 0 0 {name=l37 lab=outn}
 C {lab_pin.sym} 980 240 0 0 {name=l38 lab=rangeb}

@@ -77,6 +77,15 @@ make test        # pytest, then signoff run on each configuration in signoff/
 
 `make test` is the test command, and `.ci/run` installs the Python packages, builds the netlists, prints signoff/pending and runs it.
 
+## Planted faults
+
+Each fault is a patch in tests/faults that signoff applies to a copy of the project. It must turn a passing row into a failing one.
+
+| fault | row it must fail | result in the last run |
+|---|---|---|
+| one unit missing from the overload R_f string (outp side) | step | caught: 23.8 to 24.1 dB over the 30 samples |
+| CMFB error amplifier inputs swapped | main | caught: 94.6 to 110.7 dB pulse error |
+
 ## Layout of the repository
 
 | folder | contents |
