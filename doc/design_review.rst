@@ -29,7 +29,8 @@ another command is named, and every figure quoted here comes from the schematic.
      - high
      - R_f sized as Z_core (1 + a) / a + 1 / g_m and trimmed by unit counts against the ac bench. The step
        is 19.91 dB at tt.
-     - Rows ``zt_sens``, ``zt_over`` and ``step`` (30 samples).
+     - Rows ``zt_sens``, ``zt_over`` and ``step`` (30 samples). The planted fault ``rf_unit_missing``
+       must fail ``step``.
    * - DR3
      - Photocurrent drawn from inp lowers the core's input common mode by I R_f / 2, which squeezes the
        tail and the follower sinks at slow.
@@ -55,7 +56,7 @@ another command is named, and every figure quoted here comes from the schematic.
      - The stab post script exits non-zero unless the loop gain at 10 kHz has a positive real part above 1.
        The idle bench prints vcm - vref and the core's bias diode voltage, each with its own window.
      - Rows ``pm_sens``, ``pm_over``, ``pm_cmfb``, ``vcm_error`` and ``bias_diode``. The stab tests in
-       ``tests/test_post.py``.
+       ``tests/test_post.py``. The planted fault ``cmfb_inputs_swapped`` must fail ``main``.
    * - DR7
      - A 6 % bias-current sigma moves the step through the overload loop gain.
      - medium
