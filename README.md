@@ -56,7 +56,7 @@ Every figure is from the schematic with estimated wire loads, run by `signoff ru
 | phase margin, sensitive (deg) | at least 45 | 74.5 | 71.1 | 77.8 | met |
 | phase margin, overload (deg) | at least 45 | 127.5 | 121.5 | 132.9 | met |
 | phase margin, CMFB (deg) | at least 45 | 83.5 | 61.1 | 98.0 | met |
-| start-up on a 10 us ramp (us) | at most 20 | 7.05 | 8.89 | 3.91 | met |
+| start-up on a 10 us ramp (us) | at most 20 | 7.04 | 8.88 | 3.83 | met |
 | noise, 1 kHz to 50 MHz, sensitive (nA rms, stretch) | at most 20 | 13.5 | 11.4 | 15.4 | met |
 | model against transistors (dB) | at most 0.5 | | | | not built |
 
