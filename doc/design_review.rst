@@ -36,7 +36,7 @@ another command is named, and every figure quoted here comes from the schematic.
        tail and the follower sinks at slow.
      - high
      - Every bench draws current from inp. The tail is 480 um / 4 um, and the followers are 72 um wide to
-       lower their V_GS. At slow the tail keeps 0.11 V and the sinks 0.17 V at the 100 uA extreme.
+       lower their V_GS. At slow the tail keeps 0.11 V and the sinks 0.16 V at the pulse extreme.
      - Own rows ``tail_headroom``, ``sink_headroom_p`` and ``sink_headroom_n`` from the pulse bench.
    * - DR4
      - Range switches are weak near 0.7 V. An NMOS switch there measured 1.9 kOhm for 20 um.

@@ -67,11 +67,11 @@ The project adds its own rows to the same run:
 | vcm less the CMFB reference, idle (mV) | -60 to 60 | 0.9 | 6.4 | -14.2 | met |
 | core bias diode voltage, idle (mV) | 300 to 700 | 339 | 361 | 327 | met |
 | core tail V_DS at the pulse extreme (V) | at least 0.1 | 0.184 | 0.113 | 0.248 | met |
-| follower sink V_DS at the pulse extreme, outn (V) | at least 0.15 | 0.275 | 0.171 | 0.383 | met |
+| follower sink V_DS at the pulse extreme, outn (V) | at least 0.15 | 0.267 | 0.165 | 0.374 | met |
 | start-up on a 1 ms ramp (us) | at most 1000 | 470 | 596 | 374 | met |
 | start-up branch residual (uA) | at most 0.1 | 0.055 | 0.024 | 0.090 | met |
 | pulse error at 1.08 V, 85 C (dB) | at most 2 | 1.48 | 0.69 | 2.35 | open |
-| follower sink V_DS at 1.08 V, 85 C (V) | at least 0.15 | 0.158 | 0.110 | 0.196 | open |
+| follower sink V_DS at 1.08 V, 85 C (V) | at least 0.15 | 0.148 | 0.110 | 0.186 | open |
 | THD at 1.08 V, 85 C (%) | at most 1 | 4.39 | 6.15 | 3.24 | open |
 
 In the last three rows the column names the process corner, run at 1.08 V and 85 C. The design notes explain the THD and headroom misses, and the design review lists how each planned risk is covered.

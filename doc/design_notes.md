@@ -57,8 +57,8 @@ The sensitive core follows the sheet resistance exactly. The overload core moves
 - The committed circuit gives 1.71 % at tt, 4.76 % at slow and 0.80 % at fast. At slow the tail falls to 0.11 V at the signal extreme. The likely fix is a tail with a regulated or cascoded current in a core with more headroom, and this is the next work on the core.
 
 ### Follower sinks at 1.08 V and 85 C (open)
-- The constant-gm bias makes every current proportional to T / R, so the post amplifier's load drop grows by about 19 % from 27 to 85 C. At ss, 1.08 V and 85 C the outn sink keeps only 0.11 V at the 100 uA extreme.
-- Widening the followers to 72 um lowered their V_GS and lifted the sinks at slow from 0.10 to 0.17 V, which was not enough at 85 C. The own rows at that crossing stand open.
+- The constant-gm bias makes every current proportional to T / R, so the post amplifier's load drop grows by about 19 % from 27 to 85 C. At ss, 1.08 V and 85 C the outn sink keeps only 0.11 V at the pulse extreme.
+- Widening the followers to 72 um lowered their V_GS and lifted the outn sink at slow from 0.10 to 0.17 V in the thd bench, which was not enough at 85 C. The own rows at that crossing stand open.
 
 ## Checks made once
 
