@@ -2,7 +2,8 @@ metia idle: offset, power and common-mode loop state, sensitive range, from a su
 .include ../spice/metia_channel.spice
 
 vdd vdd 0 pwl(0 0 1u {vdd})
-vrange range 0 0
+vrange rs 0 0
+rrange rs range 1k
 
 cpd inp 0 1p
 cdummy inn 0 1p

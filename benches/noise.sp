@@ -2,7 +2,8 @@ metia noise: input-referred noise current, sensitive range, from .noise
 .include ../spice/metia_channel.spice
 
 vdd vdd 0 {vdd}
-vrange range 0 0
+vrange rs 0 0
+rrange rs range 1k
 
 ipd inp 0 dc 0 ac 1
 cpd inp 0 1p
