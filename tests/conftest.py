@@ -25,7 +25,7 @@ CASE_FILES = {
 def cases(tmp_path_factory):
     """Raw files from the decks in tests/cases, simulated once a session."""
     if shutil.which("ngspice") is None:
-        pytest.skip("ngspice is not installed")
+        pytest.fail("ngspice is not installed, so the case decks cannot run")
     folder = tmp_path_factory.mktemp("cases")
 
     # a .spiceinit in the home folder must not change the circuits
