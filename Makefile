@@ -37,3 +37,6 @@ signoff: netlists
 
 clean:
 	rm -rf build
+
+# layout, records and sweeps outside CI
+include $(wildcard mk/*.mk)
