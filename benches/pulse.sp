@@ -20,10 +20,13 @@ cloadn outn 0 0.5p
 
 .control
 set num_threads=1
-save v(outp) v(outn) i(vpd) v(xdut.xcore.tail)
+save v(outp) v(outn) i(vpd) v(xdut.xcore.sp) v(xdut.xcore.sn)
 tran 2n 11u
 write pulse_sens.raw v(outp) v(outn) i(vpd)
-meas tran tail_vds_min_v min v(xdut.xcore.tail) from=3u to=11u
+meas tran sp_min min v(xdut.xcore.sp) from=3u to=11u
+meas tran sn_min min v(xdut.xcore.sn) from=3u to=11u
+let tail_vds_min_v = min(sp_min, sn_min)
+print tail_vds_min_v
 meas tran sinkp_vds_min_v min v(outp) from=3u to=11u
 meas tran sinkn_vds_min_v min v(outn) from=3u to=11u
 alterparam overload=1
@@ -32,7 +35,10 @@ alterparam ilarge=100u
 reset
 tran 2n 11u
 write pulse_over.raw v(outp) v(outn) i(vpd)
-meas tran tail_vds_min_v min v(xdut.xcore.tail) from=3u to=11u
+meas tran sp_min min v(xdut.xcore.sp) from=3u to=11u
+meas tran sn_min min v(xdut.xcore.sn) from=3u to=11u
+let tail_vds_min_v = min(sp_min, sn_min)
+print tail_vds_min_v
 meas tran sinkp_vds_min_v min v(outp) from=3u to=11u
 meas tran sinkn_vds_min_v min v(outn) from=3u to=11u
 .endc

@@ -33,41 +33,41 @@ C {lab_pin.sym} 580 0 0 0 {name=l14 lab=pd}
 C {lab_pin.sym} 620 30 0 0 {name=l15 lab=vref}
 C {lab_pin.sym} 620 0 0 0 {name=l16 lab=vdd}
 T {replica feed: 20 uA} 560 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=Mrep l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=Mrep l=0.5u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 0 {name=l17 lab=vref}
 C {lab_pin.sym} 780 0 0 0 {name=l18 lab=vref}
 C {lab_pin.sym} 820 30 0 0 {name=l19 lab=rs}
 C {lab_pin.sym} 820 0 0 0 {name=l20 lab=vss}
-T {replica of the pair: 1/15 of M1 at 1/15 current} 760 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1000 0 0 0 {name=Rs w=0.5e-6 l=14.2e-6 model=rppd body=vss spiceprefix=X b=1 m=1}
+T {replica of the pair: 1/15 of M1 at 1/16 current} 760 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1000 0 0 0 {name=Rs w=0.5e-6 l=21e-6 model=rppd body=vss spiceprefix=X b=1 m=1}
 C {lab_pin.sym} 1000 -30 0 0 {name=l21 lab=rs}
 C {lab_pin.sym} 1000 30 0 0 {name=l22 lab=vss}
-T {15 kOhm: 0.3 V stands for the tail V_DS} 960 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 240 0 0 {name=M7 l=2u w=48u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {22 kOhm: 0.44 V stands for the tail V_DS at rest} 960 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 240 0 0 {name=M7 l=2u w=96u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 210 0 0 {name=l23 lab=ct}
 C {lab_pin.sym} -20 240 0 0 {name=l24 lab=ib}
 C {lab_pin.sym} 20 270 0 0 {name=l25 lab=vss}
 C {lab_pin.sym} 20 240 0 0 {name=l26 lab=vss}
 T {error amp tail: 240 uA} -40 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 240 0 0 {name=M5 l=1u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 240 0 0 {name=M5 l=0.5u w=96u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 210 0 0 {name=l27 lab=d5}
 C {lab_pin.sym} 180 240 0 0 {name=l28 lab=vcm}
 C {lab_pin.sym} 220 270 0 0 {name=l29 lab=ct}
 C {lab_pin.sym} 220 240 0 0 {name=l30 lab=vss}
-T {error pair, vcm side} 160 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 240 0 0 {name=M6 l=1u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {error pair, vcm side: wide for gm, CM loop near 27 dB} 160 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 240 0 0 {name=M6 l=0.5u w=96u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 210 0 0 {name=l31 lab=vcmfb}
 C {lab_pin.sym} 380 240 0 0 {name=l32 lab=vref}
 C {lab_pin.sym} 420 270 0 0 {name=l33 lab=ct}
 C {lab_pin.sym} 420 240 0 0 {name=l34 lab=vss}
 T {error pair, vref side} 360 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 240 0 0 {name=M9 l=1u w=15u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 240 0 0 {name=M9 l=1u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 210 0 0 {name=l35 lab=vdd}
 C {lab_pin.sym} 580 240 0 0 {name=l36 lab=d5}
 C {lab_pin.sym} 620 270 0 0 {name=l37 lab=d5}
 C {lab_pin.sym} 620 240 0 0 {name=l38 lab=vdd}
 T {dummy diode: matches M8 drain voltage} 560 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 240 0 0 {name=M8 l=1u w=15u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 240 0 0 {name=M8 l=1u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 210 0 0 {name=l39 lab=vdd}
 C {lab_pin.sym} 780 240 0 0 {name=l40 lab=vcmfb}
 C {lab_pin.sym} 820 270 0 0 {name=l41 lab=vcmfb}

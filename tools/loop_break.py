@@ -25,14 +25,14 @@ def open_loop(text):
     body, moved = [], []
     for line in lines[start + 1:end]:
         words = line.split()
-        # the pair: NMOS whose gate sits on an input and whose source is the shared tail
-        if len(words) > 5 and words[0].upper().startswith("X") and words[5] == "sg13_lv_nmos" and words[2] in PAIR_GATES and words[3] == "tail":
+        # the pair: every NMOS whose gate sits on an input (an extracted pair may come in pieces)
+        if len(words) > 5 and words[0].upper().startswith("X") and words[5] == "sg13_lv_nmos" and words[2] in PAIR_GATES:
             moved.append(words[2])
             words[2] = PAIR_GATES[words[2]]
             line = " ".join(words)
         body.append(line)
-    if sorted(moved) != sorted(PAIR_GATES):
-        raise ValueError(f"expected one pair device on each of inp and inn, found {moved}")
+    if set(moved) != set(PAIR_GATES) or moved.count("inp") != moved.count("inn"):
+        raise ValueError(f"expected matching pair devices on inp and inn, found {moved}")
 
     header = lines[start].split()
     header[1] = CELL + "_loop"
