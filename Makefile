@@ -4,7 +4,7 @@ export PDK := ihp-sg13g2
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := metia_bias metia_tia_core metia_cmfb metia_postamp metia_outbuf
-NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/metia_tia_core_loop.spice
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all netlists main test signoff clean
@@ -19,9 +19,6 @@ build/netlist/%.spice: cells/%.sch
 	rm -f $@
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/netlist $<
 	@grep -q '^\.subckt $*' $@ || { echo "no .subckt $* in $@"; exit 1; }
-
-build/netlist/metia_tia_core_loop.spice: build/netlist/metia_tia_core.spice tools/loop_break.py
-	$(PYTHON) tools/loop_break.py $< $@
 
 # the channel's main job at typical: transimpedance, bandwidth and pulse response
 main: netlists

@@ -1,5 +1,5 @@
 metia stab: loop gain of the core's differential loop and of the CMFB loop, by double injection
-.include ../build/netlist/metia_tia_core_loop.spice
+* metia.stab_bench prepends the corner header, the cells and the loop copy of the core
 
 .param overload=0
 

@@ -4,10 +4,9 @@ from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "tools"))
+from metia import loop_break
 
-import loop_break  # noqa: E402
+ROOT = Path(__file__).resolve().parents[1]
 
 CORE = """** sch_path: cells/metia_tia_core.sch
 .subckt metia_tia_core vdd vss inp inn outp outn vcm vcmfb range ib
@@ -52,8 +51,8 @@ def test_unequal_pieces_fail():
 def test_missing_cell_fails_with_exit_code(tmp_path):
     source = tmp_path / "other.spice"
     source.write_text(".subckt other a b\n.ends\n")
-    done = subprocess.run([sys.executable, str(ROOT / "tools/loop_break.py"), str(source), str(tmp_path / "out.spice")],
-                          capture_output=True, text=True)
+    done = subprocess.run([sys.executable, "-m", "metia.loop_break", str(source), str(tmp_path / "out.spice")],
+                          capture_output=True, text=True, cwd=ROOT)
     assert done.returncode == 1
     assert "not found" in done.stderr
     assert not (tmp_path / "out.spice").exists()
