@@ -49,7 +49,7 @@ T {R_S over: one unit, D = 1 + gm R_S / 2 of 3.6} 960 50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1000 -30 0 0 {name=l21 lab=sp}
 C {lab_pin.sym} 1000 30 0 0 {name=l22 lab=sn}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 240 0 0 {name=Mss l=0.13u w=140u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {source switch: 19 Ohm at slow, 10 % of 1/gm} -40 290 0 0 0.2 0.2 {}
+T {source switch: 17 Ohm at slow, 8 % of 1/gm} -40 290 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 210 0 0 {name=l23 lab=sp}
 C {lab_pin.sym} -20 240 0 0 {name=l24 lab=rangeb}
 C {lab_pin.sym} 20 270 0 0 {name=l25 lab=sn}

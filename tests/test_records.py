@@ -353,7 +353,7 @@ def test_switches_record(project, monkeypatch, capsys):
     monkeypatch.setattr(sim, "simulate", fake_simulate(figures))
     text, complete = switches.record(project / "work")
     assert complete, text
-    assert "XMss" in capsys.readouterr().out
+    assert "XMsfn" in capsys.readouterr().out
     assert "not in metia_tia_core, skipped" in text
     table = text.split("shorted  ", 1)[1].split("\n\n", 1)[0]
     rows = {line.split()[0]: line.split() for line in table.splitlines()[1:]}

@@ -17,11 +17,11 @@ PHOTOCURRENT = "i(vpd)"
 FREQUENCY = 1e6
 CORNERS = ["tt", "slow"]
 
-SWITCHES = {                               # range switches of the core
+# The source switch XMss is off in the overload range, so it has no place here.
+SWITCHES = {                               # overload-range switches of the core
     "XMsfp": "R_f switch, outp side",
     "XMsfn": "R_f switch, outn side",
     "XMsl": "RL switch",
-    "XMss": "source switch",
 }
 
 
