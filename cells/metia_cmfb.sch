@@ -42,13 +42,13 @@ T {replica of the pair: 1/15 of M1 at 1/16 current} 760 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1000 0 0 0 {name=Rs w=0.5e-6 l=21e-6 model=rppd body=vss spiceprefix=X b=1 m=1}
 C {lab_pin.sym} 1000 -30 0 0 {name=l21 lab=rs}
 C {lab_pin.sym} 1000 30 0 0 {name=l22 lab=vss}
-T {22 kOhm: 0.44 V stands for the tail V_DS at rest} 960 50 0 0 0.2 0.2 {}
+T {22 kOhm: 0.43 V stands for the tail V_DS at rest} 960 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 240 0 0 {name=M7 l=2u w=96u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 210 0 0 {name=l23 lab=ct}
 C {lab_pin.sym} -20 240 0 0 {name=l24 lab=ib}
 C {lab_pin.sym} 20 270 0 0 {name=l25 lab=vss}
 C {lab_pin.sym} 20 240 0 0 {name=l26 lab=vss}
-T {error amp tail: 240 uA} -40 290 0 0 0.2 0.2 {}
+T {error amp tail: 0.53 mA, for the gm of M8} -40 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 240 0 0 {name=M5 l=0.5u w=96u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 210 0 0 {name=l27 lab=d5}
 C {lab_pin.sym} 180 240 0 0 {name=l28 lab=vcm}
@@ -72,7 +72,7 @@ C {lab_pin.sym} 820 210 0 0 {name=l39 lab=vdd}
 C {lab_pin.sym} 780 240 0 0 {name=l40 lab=vcmfb}
 C {lab_pin.sym} 820 270 0 0 {name=l41 lab=vcmfb}
 C {lab_pin.sym} 820 240 0 0 {name=l42 lab=vdd}
-T {diode: core loads mirror it 1:2.7, gm for a high second pole} 760 290 0 0 0.2 0.2 {}
+T {diode: core loads mirror it 1:1.33, gm for a high vcmfb pole} 760 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1000 240 0 0 {name=Cw_vref model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 1000 210 0 0 {name=l43 lab=vref}
 C {lab_pin.sym} 1000 270 0 0 {name=l44 lab=vss}
