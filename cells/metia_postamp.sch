@@ -11,56 +11,56 @@ C {iopin.sym} -700 -310 0 0 {name=p4 lab=inn}
 C {iopin.sym} -700 -280 0 0 {name=p5 lab=outp}
 C {iopin.sym} -700 -250 0 0 {name=p6 lab=outn}
 C {iopin.sym} -700 -220 0 0 {name=p7 lab=ib}
-C {sg13g2_pr/rppd.sym} 0 -250 0 0 {name=RD1 w=4e-6 l=16.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 -250 0 0 {name=RD1 w=4e-6 l=17.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -280 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 0 -220 0 0 {name=l2 lab=outn}
-T {load 1.07k, 0.32 V drop, w 4u for matching} 30 -260 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 400 -250 0 0 {name=RD2 w=4e-6 l=16.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {load 1.12k, 0.31 V drop at -40 C for HD2, w 4u for matching} 30 -260 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 400 -250 0 0 {name=RD2 w=4e-6 l=17.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 -280 0 0 {name=l3 lab=vdd}
 C {lab_pin.sym} 400 -220 0 0 {name=l4 lab=outp}
-T {load 1.07k, 0.32 V drop, w 4u for matching} 430 -260 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.25u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {load 1.12k, 0.31 V drop at -40 C for HD2, w 4u for matching} 430 -260 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.18u w=57.6u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l5 lab=outn}
 C {lab_pin.sym} -20 0 0 0 {name=l6 lab=inp}
 C {lab_pin.sym} 20 30 0 0 {name=l7 lab=sp}
 C {lab_pin.sym} 20 0 0 0 {name=l8 lab=vss}
-T {gm/Id 17 at 0.29 mA, L 0.25u keeps the dL offset down} 40 -10 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=M2 l=0.25u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {gm/Id 14 at 0.39 mA, L 0.18u for V_DS when hot, tails still saturated} 40 -10 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=M2 l=0.18u w=57.6u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=l9 lab=outp}
 C {lab_pin.sym} 380 0 0 0 {name=l10 lab=inn}
 C {lab_pin.sym} 420 30 0 0 {name=l11 lab=sn}
 C {lab_pin.sym} 420 0 0 0 {name=l12 lab=vss}
-T {gm/Id 17 at 0.29 mA, L 0.25u keeps the dL offset down} 440 -10 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 200 120 0 0 {name=RS w=4e-6 l=7.51e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {gm/Id 14 at 0.39 mA, L 0.18u for V_DS when hot, tails still saturated} 440 -10 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 200 120 0 0 {name=RS w=4e-6 l=8.84e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 90 0 0 {name=l13 lab=sp}
 C {lab_pin.sym} 200 150 0 0 {name=l14 lab=sn}
-T {487 Ohm sets gain 2, gm RS/2 = 1.2} 230 110 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 250 0 0 {name=M3 l=2u w=120u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {575 Ohm sets 5.75 dB, gm RS/2 = 1.6 at tt} 230 110 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 250 0 0 {name=M3 l=2u w=240u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 220 0 0 {name=l15 lab=sp}
 C {lab_pin.sym} -20 250 0 0 {name=l16 lab=ib}
 C {lab_pin.sym} 20 280 0 0 {name=l17 lab=vss}
 C {lab_pin.sym} 20 250 0 0 {name=l18 lab=vss}
-T {15 units of M5, L 2u for r_o and matching} 40 240 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 250 0 0 {name=M4 l=2u w=120u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {20 units of M5, 0.39 mA at tt, L 2u for r_o} 40 240 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 250 0 0 {name=M4 l=2u w=240u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 220 0 0 {name=l19 lab=sn}
 C {lab_pin.sym} 380 250 0 0 {name=l20 lab=ib}
 C {lab_pin.sym} 420 280 0 0 {name=l21 lab=vss}
 C {lab_pin.sym} 420 250 0 0 {name=l22 lab=vss}
-T {15 units of M5, L 2u for r_o and matching} 440 240 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -400 250 0 0 {name=M5 l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {20 units of M5, 0.39 mA at tt, L 2u for r_o} 440 240 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 250 0 0 {name=M5 l=2u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -380 220 0 0 {name=l23 lab=ib}
 C {lab_pin.sym} -420 250 0 0 {name=l24 lab=ib}
 C {lab_pin.sym} -380 280 0 0 {name=l25 lab=vss}
 C {lab_pin.sym} -380 250 0 0 {name=l26 lab=vss}
-T {unit diode for the 20 uA ib} -360 240 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 800 -250 0 0 {name=C1 model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
+T {unit diode for the 20 uA ib, finger of the tails} -360 240 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 800 -250 0 0 {name=C1 model=cap_cmim w=4.4e-6 l=4.4e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 -280 0 0 {name=l27 lab=inp}
 C {lab_pin.sym} 800 -220 0 0 {name=l28 lab=outp}
-T {55 fF against the Miller Cgd of M1} 830 -260 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 800 -50 0 0 {name=C2 model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
+T {31 fF against the Miller Cgd of M1} 830 -260 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 800 -50 0 0 {name=C2 model=cap_cmim w=4.4e-6 l=4.4e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 -80 0 0 {name=l29 lab=inn}
 C {lab_pin.sym} 800 -20 0 0 {name=l30 lab=outn}
-T {55 fF against the Miller Cgd of M2} 830 -60 0 0 0.25 0.25 {}
+T {31 fF against the Miller Cgd of M2} 830 -60 0 0 0.25 0.25 {}
 T {bottom plates on the outputs, where added capacitance costs less bandwidth} 760 30 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1100 -250 0 0 {name=C3 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 1100 -280 0 0 {name=l31 lab=outp}
