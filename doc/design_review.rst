@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it and who were given only the
 requirements and the plan. They worked concrete cases by hand and reported faults that they could show.
-A second reading of the plan and the specification added cases R1 and R2. The table keeps each finding,
+A second reading of the plan and the specification added cases R1 and R2. Measurements of the first
+channel gave R3 to R9, and the plan's Revision 1 was read once more by a reviewer given only the
+specification and the plan, which added DR10 to DR12. The table keeps each finding,
 what was done about it and the run that covers it. Runs are ``signoff run signoff/metia.toml`` unless
 another command is named, and every figure quoted here comes from the schematic.
 
@@ -20,23 +22,22 @@ another command is named, and every figure quoted here comes from the schematic.
      - The open-loop post amplifier distorts the THD input. With 59 mV DC plus 59 mV peak at its input an
        undegenerated pair makes about 2.5 % HD2 at tt.
      - high
-     - Split tails with an rppd resistor between the sources, 1 + g_m R_S / 2 of 2.2 at tt. The channel
-       still misses the THD row, for the reason under R3.
-     - Row ``thd`` at every corner (open). A scratch copy of the thd deck that also writes the core's and
-       the post amplifier's outputs, used while designing and not part of CI.
+     - Split tails with an rppd resistor between the sources. The post amplifier was later resized for
+       both temperature ends (DR12).
+     - Row ``thd`` at every corner. ``make stages`` and ``make postamp-alone``.
    * - DR2
      - The Z_core equation left out the feed-through of R_f, which puts the step at 20.5 dB.
      - high
      - R_f sized as Z_core (1 + a) / a + 1 / g_m and trimmed by unit counts against the ac bench. The step
-       is 19.91 dB at tt.
+       is 20.07 dB at tt, 19.92 to 20.23 dB over 30 samples.
      - Rows ``zt_sens``, ``zt_over`` and ``step`` (30 samples). The planted fault ``rf_unit_missing``
        must fail ``step``.
    * - DR3
      - Photocurrent drawn from inp lowers the core's input common mode by I R_f / 2, which squeezes the
        tail and the follower sinks at slow.
      - high
-     - Every bench draws current from inp. The tail is 480 um / 4 um, and the followers are 72 um wide to
-       lower their V_GS. At slow the tail keeps 0.11 V and the sinks 0.16 V at the pulse extreme.
+     - Every bench draws current from inp. The CM reference was raised to 0.80 V and the pair runs near
+       weak inversion. At slow the tails keep 0.156 V and the sinks 0.24 V at the pulse extreme.
      - Own rows ``tail_headroom``, ``sink_headroom_p`` and ``sink_headroom_n`` from the pulse bench.
    * - DR4
      - Range switches are weak near 0.7 V. An NMOS switch there measured 1.9 kOhm for 20 um.
@@ -61,12 +62,13 @@ another command is named, and every figure quoted here comes from the schematic.
      - A 6 % bias-current sigma moves the step through the overload loop gain.
      - medium
      - The bias mirrors use large devices (sigma 1.24 % in a 30-sample run of the start-up bench outside
-       CI). The 30 step samples lie from 19.80 to 20.01 dB.
+       CI). The 30 step samples lie from 19.92 to 20.23 dB.
      - Row ``step`` (30 samples).
    * - DR8
      - At minimum length r_o sets the loop gain rather than RL.
      - medium
-     - The pair and loads use L = 1 um. In the overload range the RL segment sets R_o. The sensitive range
+     - The loads use L = 1 um and the pair L = 0.5 um near weak inversion. In the overload range the RL
+       segment and the degeneration set the loop gain. The sensitive range
        is still limited by r_o, which is recorded in the design notes.
      - Rows ``pm_sens``, ``pm_over`` and the ac rows at every corner.
    * - DR9
@@ -79,9 +81,10 @@ another command is named, and every figure quoted here comes from the schematic.
      - At 1.08 V and 85 C the post amplifier's load drop grows with the constant-gm current, which no
        corner covers, and the follower sinks lose their headroom.
      - high
-     - The case holds. Own rows at 1.08 V and 85 C for each process corner were added, and the sink
-       V_DS there is 0.11 V at ss, so the rows stand open.
-     - Own rows ``main_hot_low``, ``sink_hot_low`` and ``thd_hot_low`` (open).
+     - The case holds. Own rows at 1.08 V and 85 C for each process corner were added. The followers
+       were widened and the sinks now keep 0.20 V there, but the post amplifier compresses when hot, so
+       ``main_hot_low`` and ``thd_hot_low`` stay open (DR12).
+     - Own rows ``sink_hot_low``, ``main_hot_low`` (open) and ``thd_hot_low`` (open).
    * - R2
      - The transimpedance and bandwidth rows can pass on the schematic core while the extracted core,
        which binds them, has more feedback capacitance.
@@ -90,9 +93,86 @@ another command is named, and every figure quoted here comes from the schematic.
        and the extracted run is listed as not built.
      - Pending item ``ac_extracted``.
    * - R3
-     - The single-ended photocurrent swings the core's input common mode by I R_f / 2 at 1 MHz. The tail's
-       finite output resistance turns that swing into gain modulation, so the core alone makes more than
-       1 % HD2 in the overload range.
+     - The single-ended photocurrent swings the core's input common mode by I R_f / 2 at 1 MHz (155 mV
+       p-p at tt on the first core). Held by ideal injection in a bench copy, the first core still
+       made 0.95 % HD2 at tt and 1.83 % at slow, so about a third of its 1.42 % and 3.44 % came from the
+       CM swing at the tail and the rest from the pair.
      - high
-     - Found on the transistors. Four attempts are recorded in the design notes. The THD row is open.
-     - Row ``thd`` (open).
+     - Revision 1 core: degenerated split tails and a pair near weak inversion, so the CM swing reaches
+       the gain only through 1 / D. The input CM still swings 133 mV p-p at tt, and the core makes
+       0.06 % HD2 at tt and 0.27 % at slow.
+     - ``make stages`` (doc/records/stages.txt). Row ``thd`` at every corner.
+   * - R4
+     - The first core made 1.42 % HD2 at tt and 3.44 % at slow. Its pair ran from 0 to 110 mV of
+       differential input at full scale, on one side of balance, with 1 + a_over of only 2.8. The post
+       amplifier added 0.3 % at tt and 1.3 % at slow.
+     - high
+     - Revision 1 as planned: one rppd unit between the split tails' sources (D of 3.6), shorted by an
+       NMOS switch in the sensitive range, RL over raised to 3 units a side, CM reference raised to
+       0.80 V. The post amplifier was resized for both temperature ends. Channel THD 0.21 % at tt,
+       0.65 % at slow, 0.45 % at fast. At 1.08 V and 85 C the post amplifier compresses, and
+       ``thd_hot_low`` stays open at tt and ff with three attempts in the design notes.
+     - Rows ``thd`` and ``thd_hot_low``. ``make stages`` prints each stage's HD2 and HD3 at tt, slow,
+       fast and 1.08 V / 85 C for each process corner.
+   * - R5
+     - Shorting the three range switches ideally moved Z_core over by 8 % at tt and 14 % at slow,
+       against 3 % planned.
+     - medium
+     - The R_f switch is 90 um wide and sits where the output CM is now 0.80 V, the RL switch sees
+       3 kOhm a side. Shorting all three moves Z_core over by -2.05 % at tt and -3.36 % at slow, the R_f
+       switch alone by -2.90 % at slow.
+     - ``make switches`` (doc/records/switches.txt).
+   * - R6
+     - The CMFB loop gain of about 13 dB let the core's output CM swing 43 mV p-p at full scale, which
+       adds to the tail's swing.
+     - medium
+     - Error pair 96 um / 0.5 um with a 0.53 mA tail: 26 dB of CM loop gain, 16.0 to 16.5 mV p-p at the
+       three corners with 48 degrees of CM margin. The 15 mV aim is not met and the row is open; the
+       attempts are in the design notes.
+     - Own row ``core_cm_swing`` from the thd bench (open). Row ``pm_cmfb`` at every corner.
+   * - R7
+     - Margins for extraction were thin. zt_over at slow sat 0.23 dB inside its window and main at
+       slow 0.24 dB.
+     - medium
+     - On the schematic every Z window now keeps at least 0.6 dB (zt_over 64.64 to 67.26 dBOhm,
+       zt_sens 84.84 to 87.15 dBOhm), and main is at most 1.41 dB.
+     - Rows ``zt_sens``, ``zt_over`` and ``main`` on the extracted core at every corner.
+   * - R8
+     - The stab bench opened the loop in a copy of the schematic netlist, so it would never see the
+       drawn core.
+     - medium
+     - The stab bench is a command bench. It opens the loop in a copy of the netlist that signoff
+       simulates for that run, schematic or extracted, and fails when the pair is not found.
+     - Rows ``pm_sens``, ``pm_over`` and ``pm_cmfb``. tests/test_loop_break.py and
+       tests/test_stab_bench.py.
+   * - R9
+     - requirements.txt pinned nothing, so a new release could break CI on a clean machine.
+     - low
+     - Exact versions of numpy, spicelib and pytest.
+     - .ci/run on a clean clone.
+   * - DR10
+     - Degeneration raises R_o,over by about D, so the loads' r_o and drain capacitance weigh more. Wide
+       loads at low V_SD can pull the sensitive output pole down and push the bandwidth ratio up.
+     - high
+     - The loop gain comes mostly from g_m1 (5.2 mS near weak inversion), RL over is 3 kOhm a side.
+       The loads are 160 um / 1 um for their V_SD at 1.08 V. Sensitive bandwidth 83.8 to 85.3 MHz,
+       ratio at most 1.35 (fast), sources at 0.32 V or more at rest at slow.
+     - Rows ``bw_sens``, ``bw_over``, ``bw_ratio``, ``pm_sens`` and ``pm_over`` at every corner, on the
+       extracted core.
+   * - DR11
+     - 25 dB of CM loop gain at 1 MHz leaves more than 10 mV p-p of output CM swing, and an error
+       amplifier dominant pole would cut the margin to about 48 degrees.
+     - medium
+     - The output CM node stays the dominant pole. The vcmfb pole near 100 MHz, set by the load gates,
+       limits the crossover in the sensitive range, and the margin is 48 degrees there (64 to 72
+       degrees in the overload range).
+     - Own row ``core_cm_swing`` (open) and row ``pm_cmfb`` at every corner.
+   * - DR12
+     - Under the constant-gm bias the post amplifier's HD2 grows toward -40 C, and its load drop toward
+       85 C squeezes the followers.
+     - medium
+     - Post amplifier load 1.12 kOhm (0.31 V drop at -40 C), followers 250 um / 0.25 um. Alone with
+       the core's full-scale output through 395 Ohm it makes 0.16 % at tt, 0.30 % at slow and 0.21 %
+       at fast, and misses at 1.08 V and 85 C (0.48 to 3.2 %). The follower sinks keep 0.20 V there.
+     - ``make postamp-alone`` (doc/records/postamp_alone.txt). Rows ``thd``, ``thd_hot_low`` (open)
+       and ``sink_hot_low``.

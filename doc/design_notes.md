@@ -6,28 +6,35 @@ Figures below come from the schematic. Unless a note names another command, they
 
 ## Core sizing as built
 
+The core follows Revision 1 of the plan. Its pair has two matched tails with one rppd unit between the sources, shorted by an NMOS switch in the sensitive range, so the overload loop gain comes from source degeneration and the shunt load could be raised.
+
 | item | value | reason |
 |---|---|---|
-| rppd unit | w 1 um, l 3.6 um, 1.00 kOhm at typ | one unit for R_f and RL, so the step is a count of units |
-| R_f, sensitive | 13 units in series | Z_core 11.8 kOhm with a of about 15 |
-| R_f, overload branch | PMOS switch (60 um) then 2 units plus 0.67 kOhm (1 unit across 2) | puts Z_core at 1.18 kOhm with a of about 1.8 |
-| RL, overload | 2 units in parallel on each side, PMOS switch (40 um) between the two centre nodes | switch carries no common mode and little swing |
-| RL, sensitive | 30 kOhm halves, centre is vcm | CM sense, and little loss of loop gain |
-| Cf | 10 fF sensitive, 60 fF switched with the overload branch | Cf over sets the overload bandwidth near the sensitive one |
-| pair | 60 um / 1 um at 0.3 mA each | g_m about 3.1 mS, L for r_o |
-| tail | 480 um / 4 um, 30 times the 20 uA bias | long for output resistance against the input CM swing |
+| rppd unit | w 1 um, l 3.6 um, 1.00 kOhm at typ | one unit for R_f, RL and R_S, so the step is a count of units |
+| pair | 120 um / 0.5 um at 0.33 mA each | g_m 5.2 mS near weak inversion, V_GS1 0.37 V at tt |
+| tails | two of 240 um / 4 um, 15 times the 20 uA bias each | L for r_o against the input CM swing |
+| R_S, overload | one unit between the sources | D = 1 + g_m R_S / 2 of 3.6 |
+| source switch | NMOS 140 um / 0.13 um on rangeb | 17 Ohm at slow, 8 % of 1 / g_m1 |
+| loads | PMOS 160 um / 1 um | V_SD at 1.08 V with the CM reference raised to 0.80 V |
+| R_f, sensitive | 13 units in series | Z_core 11.8 kOhm with a_sens of about 14 |
+| R_f, overload branch | PMOS switch (90 um) then 2 units plus 0.83 kOhm (1 unit across 5) | Z_core 1.18 kOhm, step 20.07 dB at tt |
+| RL, overload | 3 units in series on each side, PMOS switch (40 um) between the centre nodes | R_o,over raised by about D |
+| Cf | 10 fF sensitive, 60 fF switched with the overload branch | unchanged |
+| CMFB | replica 8 um / 0.5 um over 22 kOhm, error pair 96 um / 0.5 um, diodes 120 um / 1 um at 0.27 mA each | CM reference 0.80 V at tt, CM loop gain 26 dB |
+
+The switch record (`make switches`, doc/records/switches.txt) gives -2.05 % at tt and -3.36 % at slow on Z_core over with all three overload switches shorted. The R_f switch alone is -2.90 % at slow, inside its 3 % budget, and the RL switch is -0.48 %. The source switch is off in the overload range and is checked in the sensitive range instead, by an operating-point run of the channel at tt, slow and fast (R_on 13.0, 16.5 and 11.0 Ohm against 1 / g_m1 of 191, 205 and 179 Ohm).
 
 ## Z over corners
 
-Each stage's share of the transimpedance at 1 MHz, read from a scratch copy of the ac deck that also writes the core and post-amplifier outputs (schematic). The sheet column is the kit's rppd sheet against typical.
+Channel figures at 1 MHz from `signoff run signoff/metia.toml` (schematic), and the core's share of the overload range from `make switches` (no switch shorted).
 
-| corner | rppd sheet | Z_core sens | post amp | followers | Z sens | Z_core over | Z over |
-|---|---|---|---|---|---|---|---|
-| tt | 0.00 dB | 81.46 dBOhm | 5.98 dB | -1.43 dB | 86.01 dBOhm | 61.55 dBOhm | 66.10 dBOhm |
-| slow | +0.83 dB | 82.29 dBOhm | 6.19 dB | -1.38 dB | 87.09 dBOhm | 62.98 dBOhm | 67.79 dBOhm |
-| fast | -0.92 dB | 80.53 dBOhm | 5.78 dB | -1.42 dB | 84.89 dBOhm | 60.22 dBOhm | 64.57 dBOhm |
+| corner | rppd sheet | Z sens | Z_core over | Z over | step |
+|---|---|---|---|---|---|
+| tt | 0.00 dB | 86.09 dBOhm | 61.46 dBOhm | 66.01 dBOhm | 20.07 dB |
+| slow | +0.83 dB | 87.15 dBOhm | 62.45 dBOhm | 67.26 dBOhm | |
+| fast | -0.92 dB | 84.84 dBOhm | | 64.64 dBOhm | |
 
-The sensitive core follows the sheet resistance exactly. The overload core moves a further +0.60 and -0.41 dB through its low loop gain, and the post amplifier adds about 0.2 dB either way because 1/g_m is close to half of its degeneration. The overload range therefore has only 0.23 dB left at slow and 0.55 dB at fast within the 2 dB window.
+Both ranges keep more than 0.5 dB inside their windows at every corner on the schematic, which leaves room for the drawn arrays.
 
 ## Failures met on the way
 
@@ -48,17 +55,40 @@ The sensitive core follows the sheet resistance exactly. The overload core moves
 - The measurement tests' two-pole loop decks showed that the current-injection ratio must be i_y / i_x with i_y flowing into the feedback side. The bench first used the opposite sign, which reads the phase margin high.
 - Fix: both loops use ti = iy / (1 - iy). The cases in tests/cases/loop.sp cover it.
 
-### THD of the overload range misses 1 % (open)
-- At tt the core alone makes about 1.1 % HD2. The photocurrent is drawn from inp only, so the core's input common mode swings by I R_f / 2 (about 0.1 V at 100 uA) and the tail node with it. The tail's finite output resistance turns that swing into a change of pair current and so of loop gain. With an ideal tail current source in a scratch copy of the thd deck, the core's THD fell to 0.05 % at 1.2 mA and 0.38 % at 0.6 mA with 100 kOhm across it.
-- Attempt 1: core current doubled to 1.2 mA. THD 2.09 % at tt, with Z over out of its window.
-- Attempt 2: tail at L = 4 um (480 um wide). THD 1.49 % at tt, kept.
-- Attempt 3: cascoded tail with a wider pair (120 um) and a higher CM reference. THD 1.09 % at tt, but the sensitive bandwidth fell to 63 MHz and the mirror error pushed vcm 80 mV above its reference.
-- Attempt 4: CMFB sensing the input common mode through two 100 kOhm resistors. THD rose to 2.41 % at tt and the CM loop had 12 degrees of margin at slow.
-- The committed circuit gives 1.71 % at tt, 4.76 % at slow and 0.80 % at fast. At slow the tail falls to 0.11 V at the signal extreme. The likely fix is a tail with a regulated or cascoded current in a core with more headroom, and this is the next work on the core.
+### THD of the overload range missed 1 % on the first core
+- The first core made 1.42 % HD2 at tt and 3.44 % at slow. The photocurrent is drawn from inp only, so the core's input common mode swings by I R_f / 2 and the tail node with it, and the pair itself ran from 0 to 110 mV of differential input with 1 + a_over of only 2.8.
+- Attempts on the first core: core current doubled (2.09 % at tt, Z over out of its window); tail at L = 4 um (1.49 %, kept); cascoded tail with a wider pair (1.09 %, sensitive bandwidth 63 MHz); CMFB sensing the input common mode (2.41 %, 12 degrees of CM margin at slow).
+- Fix, Revision 1: degenerated split tails, raised shunt load, CM reference raised to 0.80 V with wider loads, and a pair near weak inversion. Attempts on the new core, each run with the thd bench at tt and slow through a scratch copy of the channel:
+  1. One unit of R_S with the old pair and loads: core HD2 1.27 % at tt and 2.06 % at slow. The sources fell to 0.08 V at the slow extreme, so the tails left saturation.
+  2. Loads 100 um wide and the CM reference 60 mV higher: core HD2 0.17 % at tt and 0.41 % at slow, but at ss, 1.08 V and 85 C the loads ran out of V_SD and the CM loop lost control (vcm 57 mV under its reference).
+  3. Pair 120 um / 0.5 um (V_GS1 60 mV lower) with 160 um loads: core HD2 0.06 % at tt, 0.27 % at slow and 0.03 % at fast (kept).
+- With the post amplifier resized for both temperature ends, `make stages` (doc/records/stages.txt) gives a channel THD of 0.21 % at tt, 0.65 % at slow and 0.45 % at fast. The row `thd` is met.
 
-### Follower sinks at 1.08 V and 85 C (open)
-- The constant-gm bias makes every current proportional to T / R, so the post amplifier's load drop grows by about 19 % from 27 to 85 C. At ss, 1.08 V and 85 C the outn sink keeps only 0.11 V at the pulse extreme.
-- Widening the followers to 72 um lowered their V_GS and lifted the outn sink at slow from 0.10 to 0.17 V in the thd bench, which was not enough at 85 C. The own rows at that crossing stand open.
+### Hot low-supply THD and pulse error (open)
+- At 1.08 V and 85 C the channel gives 0.37 % (ss), 1.16 % (tt) and 2.37 % (ff) THD in `make stages`, and the pulse error is 3.72 dB at ff. The core itself stays under 0.45 % HD2. The post amplifier's load drop follows the PTAT bias to about 0.55 V when hot, while its input common mode, the core's output, stays near 0.8 V, so its pair falls to 0.11 V of V_DS at the extreme and the sensitive pulse compresses.
+- Attempt 1: the first post amplifier with the new core met all three hot low-supply THD cases (0.64 to 0.89 %), but gave 1.30 % at slow, where its pair is coldest.
+- Attempt 2: the post amplifier resized for both temperature ends (load 1.12 kOhm, pair 57.6 um / 0.18 um, 0.39 mA a side). The slow THD is 0.65 %, and the hot low-supply cases went to 1.16 % and 2.37 % (kept, because the locked row holds at every corner).
+- Attempt 3: a post amplifier mirror whose copy ratio falls when hot (diode at L = 1 um against tails at L = 2 um) met its own HD2 at every case (0.37 % at worst), but its gain fell from 5.95 dB at slow to 4.75 dB hot and the overload transimpedance kept only 0.10 dB of margin.
+- A CM reference from a diode stack instead of the replica resistor was tried for its temperature slope. It moved the reference by 0.23 V between ss and ff, which the tails cannot carry, so it was not built.
+- The rows `thd_hot_low` and `main_hot_low` stay pending. The likely fix is a post amplifier whose tail current does not follow the PTAT bias, with a gain set by a resistor ratio alone (a larger degeneration and a higher current).
+
+### Core output CM swing over 15 mV (open)
+- The photocurrent's common-mode half is drawn through R_f from the core's outputs, so the CM loop has to supply it. With a 16 um / 1 um error pair the core's output CM swung 29 mV p-p at full scale.
+- A 96 um / 0.5 um error pair and an error amplifier tail of 0.53 mA bring it to 16.0 to 16.5 mV p-p at the three corners (26 dB of CM loop gain) with 48 degrees of CM margin in the sensitive range.
+- A 64 um / 0.25 um pair (less gate capacitance on vcm) moved the crossover to 108 MHz and cut the margin to 41 degrees. A larger sense capacitor (215 fF) kept 48 degrees. The sensitive range's CM loop has its second pole at vcmfb near 100 MHz, which the 320 um of load gates set, so more CM gain at 1 MHz needs either a lower dominant pole at the outputs or a second gain stage. The row `core_cm_swing` stays pending.
+
+### Follower sinks at 1.08 V and 85 C
+- The constant-gm bias makes every current proportional to T / R, so the post amplifier's load drop grows by about 19 % from 27 to 85 C. With the first followers the outn sink kept only 0.11 V at ss, 1.08 V and 85 C.
+- Widening the followers to 72 um lifted slow from 0.10 to 0.17 V but not the hot case.
+- Fix: followers 250 um / 0.25 um (the lowest V_T of the kit's lengths, V_GS 0.21 to 0.30 V at 1.08 V and 85 C) and sinks 112 um / 2 um at 0.2 mA each. The sinks keep at least 0.20 V in the pulse bench at 1.08 V and 85 C, and the row `sink_hot_low` is met.
+- The post amplifier alone was run at the six cases with the core's full-scale output through 395 Ohm (`make postamp-alone`, doc/records/postamp_alone.txt, input CM 0.74 V). It meets 0.4 % HD2 at tt, slow and fast and misses at the three hot low-supply cases.
+
+## Crossings
+
+`make crossings` (doc/records/crossings.txt) runs the startup, idle, ac, stab, thd and pulse benches at four crossings beyond the sign-off corners, on the schematic. The misses stand in signoff/pending:
+- ff, 1.08 V, 85 C with res and cap bcs: Z sens 83.15 dBOhm and Z over 62.64 dBOhm, pulse error 3.72 dB, THD 1.46 %. The post amplifier compresses here, as in the hot low-supply rows.
+- ss, 1.32 V, -40 C with res and cap wcs: CMFB margin 44.2 degrees.
+- ff, 1.32 V, 85 C with res and cap wcs: the core's bias diode reads 299.3 mV against the 300 mV floor of its own window, with the bias running.
 
 ## Checks made once
 
