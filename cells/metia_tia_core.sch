@@ -152,31 +152,3 @@ C {lab_pin.sym} 780 960 0 0 {name=l78 lab=range}
 C {lab_pin.sym} 820 990 0 0 {name=l79 lab=rangeb}
 C {lab_pin.sym} 820 960 0 0 {name=l80 lab=vdd}
 T {range inverter} 760 1010 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1000 960 0 0 {name=Cw_inp model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1000 930 0 0 {name=l81 lab=inp}
-C {lab_pin.sym} 1000 990 0 0 {name=l82 lab=vss}
-T {wire inp} 960 1010 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1200 0 0 {name=Cw_inn model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 0 1170 0 0 {name=l83 lab=inn}
-C {lab_pin.sym} 0 1230 0 0 {name=l84 lab=vss}
-T {wire inn} -40 1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 200 1200 0 0 {name=Cw_outp model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 200 1170 0 0 {name=l85 lab=outp}
-C {lab_pin.sym} 200 1230 0 0 {name=l86 lab=vss}
-T {wire outp} 160 1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 400 1200 0 0 {name=Cw_outn model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 400 1170 0 0 {name=l87 lab=outn}
-C {lab_pin.sym} 400 1230 0 0 {name=l88 lab=vss}
-T {wire outn} 360 1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 600 1200 0 0 {name=Cw_tail model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 600 1170 0 0 {name=l89 lab=tail}
-C {lab_pin.sym} 600 1230 0 0 {name=l90 lab=vss}
-T {wire tail} 560 1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 800 1200 0 0 {name=Cw_vcm model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 800 1170 0 0 {name=l91 lab=vcm}
-C {lab_pin.sym} 800 1230 0 0 {name=l92 lab=vss}
-T {wire vcm} 760 1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1000 1200 0 0 {name=Cw_vcmfb model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1000 1170 0 0 {name=l93 lab=vcmfb}
-C {lab_pin.sym} 1000 1230 0 0 {name=l94 lab=vss}
-T {wire vcmfb} 960 1250 0 0 0.2 0.2 {}
