@@ -1,8 +1,10 @@
 # MOS DEVICES
-# Sizes in um. W is the total width of the instance, x the centre and y the bottom of its guard
-# ring. The cell is mirror-symmetric about x = 0 with the p side on the left. Options: drain and
-# source (strap height as a fraction of the finger), gate (top or bottom row), tie (ring tie on the
-# left or right edge, at a height or on the drain or source strap), flip (mirrored left to right).
+# name, model, drain, gate, source, bulk, W, L, fingers, x, y, options. Sizes are in um. W is the
+# total width of the instance, x the centre and y the bottom of its guard ring. The cell is
+# mirror-symmetric about x = 0 with the p side on the left. The instances of one schematic device
+# (M1a and M1b make M1) abut and share their guard rings. Options: drain and source (strap height as
+# a fraction of the finger), gate (top or bottom row), tie (a ring tie on the left or right edge, at
+# a height or on the drain or source strap), flip (mirrored left to right).
 set mos_table {
     M0a  sg13_lv_nmos tail   ib     vss  vss  120 4    6  -13.65   0.00 {tie {left 11.0}}
     M0b  sg13_lv_nmos tail   ib     vss  vss  120 4    6   13.65   0.00 {}
@@ -26,19 +28,21 @@ set mos_table {
 
 # RPPD UNIT ARRAY
 # One row of units, left to right: unit, net on its top contact, net on its bottom contact.
-# A unit with vss on both contacts is a dummy.
+# A unit with vss on both contacts is a dummy. Each p unit faces its n partner across the centre,
+# so the wiring is mirror-symmetric, and the strings interleave so that the centroids of matched
+# strings lie within half a unit pitch of the centre.
 set unit_width 1.0
 set unit_length 3.6
 set array_x 0.0
-set array_y 67.0
+set array_y 68.0
 set unit_table {
     dummy1   vss    vss
     Rop_1    outp   ap
-    Ron_1    outn   an
+    Ron_0    outn   an
     Rxp_1    xp     sxp
-    Rxn_1    xn     sxn
-    Rxp3_1   yp     zp
+    Rxn_0    yn     sxn
     Rxn3_1   yn     zn
+    Rxp3_0   inp    zp
     Rfp_12   outp   fsp11
     Rfn_0    fsn0   inn
     Rfn_1    fsn0   fsn1
@@ -47,33 +51,40 @@ set unit_table {
     Rfn_2    fsn2   fsn1
     Rfn_3    fsn2   fsn3
     Rfp_9    fsp8   fsp9
-    Rfp_8    fsp8   fsp7
     Rfn_4    fsn4   fsn3
+    Rfp_8    fsp8   fsp7
     Rfn_5    fsn4   fsn5
     Rfp_7    fsp6   fsp7
-    Rxp2     yp     inp
-    Rfn_6    fsn6   fsn5
     Rfp_6    fsp6   fsp5
+    Rxp2     yp     inp
     Rxn2     yn     inn
-    Rfp_5    fsp4   fsp5
+    Rfn_6    fsn6   fsn5
     Rfn_7    fsn6   fsn7
+    Rfp_5    fsp4   fsp5
     Rfn_8    fsn8   fsn7
     Rfp_4    fsp4   fsp3
-    Rfp_3    fsp2   fsp3
     Rfn_9    fsn8   fsn9
-    Rfn_10   fsn10  fsn9
+    Rfp_3    fsp2   fsp3
     Rfp_2    fsp2   fsp1
-    Rfp_1    fsp0   fsp1
+    Rfn_10   fsn10  fsn9
     Rfn_11   fsn10  fsn11
-    Rfn_12   outn   fsn11
+    Rfp_1    fsp0   fsp1
     Rfp_0    fsp0   inp
+    Rfn_12   outn   fsn11
     Rxn3_0   inn    zn
-    Rxp3_0   inp    zp
-    Rxn_0    yn     sxn
+    Rxp3_1   yp     zp
     Rxp_0    yp     sxp
-    Ron_0    outn   an
+    Rxn_1    xn     sxn
     Rop_0    outp   ap
+    Ron_1    outn   an
     dummy2   vss    vss
+}
+
+# Tracks of the nets that run out to spines, from the units outwards, one track each; a dash leaves
+# a track empty between an input and the other nets
+set track_order {
+    top     {inp inn - xp outp outn xn}
+    bottom  {ap - inp inn - an}
 }
 
 # Matched strings whose centroids are reported; a unit belongs to the string named before its last underscore
@@ -82,10 +93,11 @@ set matched {
 }
 
 # BENT RESISTORS
-# name, net and metal2 drop of its first and second contact, w, l, x (centre), y (bottom of ring)
+# name, net and metal2 drop of its first and second contact, w, l, x (centre), y (bottom of ring).
+# The matched pair abuts, both in one orientation.
 set bent_table {
-    Rlp  outp 1.0  vcm  0.0  0.5 29  -37.0  67.0
-    Rln  vcm  0.0  outn 1.0  0.5 29   37.0  67.0
+    Rlp  outp 1.0  vcm  2.0  0.5 29  -36.4  57.49
+    Rln  vcm  2.0  outn 0.0  0.5 29  -33.8  57.49
 }
 
 # MIM CAPACITORS
@@ -206,6 +218,17 @@ proc join_spine {net y xa xb} {
     hwire $net $y [expr {min($xa, $xb, $spine - $cut)}] [expr {max($xa, $xb, $spine + $cut)}]
     via via3 $net $spine $y
     dict lappend spine_ends "$net $spine" $y
+}
+
+# whether an interval keeps clear of those already on a track
+proc fits {spans low high} {
+    foreach span $spans {
+        lassign $span start end
+        if {$start < $high + 0.6 && $low < $end + 0.6} {
+            return 0
+        }
+    }
+    return 1
 }
 
 proc move_instance {name x y} {
@@ -375,45 +398,77 @@ foreach {unit top bottom} $unit_table {
     incr index
 }
 
-# Pack each side's nets onto tracks in left-edge order: the string nodes first, nearest the units,
-# then the nets that run out to a spine.
+# Pack each side's nets onto tracks. The string nodes go first, in left-edge order, and the tracks
+# of the shortest come nearest the units. The nets that run out to a spine follow in the order of
+# track_order, which keeps each input's track away from the other side's output.
 foreach side {top bottom} {
     set spans {}
     foreach item [dict get $tracks $side] {
         lassign $item net x
         dict lappend spans $net $x
     }
-    set intervals {}
+    set inner {}
+    set outer {}
     dict for {net xs} $spans {
         set low [expr {[tcl::mathfunc::min {*}$xs] - $pad / 2.0}]
         set high [expr {[tcl::mathfunc::max {*}$xs] + $pad / 2.0}]
-        set external [dict exists $spine_table $net]
-        if {$external} {
+        if {[dict exists $spine_table $net]} {
             foreach spine [dict get $spine_table $net] {
                 set low [expr {min($low, $spine)}]
                 set high [expr {max($high, $spine)}]
             }
-        } elseif {[dict exists $sides $net] && [dict get $sides $net] ne $side} {
-            error "array net $net is on both sides of the units but has no spine to join them"
+            set order [dict get $track_order $side]
+            set rank [lsearch -exact $order $net]
+            lappend outer [list $net $low $high [expr {$rank < 0 ? [llength $order] : $rank}]]
+        } else {
+            if {[dict exists $sides $net] && [dict get $sides $net] ne $side} {
+                error "array net $net is on both sides of the units but has no spine to join them"
+            }
+            lappend inner [list $net $low $high]
         }
         dict set sides $net $side
-        lappend intervals [list $net $low $high $external]
     }
-    set ends {}
+
+    set taken {}
     set row {}
-    foreach interval [lsort -integer -index 3 [lsort -real -index 1 $intervals]] {
+    foreach interval [lsort -real -index 1 $inner] {
         lassign $interval net low high
         set slot 0
-        while {$slot < [llength $ends] && [lindex $ends $slot] > $low - 0.6} {
+        while {[dict exists $taken $slot] && ![fits [dict get $taken $slot] $low $high]} {
             incr slot
         }
-        if {$slot == [llength $ends]} {
-            lappend ends $high
-        } else {
-            lset ends $slot $high
-        }
+        dict lappend taken $slot [list $low $high]
         dict set row $net $slot
     }
+    set longest {}
+    set renumbered {}
+    dict for {slot items} $taken {
+        lappend longest [list $slot [tcl::mathfunc::max {*}[lmap span $items {expr {[lindex $span 1] - [lindex $span 0]}}]]]
+    }
+    set rank 0
+    foreach item [lsort -real -index 1 $longest] {
+        dict set renumbered [lindex $item 0] $rank
+        incr rank
+    }
+    dict for {net slot} $row {
+        dict set row $net [dict get $renumbered $slot]
+    }
+
+    # a dash in track_order counts as a track only between two nets that are there
+    set slot [dict size $taken]
+    set previous -1
+    foreach interval [lsort -integer -index 3 $outer] {
+        lassign $interval net low high rank
+        set order [dict get $track_order $side]
+        if {$previous >= 0 && "-" in [lrange $order [expr {$previous + 1}] [expr {$rank - 1}]]} {
+            incr slot
+        }
+        dict lappend taken $slot [list $low $high]
+        dict set row $net $slot
+        incr slot
+        set previous $rank
+    }
+    set intervals [concat $inner $outer]
     foreach interval $intervals {
         lassign $interval net low high
         set slot [dict get $row $net]
@@ -435,7 +490,7 @@ foreach side {top bottom} {
             }
         }
     }
-    puts "array: [llength $ends] tracks on the $side"
+    puts "array: [expr {$slot}] tracks on the $side"
 }
 
 # centroid of each matched pair of strings, in unit pitches from the array centre
@@ -530,7 +585,7 @@ foreach net $ports {
     label $net c m4
 }
 
-# SHORT CHECK
+# SPACING CHECK
 # Shapes of different nets on one layer must not touch or come closer than the spacing rule,
 # and shapes of one net must touch or keep that spacing (a notch is a DRC error too).
 set errors 0

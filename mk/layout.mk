@@ -19,3 +19,6 @@ layout-png: doc/metia_tia_core_layout.png
 
 doc/metia_tia_core_layout.png: $(LAYOUT_GDS) tools/layout_png.py
 	$(PYTHON_KLAYOUT) tools/layout_png.py $(LAYOUT_GDS) $@
+
+# the core's configuration judges the drawn layout
+signoff: layout
