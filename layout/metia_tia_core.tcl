@@ -165,7 +165,7 @@ proc rect {layer x0 y0 x1 y1} {
     paint $layer
 }
 
-# Every top-cell metal shape is kept with its net for the short check at the end.
+# Every top-cell metal shape is kept with its net for the spacing check at the end.
 set shapes {}
 
 proc metal {layer net x0 y0 x1 y1} {
@@ -614,6 +614,7 @@ for {set i 0} {$i < $count} {incr i} {
 
 select top cell
 puts "size: [box values]"
+# the rppd EXTBlock layer is added to this GDS after Magic
 gds write build/layout/metia_tia_core_magic.gds
 if {$errors} {
     puts "layout: $errors shapes too close to others"

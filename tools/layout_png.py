@@ -1,12 +1,10 @@
 """Generate doc/metia_tia_core_layout.png, a small picture of the drawn TIA core, from its GDS.
 
-Usage: python3 tools/layout_png.py build/layout/metia_tia_core.gds doc/metia_tia_core_layout.png
-It needs the klayout Python module and the IHP SG13G2 layer properties under $PDK_ROOT.
+make layout-png runs it with the GDS and the picture as its two arguments.
 """
 import os
 import sys
 
-import klayout.db as db
 import klayout.lay as lay
 
 # drawn layers shown in the picture, as (layer, datatype)
