@@ -168,35 +168,3 @@ C {lab_pin.sym} 220 1230 0 0 {name=l87 lab=rangeb}
 C {lab_pin.sym} 180 1200 0 0 {name=l88 lab=range}
 C {lab_pin.sym} 220 1170 0 0 {name=l89 lab=vdd}
 C {lab_pin.sym} 220 1200 0 0 {name=l90 lab=vdd}
-C {sg13g2_pr/cap_cpara.sym} 400 1200 0 0 {name=Cw_inp model=cparasitic C=20f spiceprefix=X}
-T {wire inp} 360 1250 0 0 0.2 0.2 {}
-C {lab_pin.sym} 400 1170 0 0 {name=l91 lab=inp}
-C {lab_pin.sym} 400 1230 0 0 {name=l92 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 600 1200 0 0 {name=Cw_inn model=cparasitic C=20f spiceprefix=X}
-T {wire inn} 560 1250 0 0 0.2 0.2 {}
-C {lab_pin.sym} 600 1170 0 0 {name=l93 lab=inn}
-C {lab_pin.sym} 600 1230 0 0 {name=l94 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 800 1200 0 0 {name=Cw_outp model=cparasitic C=15f spiceprefix=X}
-T {wire outp} 760 1250 0 0 0.2 0.2 {}
-C {lab_pin.sym} 800 1170 0 0 {name=l95 lab=outp}
-C {lab_pin.sym} 800 1230 0 0 {name=l96 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1000 1200 0 0 {name=Cw_outn model=cparasitic C=15f spiceprefix=X}
-T {wire outn} 960 1250 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1000 1170 0 0 {name=l97 lab=outn}
-C {lab_pin.sym} 1000 1230 0 0 {name=l98 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 0 1440 0 0 {name=Cw_sp model=cparasitic C=10f spiceprefix=X}
-T {wire sp} -40 1490 0 0 0.2 0.2 {}
-C {lab_pin.sym} 0 1410 0 0 {name=l99 lab=sp}
-C {lab_pin.sym} 0 1470 0 0 {name=l100 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 200 1440 0 0 {name=Cw_sn model=cparasitic C=10f spiceprefix=X}
-T {wire sn} 160 1490 0 0 0.2 0.2 {}
-C {lab_pin.sym} 200 1410 0 0 {name=l101 lab=sn}
-C {lab_pin.sym} 200 1470 0 0 {name=l102 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 400 1440 0 0 {name=Cw_vcm model=cparasitic C=5f spiceprefix=X}
-T {wire vcm} 360 1490 0 0 0.2 0.2 {}
-C {lab_pin.sym} 400 1410 0 0 {name=l103 lab=vcm}
-C {lab_pin.sym} 400 1470 0 0 {name=l104 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 600 1440 0 0 {name=Cw_vcmfb model=cparasitic C=10f spiceprefix=X}
-T {wire vcmfb} 560 1490 0 0 0.2 0.2 {}
-C {lab_pin.sym} 600 1410 0 0 {name=l105 lab=vcmfb}
-C {lab_pin.sym} 600 1470 0 0 {name=l106 lab=vss}
