@@ -12,9 +12,9 @@ xload_core load_core load_core 0 0 sg13_lv_nmos w=16u l=4u ng=1
 vcmfb ib_cmfb load_cmfb 0
 xload_cmfb load_cmfb load_cmfb 0 0 sg13_lv_nmos w=4u l=2u ng=1
 vpa ib_pa load_pa 0
-xload_pa load_pa load_pa 0 0 sg13_lv_nmos w=8u l=2u ng=1
+xload_pa load_pa load_pa 0 0 sg13_lv_nmos w=12u l=2u ng=1
 vbuf ib_buf load_buf 0
-xload_buf load_buf load_buf 0 0 sg13_lv_nmos w=4u l=0.5u ng=1
+xload_buf load_buf load_buf 0 0 sg13_lv_nmos w=8u l=1u ng=1
 
 * The residual is read across the cell's sense resistor. A replica of the same
 * geometry carrying 1 uA calibrates it at the running corner and temperature.
