@@ -3,8 +3,9 @@ metia postamp alone: core full-scale overload output at 1 MHz into the post ampl
 .include ../build/netlist/metia_postamp.spice
 .include ../build/netlist/metia_outbuf.spice
 
-* zcore is the core's differential output impedance in the overload range, at 1 MHz with 50 uA of photocurrent at tt
-.param vcm=0.74 vdc=59m vpeak=59m zcore=395
+* zcore is the core's differential output impedance in the overload range, at 1 MHz with 50 uA of photocurrent at tt.
+* vcm is set per case by make postamp-alone.
+.param vdc=59m vpeak=59m zcore=395
 
 vdd vdd 0 {vdd}
 
@@ -44,6 +45,7 @@ let gain_db = 20*log10(out_a1/in_a1)
 
 * OPERATING POINT
 let load_drop_v = mean(v(vdd)) - mean(v(pop) + v(pon))/2
+let load_drop_min_v = vecmin(v(vdd) - (v(pop) + v(pon))/2 - abs(v(pop) - v(pon))/2)
 let follower_vgs_v = mean(v(pop) - v(outp) + v(pon) - v(outn))/2
 let tail_p = vecmin(v(xpa.sp))
 let tail_n = vecmin(v(xpa.sn))
@@ -54,6 +56,6 @@ let pair_vds_min_v = (pair_p + pair_n - abs(pair_p - pair_n))/2
 let sink_p = vecmin(v(outp))
 let sink_n = vecmin(v(outn))
 let sink_vds_min_v = (sink_p + sink_n - abs(sink_p - sink_n))/2
-print hd2_pct hd3_pct gain_db load_drop_v pair_vds_min_v tail_vds_min_v follower_vgs_v sink_vds_min_v
+print hd2_pct hd3_pct gain_db load_drop_v load_drop_min_v pair_vds_min_v tail_vds_min_v follower_vgs_v sink_vds_min_v
 .endc
 .end

@@ -14,11 +14,11 @@ C {iopin.sym} -700 -220 0 0 {name=p7 lab=ib}
 C {sg13g2_pr/rppd.sym} 0 -250 0 0 {name=RD1 w=4e-6 l=17.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -280 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 0 -220 0 0 {name=l2 lab=outn}
-T {load 1.12k, 0.31 V drop at -40 C for HD2, w 4u for matching} 30 -260 0 0 0.25 0.25 {}
+T {load 1.12k, I R_D of 0.31 V at -40 C for HD2, w 4u for matching} 30 -260 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 400 -250 0 0 {name=RD2 w=4e-6 l=17.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 -280 0 0 {name=l3 lab=vdd}
 C {lab_pin.sym} 400 -220 0 0 {name=l4 lab=outp}
-T {load 1.12k, 0.31 V drop at -40 C for HD2, w 4u for matching} 430 -260 0 0 0.25 0.25 {}
+T {load 1.12k, I R_D of 0.31 V at -40 C for HD2, w 4u for matching} 430 -260 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.18u w=57.6u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l5 lab=outn}
 C {lab_pin.sym} -20 0 0 0 {name=l6 lab=inp}
@@ -34,7 +34,7 @@ T {gm/Id 14 at 0.39 mA, L 0.18u for V_DS when hot, tails still saturated} 440 -1
 C {sg13g2_pr/rppd.sym} 200 120 0 0 {name=RS w=4e-6 l=8.84e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 90 0 0 {name=l13 lab=sp}
 C {lab_pin.sym} 200 150 0 0 {name=l14 lab=sn}
-T {575 Ohm sets 5.75 dB, gm RS/2 = 1.6 at tt} 230 110 0 0 0.25 0.25 {}
+T {575 Ohm sets 5.7 dB with the loads} 230 110 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 250 0 0 {name=M3 l=2u w=240u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 220 0 0 {name=l15 lab=sp}
 C {lab_pin.sym} -20 250 0 0 {name=l16 lab=ib}
@@ -85,3 +85,28 @@ C {lab_pin.sym} 1300 20 0 0 {name=l43 lab=ib}
 C {lab_pin.sym} 1300 80 0 0 {name=l44 lab=vss}
 T {wiring estimate} 1100 110 0 0 0.2 0.2 {}
 T {inp drives M1, whose drain is outn, so (outp - outn) / (inp - inn) = +2 without crossing} -700 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -500 0 0 {name=MP1 l=1u w=175u ng=14 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -530 0 0 {name=l45 lab=vdd}
+C {lab_pin.sym} -20 -500 0 0 {name=l46 lab=pb}
+C {lab_pin.sym} 20 -470 0 0 {name=l47 lab=outn}
+C {lab_pin.sym} 20 -500 0 0 {name=l48 lab=vdd}
+T {bleed, 3.5 times MP3: 38 uA at slow, 0.12 mA at tt, 0.22 mA hot; wide for 0.15 V of V_SD at slow} 30 -510 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -500 0 0 {name=MP2 l=1u w=175u ng=14 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 -530 0 0 {name=l49 lab=vdd}
+C {lab_pin.sym} 380 -500 0 0 {name=l50 lab=pb}
+C {lab_pin.sym} 420 -470 0 0 {name=l51 lab=outp}
+C {lab_pin.sym} 420 -500 0 0 {name=l52 lab=vdd}
+T {bleed, matches MP1, L 1u for matching and r_o} 430 -510 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 -500 0 0 {name=MP3 l=1u w=50u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -380 -530 0 0 {name=l53 lab=vdd}
+C {lab_pin.sym} -420 -500 0 0 {name=l54 lab=pb}
+C {lab_pin.sym} -380 -470 0 0 {name=l55 lab=pb}
+C {lab_pin.sym} -380 -500 0 0 {name=l56 lab=vdd}
+T {bleed diode, four fingers of MP1} -360 -510 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 500 0 0 {name=M6 l=0.5u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -380 470 0 0 {name=l57 lab=pb}
+C {lab_pin.sym} -420 500 0 0 {name=l58 lab=ib}
+C {lab_pin.sym} -380 530 0 0 {name=l59 lab=vss}
+C {lab_pin.sym} -380 500 0 0 {name=l60 lab=vss}
+T {bleed reference, L 0.5u against 2u in M5, so its share of the tail rises from 15 % at -40 C to 40 % hot} -360 490 0 0 0.25 0.25 {}
+T {MP1 and MP2 carry part of the pair current, so the loads drop less when hot and the pair keeps its V_DS at 1.08 V. The gain stays set by RD and RS.} -700 -650 0 0 0.2 0.2 {}
