@@ -49,13 +49,13 @@ C {lab_pin.sym} -20 240 0 0 {name=l24 lab=ib}
 C {lab_pin.sym} 20 270 0 0 {name=l25 lab=vss}
 C {lab_pin.sym} 20 240 0 0 {name=l26 lab=vss}
 T {error amp tail: 0.53 mA, for the gm of M8} -40 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 240 0 0 {name=M5 l=0.5u w=96u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 240 0 0 {name=M5 l=0.5u w=288u ng=36 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 210 0 0 {name=l27 lab=d5}
 C {lab_pin.sym} 180 240 0 0 {name=l28 lab=vcm}
 C {lab_pin.sym} 220 270 0 0 {name=l29 lab=ct}
 C {lab_pin.sym} 220 240 0 0 {name=l30 lab=vss}
-T {error pair, vcm side: wide for gm, CM loop near 27 dB} 160 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 240 0 0 {name=M6 l=0.5u w=96u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {error pair, vcm side: wide, its gate capacitance against the sense capacitors rolls the CM loop off above 1 MHz} 160 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 240 0 0 {name=M6 l=0.5u w=288u ng=36 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 210 0 0 {name=l31 lab=vcmfb}
 C {lab_pin.sym} 380 240 0 0 {name=l32 lab=vref}
 C {lab_pin.sym} 420 270 0 0 {name=l33 lab=ct}

@@ -64,13 +64,15 @@ Both ranges keep more than 0.5 dB inside their windows at every corner on the sc
   3. Pair 120 um / 0.5 um (V_GS1 60 mV lower) with 160 um loads: core HD2 0.06 % at tt, 0.27 % at slow and 0.03 % at fast (kept).
 - With the post amplifier resized for both temperature ends, `make stages` (doc/records/stages.txt) gives a channel THD of 0.21 % at tt, 0.65 % at slow and 0.45 % at fast. The row `thd` is met.
 
-### Hot low-supply THD and pulse error (open)
-- At 1.08 V and 85 C the channel gives 0.37 % (ss), 1.16 % (tt) and 2.37 % (ff) THD in `make stages`, and the pulse error is 3.72 dB at ff. The core itself stays under 0.45 % HD2. The post amplifier's load drop follows the PTAT bias to about 0.55 V when hot, while its input common mode, the core's output, stays near 0.8 V, so its pair falls to 0.11 V of V_DS at the extreme and the sensitive pulse compresses.
-- Attempt 1: the first post amplifier with the new core met all three hot low-supply THD cases (0.64 to 0.89 %), but gave 1.30 % at slow, where its pair is coldest.
-- Attempt 2: the post amplifier resized for both temperature ends (load 1.12 kOhm, pair 57.6 um / 0.18 um, 0.39 mA a side). The slow THD is 0.65 %, and the hot low-supply cases went to 1.16 % and 2.37 % (kept, because the locked row holds at every corner).
-- Attempt 3: a post amplifier mirror whose copy ratio falls when hot (diode at L = 1 um against tails at L = 2 um) met its own HD2 at every case (0.37 % at worst), but its gain fell from 5.95 dB at slow to 4.75 dB hot and the overload transimpedance kept only 0.10 dB of margin.
-- A CM reference from a diode stack instead of the replica resistor was tried for its temperature slope. It moved the reference by 0.23 V between ss and ff, which the tails cannot carry, so it was not built.
-- The rows `thd_hot_low` and `main_hot_low` stay pending. The likely fix is a post amplifier whose tail current does not follow the PTAT bias, with a gain set by a resistor ratio alone (a larger degeneration and a higher current).
+### Hot low-supply THD and pulse error
+- With the first resized post amplifier the channel gave 0.37 % (ss), 1.16 % (tt) and 2.37 % (ff) THD at 1.08 V and 85 C, and a pulse error of 3.72 dB at ff. The core itself stays under 0.45 % HD2 there. The post amplifier's load drop follows the PTAT bias to about 0.55 V when hot, while its input common mode, the core's output, stays near 0.8 V, so its pair fell to 0.11 V of V_DS at the extreme and the sensitive pulse compressed.
+- Attempt 1: the first post amplifier with the new core met the three hot low-supply THD cases (0.64 to 0.89 %), but gave 1.30 % at slow, where its pair is coldest.
+- Attempt 2: the post amplifier resized for both temperature ends (load 1.12 kOhm, pair 57.6 um / 0.18 um, 0.39 mA a side). 0.65 % at slow, but the hot low-supply cases above.
+- Attempt 3: a post amplifier mirror whose copy ratio falls when hot (diode at L = 1 um against tails at L = 2 um) met its own HD2 everywhere (0.37 % at worst), but its gain fell from 5.95 dB at slow to 4.75 dB hot and zt_over kept only 0.10 dB of margin.
+- Attempt 4: rhigh loads and R_S (TC1 -2300 ppm/K) flattened the load drop (0.31 V cold, 0.30 to 0.38 V hot), but with only 0.155 V for I R_S / 2 plus V_eff at gain 2, the pair's 1 / g_m is two thirds of the degeneration and follows the rppd bias, while R_S follows rhigh. The gain ran from 4.83 to 7.55 dB and zt_sens left its window at slow (88.89 dBOhm).
+- Attempt 5: a PMOS bleed into each load (MP1, MP2) that carries part of the pair current, with a PTAT current. It keeps the hot/cold drop ratio, so 0.45 % at slow and 1.12 % at ff hot.
+- Fix (kept): the bleed's reference comes from an NMOS copy at L = 0.5 um of the 2 um bias diode (M6). Its current rises much faster than the PTAT bias, so the bleed carries about 15 % of the tail current at ss and -40 C and about 40 % at 85 C. The pair still sees 0.31 V of I R_D at slow, and the gain is still set by R_D, R_S and the pair. R_S was then lowered by 3 % to centre the gain at ff, 1.08 V. The rows `thd_hot_low`, `main_hot_low` and `sink_hot_low` are met (0.15 to 0.20 %, at most 1.87 dB, at least 0.29 V).
+- The bleed depends on the kit's threshold against length near 0.5 um. The sf and fs corners have not been run.
 
 ### Core output CM swing over 15 mV (open)
 - The photocurrent's common-mode half is drawn through R_f from the core's outputs, so the CM loop has to supply it. With a 16 um / 1 um error pair the core's output CM swung 29 mV p-p at full scale.
@@ -81,7 +83,7 @@ Both ranges keep more than 0.5 dB inside their windows at every corner on the sc
 - The constant-gm bias makes every current proportional to T / R, so the post amplifier's load drop grows by about 19 % from 27 to 85 C. With the first followers the outn sink kept only 0.11 V at ss, 1.08 V and 85 C.
 - Widening the followers to 72 um lifted slow from 0.10 to 0.17 V but not the hot case.
 - Fix: followers 250 um / 0.25 um (the lowest V_T of the kit's lengths, V_GS 0.21 to 0.30 V at 1.08 V and 85 C) and sinks 112 um / 2 um at 0.2 mA each. The sinks keep at least 0.20 V in the pulse bench at 1.08 V and 85 C, and the row `sink_hot_low` is met.
-- The post amplifier alone was run at the six cases with the core's full-scale output through 395 Ohm (`make postamp-alone`, doc/records/postamp_alone.txt, input CM 0.74 V). It meets 0.4 % HD2 at tt, slow and fast and misses at the three hot low-supply cases.
+- The post amplifier alone is run at the six cases with the core's full-scale output through 395 Ohm, at the core's own output common mode for each case (`make postamp-alone`, doc/records/postamp_alone.txt).
 
 ## Crossings
 
