@@ -82,9 +82,8 @@ another command is named, and every figure quoted here comes from the schematic.
        corner covers, and the follower sinks lose their headroom.
      - high
      - The case holds. Own rows at 1.08 V and 85 C for each process corner were added. The followers
-       were widened and the sinks now keep 0.20 V there, but the post amplifier compresses when hot, so
-       ``main_hot_low`` and ``thd_hot_low`` stay open (DR12).
-     - Own rows ``sink_hot_low``, ``main_hot_low`` (open) and ``thd_hot_low`` (open).
+       were widened and the post amplifier got a bleed that holds its load drop when hot (DR12).
+     - Own rows ``sink_hot_low``, ``main_hot_low`` and ``thd_hot_low``.
    * - R2
      - The transimpedance and bandwidth rows can pass on the schematic core while the extracted core,
        which binds them, has more feedback capacitance.
@@ -110,8 +109,7 @@ another command is named, and every figure quoted here comes from the schematic.
      - Revision 1 as planned: one rppd unit between the split tails' sources (D of 3.6), shorted by an
        NMOS switch in the sensitive range, RL over raised to 3 units a side, CM reference raised to
        0.80 V. The post amplifier was resized for both temperature ends. Channel THD 0.21 % at tt,
-       0.65 % at slow, 0.45 % at fast. At 1.08 V and 85 C the post amplifier compresses, and
-       ``thd_hot_low`` stays open at tt and ff with three attempts in the design notes.
+       0.72 % at slow, 0.26 % at fast, and 0.15 to 0.20 % at 1.08 V and 85 C.
      - Rows ``thd`` and ``thd_hot_low``. ``make stages`` prints each stage's HD2 and HD3 at tt, slow,
        fast and 1.08 V / 85 C for each process corner.
    * - R5
@@ -126,10 +124,10 @@ another command is named, and every figure quoted here comes from the schematic.
      - The CMFB loop gain of about 13 dB let the core's output CM swing 43 mV p-p at full scale, which
        adds to the tail's swing.
      - medium
-     - Error pair 96 um / 0.5 um with a 0.53 mA tail: 26 dB of CM loop gain, 16.0 to 16.5 mV p-p at the
-       three corners with 48 degrees of CM margin. The 15 mV aim is not met and the row is open; the
-       attempts are in the design notes.
-     - Own row ``core_cm_swing`` from the thd bench (open). Row ``pm_cmfb`` at every corner.
+     - Error pair 288 um / 0.5 um with a 0.53 mA tail. The swing is 12.4 to 12.8 mV p-p at the three
+       corners, and the CM margin is 58 degrees.
+     - Own row ``core_cm_swing`` from the thd bench. Row ``pm_cmfb`` at every corner, and the CMFB
+       margin at ss, 1.32 V, -40 C in ``make crossings``.
    * - R7
      - Margins for extraction were thin. zt_over at slow sat 0.23 dB inside its window and main at
        slow 0.24 dB.
@@ -163,16 +161,18 @@ another command is named, and every figure quoted here comes from the schematic.
      - 25 dB of CM loop gain at 1 MHz leaves more than 10 mV p-p of output CM swing, and an error
        amplifier dominant pole would cut the margin to about 48 degrees.
      - medium
-     - The output CM node stays the dominant pole. The vcmfb pole near 100 MHz, set by the load gates,
-       limits the crossover in the sensitive range, and the margin is 48 degrees there (64 to 72
-       degrees in the overload range).
-     - Own row ``core_cm_swing`` (open) and row ``pm_cmfb`` at every corner.
+     - The output CM node stays the dominant pole. The error pair's gate capacitance against the sense
+       capacitors rolls the loop off above a few MHz, so the crossover stays below the vcmfb pole
+       (near 100 MHz, set by the load gates). Swing 12.4 to 12.8 mV p-p, margin 58 degrees.
+     - Own row ``core_cm_swing`` and row ``pm_cmfb`` at every corner.
    * - DR12
      - Under the constant-gm bias the post amplifier's HD2 grows toward -40 C, and its load drop toward
-       85 C squeezes the followers.
+       85 C squeezes its pair and the followers.
      - medium
-     - Post amplifier load 1.12 kOhm (0.31 V drop at -40 C), followers 250 um / 0.25 um. Alone with
-       the core's full-scale output through 395 Ohm it makes 0.16 % at tt, 0.30 % at slow and 0.21 %
-       at fast, and misses at 1.08 V and 85 C (0.48 to 3.2 %). The follower sinks keep 0.20 V there.
-     - ``make postamp-alone`` (doc/records/postamp_alone.txt). Rows ``thd``, ``thd_hot_low`` (open)
-       and ``sink_hot_low``.
+     - Post amplifier load 1.12 kOhm (0.31 V drop at -40 C), and a PMOS bleed into each load whose
+       current rises faster than the bias when hot, so the drop stays near 0.33 V at 1.08 V and 85 C.
+       Followers 250 um / 0.25 um. Alone with the core's full-scale output it makes 0.21 % at tt,
+       0.33 % at slow and 0.37 % at fast, and 0.51 % at ff, 1.08 V, 85 C (open in that record). In the
+       channel the hot low-supply THD is 0.15 to 0.20 %.
+     - ``make postamp-alone`` (doc/records/postamp_alone.txt). Rows ``thd``, ``thd_hot_low``,
+       ``main_hot_low`` and ``sink_hot_low``.

@@ -20,7 +20,7 @@ The core follows Revision 1 of the plan. Its pair has two matched tails with one
 | R_f, overload branch | PMOS switch (90 um) then 2 units plus 0.83 kOhm (1 unit across 5) | Z_core 1.18 kOhm, step 20.07 dB at tt |
 | RL, overload | 3 units in series on each side, PMOS switch (40 um) between the centre nodes | R_o,over raised by about D |
 | Cf | 10 fF sensitive, 60 fF switched with the overload branch | unchanged |
-| CMFB | replica 8 um / 0.5 um over 22 kOhm, error pair 96 um / 0.5 um, diodes 120 um / 1 um at 0.27 mA each | CM reference 0.80 V at tt, CM loop gain 26 dB |
+| CMFB | replica 8 um / 0.5 um over 22 kOhm, error pair 288 um / 0.5 um, diodes 120 um / 1 um at 0.27 mA each | CM reference 0.80 V at tt |
 
 The switch record (`make switches`, doc/records/switches.txt) gives -2.05 % at tt and -3.36 % at slow on Z_core over with all three overload switches shorted. The R_f switch alone is -2.90 % at slow, inside its 3 % budget, and the RL switch is -0.48 %. The source switch is off in the overload range and is checked in the sensitive range instead, by an operating-point run of the channel at tt, slow and fast (R_on 13.0, 16.5 and 11.0 Ohm against 1 / g_m1 of 191, 205 and 179 Ohm).
 
@@ -74,10 +74,10 @@ Both ranges keep more than 0.5 dB inside their windows at every corner on the sc
 - Fix (kept): the bleed's reference comes from an NMOS copy at L = 0.5 um of the 2 um bias diode (M6). Its current rises much faster than the PTAT bias, so the bleed carries about 15 % of the tail current at ss and -40 C and about 40 % at 85 C. The pair still sees 0.31 V of I R_D at slow, and the gain is still set by R_D, R_S and the pair. R_S was then lowered by 3 % to centre the gain at ff, 1.08 V. The rows `thd_hot_low`, `main_hot_low` and `sink_hot_low` are met (0.15 to 0.20 %, at most 1.87 dB, at least 0.29 V).
 - The bleed depends on the kit's threshold against length near 0.5 um. The sf and fs corners have not been run.
 
-### Core output CM swing over 15 mV (open)
+### Core output CM swing over 15 mV
 - The photocurrent's common-mode half is drawn through R_f from the core's outputs, so the CM loop has to supply it. With a 16 um / 1 um error pair the core's output CM swung 29 mV p-p at full scale.
-- A 96 um / 0.5 um error pair and an error amplifier tail of 0.53 mA bring it to 16.0 to 16.5 mV p-p at the three corners (26 dB of CM loop gain) with 48 degrees of CM margin in the sensitive range.
-- A 64 um / 0.25 um pair (less gate capacitance on vcm) moved the crossover to 108 MHz and cut the margin to 41 degrees. A larger sense capacitor (215 fF) kept 48 degrees. The sensitive range's CM loop has its second pole at vcmfb near 100 MHz, which the 320 um of load gates set, so more CM gain at 1 MHz needs either a lower dominant pole at the outputs or a second gain stage. The row `core_cm_swing` stays pending.
+- A 96 um / 0.5 um error pair with a 0.53 mA tail gave 16.0 to 16.5 mV p-p and 48 degrees of CM margin in the sensitive range (44.3 degrees at ss, 1.32 V, -40 C). A 64 um / 0.25 um pair moved the crossover to 108 MHz and cut the margin to 41 degrees, and an 80 um pair gave 43 degrees at ss, 1.32 V, -40 C. A larger sense capacitor (215 fF) changed nothing.
+- Fix: the error pair widened to 288 um / 0.5 um. Its gate capacitance on vcm, against the 100 fF sense capacitors, rolls the CM loop off above a few MHz, which lowers the crossover while the gain at 1 MHz rises. The swing is 12.4 to 12.8 mV p-p at the three corners and the CM margin 58 degrees (53 degrees at ss, 1.32 V, -40 C). The row `core_cm_swing` is met.
 
 ### Follower sinks at 1.08 V and 85 C
 - The constant-gm bias makes every current proportional to T / R, so the post amplifier's load drop grows by about 19 % from 27 to 85 C. With the first followers the outn sink kept only 0.11 V at ss, 1.08 V and 85 C.
