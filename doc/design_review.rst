@@ -176,3 +176,61 @@ another command is named, and every figure quoted here comes from the schematic.
        channel the hot low-supply THD is 0.15 to 0.20 %.
      - ``make postamp-alone`` (doc/records/postamp_alone.txt). Rows ``thd``, ``thd_hot_low``,
        ``main_hot_low`` and ``sink_hot_low``.
+
+Review of the post amplifier bleed
+----------------------------------
+
+The bleed in the post amplifier (DR12) goes beyond Revision 1. It was built and measured first, and then
+read by one reviewer with no part in it, given only the specification, the plan and a one-page
+description of the change. The reviewer ran single-device ngspice checks and no channel deck. The runs
+named below were made on the schematic after the review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - DR13
+     - The bleed's output conductance (11 to 49 uS at rest) shunts R_D and lowers the post amplifier's
+       gain by an estimated 0.11 to 0.46 dB over the corners, so Z at tt is no longer centred within
+       0.1 dB.
+     - medium
+     - No change. The channel holds every Z window with at least 0.7 dB to spare (zt_sens 85.09 to
+       87.27 dBOhm, zt_over 64.89 to 67.38 dBOhm), and Z at tt sits 0.19 dB (sensitive) and 0.12 dB
+       (overload) above the centre. R_S stays where it centres the pulse error at ff, 1.08 V, 85 C.
+     - Rows ``zt_sens``, ``zt_over``, ``main`` and ``main_hot_low``.
+   * - DR14
+     - The bleed rises about 10 % from 1.08 to 1.32 V, so at 85 C and 1.32 V its PMOS has 0.18 to
+       0.25 V of V_SD and its own HD2 was estimated at 0.5 to 0.7 %.
+     - medium
+     - The case was run on the channel. THD at 85 C and 1.32 V is 0.22 % (tt), 0.22 % (ss) and
+       0.26 % (ff) with the transimpedance inside its windows. A bleed cut by 20 % was also run and
+       raised the hot low-supply THD from 0.15 to 0.20 % to 0.28 to 0.59 %, so the bleed was kept.
+     - ``signoff sim signoff/metia.toml thd --at vdd=1.32 --at temp=85`` and ``ac`` likewise, at tt,
+       slow and fast (a run made once, outside CI).
+   * - DR15
+     - The bleed's temperature slope rests on the kit's threshold step between L = 0.5 um and 2 um,
+       which no corner varies. With 20 mV more on the short device the reviewer estimated THD over 1 %
+       at 85 C and 1.32 V.
+     - high
+     - Measured in a scratch copy of the post amplifier with 20 mV in series with M6's gate: THD 0.64
+       to 0.91 % and both Z inside their windows at tt and ff at 1.32 V, 85 C, at ff at 1.08 V, 85 C
+       and at slow; with -20 mV, 0.12 to 0.72 %. The margin is thin, and a bleed from a branch with a
+       defined temperature coefficient is the better design for a later revision.
+     - The sensitivity run above, recorded in the design notes. sf and fs corners not run.
+   * - DR16
+     - Each bleed device adds about 45 nA rms at the post amplifier's output, 3.0 nA at the photodiode,
+       the whole noise share of the post amplifier.
+     - low
+     - No change. The noise row is a stretch row at 20 nA, and the channel gives 12.9 nA at tt.
+     - Row ``noise`` (stretch).
+   * - DR17
+     - The change's text said the load drop stays at 0.31 V cold. The bleed takes 38 uA there, so the
+       drop is 0.27 V and the bleed PMOS keeps about 0.13 V of V_SD at the highest output.
+     - low
+     - Text corrected. The post amplifier alone gives 0.33 % HD2 at slow.
+     - ``make postamp-alone`` at slow; row ``thd`` at slow.

@@ -23,9 +23,9 @@ The bandwidth holds between ranges by gain-bandwidth independence, after Phang's
 | cell | source | contents |
 |---|---|---|
 | metia_bias | cells/metia_bias.sch | beta multiplier (1:4, rppd R_B) with a cascode on the large device, start-up branch, four 20 uA PMOS outputs |
-| metia_tia_core | cells/metia_tia_core.sch | NMOS pair with a long NMOS tail, PMOS loads, switched R_f/Cf and RL arrays of one rppd unit, PMOS range switches, range inverter |
+| metia_tia_core | cells/metia_tia_core.sch, layout/metia_tia_core.tcl | NMOS pair with two matched tails and one rppd unit of degeneration between the sources (shorted in the sensitive range), PMOS loads, switched R_f/Cf and RL arrays of one rppd unit, PMOS range switches, range inverter. Drawn in Magic with the arrays in one common-centroid row |
 | metia_cmfb | cells/metia_cmfb.sch | replica reference, NMOS error pair, PMOS diode that the core's loads mirror |
-| metia_postamp | cells/metia_postamp.sch | NMOS pair with split tails and rppd degeneration, rppd loads, gain 2 |
+| metia_postamp | cells/metia_postamp.sch | NMOS pair with split tails and rppd degeneration, rppd loads, gain 2, a PMOS bleed into the loads that holds their drop when hot |
 | metia_outbuf | cells/metia_outbuf.sch | NMOS source followers with NMOS sinks |
 | metia_channel | spice/metia_channel.spice | the top level that wires the five leaves |
 

@@ -71,8 +71,8 @@ Both ranges keep more than 0.5 dB inside their windows at every corner on the sc
 - Attempt 3: a post amplifier mirror whose copy ratio falls when hot (diode at L = 1 um against tails at L = 2 um) met its own HD2 everywhere (0.37 % at worst), but its gain fell from 5.95 dB at slow to 4.75 dB hot and zt_over kept only 0.10 dB of margin.
 - Attempt 4: rhigh loads and R_S (TC1 -2300 ppm/K) flattened the load drop (0.31 V cold, 0.30 to 0.38 V hot), but with only 0.155 V for I R_S / 2 plus V_eff at gain 2, the pair's 1 / g_m is two thirds of the degeneration and follows the rppd bias, while R_S follows rhigh. The gain ran from 4.83 to 7.55 dB and zt_sens left its window at slow (88.89 dBOhm).
 - Attempt 5: a PMOS bleed into each load (MP1, MP2) that carries part of the pair current, with a PTAT current. It keeps the hot/cold drop ratio, so 0.45 % at slow and 1.12 % at ff hot.
-- Fix (kept): the bleed's reference comes from an NMOS copy at L = 0.5 um of the 2 um bias diode (M6). Its current rises much faster than the PTAT bias, so the bleed carries about 15 % of the tail current at ss and -40 C and about 40 % at 85 C. The pair still sees 0.31 V of I R_D at slow, and the gain is still set by R_D, R_S and the pair. R_S was then lowered by 3 % to centre the gain at ff, 1.08 V. The rows `thd_hot_low`, `main_hot_low` and `sink_hot_low` are met (0.15 to 0.20 %, at most 1.87 dB, at least 0.29 V).
-- The bleed depends on the kit's threshold against length near 0.5 um. The sf and fs corners have not been run.
+- Fix (kept): the bleed's reference comes from an NMOS copy at L = 0.5 um of the 2 um bias diode (M6). Its current rises much faster than the PTAT bias, so the bleed carries about 15 % of the tail current at ss and -40 C and about 40 % at 85 C. The load drop is 0.27 V at slow (the bleed takes 38 uA there) and stays near 0.33 V at 1.08 V and 85 C. The gain is set by R_D, R_S and the pair, less the bleed's output conductance across R_D (a review estimate of 1 to 5 %). R_S was then lowered by 3 % to centre the gain at ff, 1.08 V. The rows `thd_hot_low`, `main_hot_low` and `sink_hot_low` are met (0.15 to 0.20 %, at most 1.87 dB, at least 0.29 V).
+- The bleed depends on the kit's threshold against length near 0.5 um, which no corner varies. A scratch run with 20 mV in series with M6's gate (more bleed) gave THD of 0.64 to 0.91 % and both Z inside their windows at tt and ff at 1.32 V and 85 C, ff at 1.08 V and 85 C, and slow. With -20 mV the THD was 0.12 to 0.72 %. The sf and fs corners have not been run.
 
 ### Core output CM swing over 15 mV
 - The photocurrent's common-mode half is drawn through R_f from the core's outputs, so the CM loop has to supply it. With a 16 um / 1 um error pair the core's output CM swung 29 mV p-p at full scale.
