@@ -1,90 +1,104 @@
 # MOS DEVICES
 # name, model, drain, gate, source, bulk, W, L, fingers, x, y, options. Sizes are in um. W is the
-# total width of the instance, x the centre and y the bottom of its guard ring. The cell is
-# mirror-symmetric about x = 0 with the p side on the left. The instances of one schematic device
-# (M1a and M1b make M1) abut and share their guard rings. Options: drain and source (strap height as
-# a fraction of the finger), gate (top or bottom row), tie (a ring tie on the left or right edge, at
-# a height or on the drain or source strap), flip (mirrored left to right).
+# total width of the instance, x the centre and y the bottom of its guard ring. The instances of one
+# schematic device (M1a and M1b make M1) are placed apart for a common centroid, and abutting
+# instances share their guard rings. The cell is mirror-symmetric about x = 0 with the p side on
+# the left, except for the tails, which form a cross-quad, and for Mss and the range inverter on the
+# right. Options: drain and source (strap height as a fraction of the finger), gate (top or bottom
+# row), tie (a ring tie on the left or right edge, at a height or on the drain or source strap), flip
+# (mirrored left to right). M0pb's drain strap sits lower than M0na's because both cross the
+# centre to reach their spines.
 set mos_table {
-    M0a  sg13_lv_nmos tail   ib     vss  vss  120 4    6  -13.65   0.00 {tie {left 11.0}}
-    M0b  sg13_lv_nmos tail   ib     vss  vss  120 4    6   13.65   0.00 {}
-    M0c  sg13_lv_nmos tail   ib     vss  vss  120 4    6  -13.65  21.18 {}
-    M0d  sg13_lv_nmos tail   ib     vss  vss  120 4    6   13.65  21.18 {}
+    M0pa sg13_lv_nmos sp     ib     vss  vss  120 4    6  -13.65   0.00 {tie {left 11.0}}
+    M0nb sg13_lv_nmos sn     ib     vss  vss  120 4    6   13.65   0.00 {}
+    M0na sg13_lv_nmos sn     ib     vss  vss  120 4    6  -13.65  21.18 {}
+    M0pb sg13_lv_nmos sp     ib     vss  vss  120 4    6   13.65  21.18 {drain 0.65}
     Mb   sg13_lv_nmos ib     ib     vss  vss   16 4    1   31.60   0.00 {drain 0.75 source 0.3125 tie {right 8.0}}
-    M1a  sg13_lv_nmos outp   inp    tail vss   30 1    3   -7.74  44.50 {drain 0.8 source 0.5}
-    M2a  sg13_lv_nmos outn   inn    tail vss   30 1    3   -2.58  44.50 {drain 0.2 source 0.5 gate bottom}
-    M2b  sg13_lv_nmos outn   inn    tail vss   30 1    3    2.58  44.50 {drain 0.2 source 0.5 gate bottom}
-    M1b  sg13_lv_nmos outp   inp    tail vss   30 1    3    7.74  44.50 {drain 0.8 source 0.5 tie {right 7.0}}
+    M1a  sg13_lv_nmos outp   inp    sp   vss   60 0.5  6   -9.45  44.50 {drain 0.8 source 0.6 tie {left 5.6}}
+    M2a  sg13_lv_nmos outn   inn    sn   vss   60 0.5  6   -3.15  44.50 {drain 0.2 source 0.4 gate bottom}
+    M2b  sg13_lv_nmos outn   inn    sn   vss   60 0.5  6    3.15  44.50 {drain 0.2 source 0.4 gate bottom}
+    M1b  sg13_lv_nmos outp   inp    sp   vss   60 0.5  6    9.45  44.50 {drain 0.8 source 0.6}
+    Mss  sg13_lv_nmos sp     rangeb sn   vss  140 0.13 14  16.68  44.50 {drain 0.6 source 0.4}
     Mi1  sg13_lv_nmos rangeb range  vss  vss    1 0.13 1   26.00  44.50 {drain 0.5 source 0.5 flip 1 tie {left source}}
     Mi2  sg13_lv_pmos rangeb range  vdd  vdd    2 0.13 1   32.00  45.30 {drain 0.5 source 0.5 tie {right source}}
-    M3a  sg13_lv_pmos outp   vcmfb  vdd  vdd   20 1    2   -5.67  97.00 {drain 0.8 source 0.5}
-    M4a  sg13_lv_pmos outn   vcmfb  vdd  vdd   20 1    2   -1.89  97.00 {drain 0.2 source 0.5}
-    M4b  sg13_lv_pmos outn   vcmfb  vdd  vdd   20 1    2    1.89  97.00 {drain 0.2 source 0.5}
-    M3b  sg13_lv_pmos outp   vcmfb  vdd  vdd   20 1    2    5.67  97.00 {drain 0.8 source 0.5 tie {right source}}
-    Msfp sg13_lv_pmos xp     rangeb outp outp  60 0.13 12 -13.13 111.20 {drain 0.5 source 0.2 tie {left source}}
+    M3a  sg13_lv_pmos outp   vcmfb  vdd  vdd   80 1    8  -18.09  97.00 {drain 0.8 source 0.5}
+    M4a  sg13_lv_pmos outn   vcmfb  vdd  vdd   80 1    8   -6.03  97.00 {drain 0.2 source 0.5}
+    M4b  sg13_lv_pmos outn   vcmfb  vdd  vdd   80 1    8    6.03  97.00 {drain 0.2 source 0.5}
+    M3b  sg13_lv_pmos outp   vcmfb  vdd  vdd   80 1    8   18.09  97.00 {drain 0.8 source 0.5 tie {right source}}
+    Msfp sg13_lv_pmos xp     rangeb outp outp  90 0.13 18 -13.13 111.20 {drain 0.5 source 0.2 tie {left source}}
     Msl  sg13_lv_pmos an     rangeb ap   ap    40 0.13 8    0.00 111.20 {drain 0.2 source 0.8 tie {left source}}
-    Msfn sg13_lv_pmos xn     rangeb outn outn  60 0.13 12  13.13 111.20 {drain 0.5 source 0.8 tie {right source}}
+    Msfn sg13_lv_pmos xn     rangeb outn outn  90 0.13 18  13.13 111.20 {drain 0.5 source 0.8 tie {right source}}
 }
 
 # RPPD UNIT ARRAY
 # One row of units, left to right: unit, net on its top contact, net on its bottom contact.
 # A unit with vss on both contacts is a dummy. Each p unit faces its n partner across the centre,
-# so the wiring is mirror-symmetric, and the strings interleave so that the centroids of matched
-# strings lie within half a unit pitch of the centre.
+# so the wiring is mirror-symmetric. Rs is the centre unit, the overload R_f units lie nearest to it,
+# and the R_f and RL strings interleave outside them. The centroids of matched strings lie within
+# half a unit pitch of the centre, except for the single units Rxp2 and Rxn2 either side of Rs.
 set unit_width 1.0
 set unit_length 3.6
 set array_x 0.0
 set array_y 68.0
 set unit_table {
     dummy1   vss    vss
-    Rop_1    outp   ap
-    Ron_0    outn   an
-    Rxp_1    xp     sxp
-    Rxn_0    yn     sxn
-    Rxn3_1   yn     zn
-    Rxp3_0   inp    zp
     Rfp_12   outp   fsp11
+    Rfp_11   fsp10  fsp11
     Rfn_0    fsn0   inn
     Rfn_1    fsn0   fsn1
-    Rfp_11   fsp10  fsp11
-    Rfp_10   fsp10  fsp9
     Rfn_2    fsn2   fsn1
-    Rfn_3    fsn2   fsn3
+    Rfp_10   fsp10  fsp9
+    Ron_2    outn   on1
     Rfp_9    fsp8   fsp9
-    Rfn_4    fsn4   fsn3
     Rfp_8    fsp8   fsp7
+    Rfn_3    fsn2   fsn3
+    Rfn_4    fsn4   fsn3
     Rfn_5    fsn4   fsn5
     Rfp_7    fsp6   fsp7
-    Rfp_6    fsp6   fsp5
-    Rxp2     yp     inp
-    Rxn2     yn     inn
     Rfn_6    fsn6   fsn5
-    Rfn_7    fsn6   fsn7
-    Rfp_5    fsp4   fsp5
-    Rfn_8    fsn8   fsn7
-    Rfp_4    fsp4   fsp3
-    Rfn_9    fsn8   fsn9
-    Rfp_3    fsp2   fsp3
-    Rfp_2    fsp2   fsp1
-    Rfn_10   fsn10  fsn9
-    Rfn_11   fsn10  fsn11
-    Rfp_1    fsp0   fsp1
-    Rfp_0    fsp0   inp
-    Rfn_12   outn   fsn11
-    Rxn3_0   inn    zn
-    Rxp3_1   yp     zp
+    Rop_0    op0    ap
+    Rop_1    op0    op1
+    Rxp3_4   yp     zp3
+    Rxp3_3   zp2    zp3
+    Rxn3_0   zn0    inn
+    Rxn3_1   zn0    zn1
+    Rxn3_2   zn2    zn1
     Rxp_0    yp     sxp
     Rxn_1    xn     sxn
-    Rop_0    outp   ap
-    Ron_1    outn   an
+    Rxp2     yp     inp
+    Rs       sp     sn
+    Rxn2     yn     inn
+    Rxp_1    xp     sxp
+    Rxn_0    yn     sxn
+    Rxp3_2   zp2    zp1
+    Rxp3_1   zp0    zp1
+    Rxp3_0   zp0    inp
+    Rxn3_3   zn2    zn3
+    Rxn3_4   yn     zn3
+    Ron_1    on0    on1
+    Ron_0    on0    an
+    Rfp_6    fsp6   fsp5
+    Rfn_7    fsn6   fsn7
+    Rfp_5    fsp4   fsp5
+    Rfp_4    fsp4   fsp3
+    Rfp_3    fsp2   fsp3
+    Rfn_8    fsn8   fsn7
+    Rfn_9    fsn8   fsn9
+    Rop_2    outp   op1
+    Rfn_10   fsn10  fsn9
+    Rfp_2    fsp2   fsp1
+    Rfp_1    fsp0   fsp1
+    Rfp_0    fsp0   inp
+    Rfn_11   fsn10  fsn11
+    Rfn_12   outn   fsn11
     dummy2   vss    vss
 }
 
 # Tracks of the nets that run out to spines, from the units outwards, one track each; a dash leaves
 # a track empty between an input and the other nets
 set track_order {
-    top     {inp inn - xp outp outn xn}
-    bottom  {ap - inp inn - an}
+    top     {sp xp outp outn xn}
+    bottom  {sn ap - inp inn - an}
 }
 
 # Matched strings whose centroids are reported; a unit belongs to the string named before its last underscore
@@ -96,8 +110,8 @@ set matched {
 # name, net and metal2 drop of its first and second contact, w, l, x (centre), y (bottom of ring).
 # The matched pair abuts, both in one orientation.
 set bent_table {
-    Rlp  outp 1.0  vcm  2.0  0.5 29  -36.4  57.49
-    Rln  vcm  2.0  outn 0.0  0.5 29  -33.8  57.49
+    Rlp  outp 1.0  vcm  2.0  0.5 29  -43.6  57.49
+    Rln  vcm  2.0  outn 0.0  0.5 29  -41.0  57.49
 }
 
 # MIM CAPACITORS
@@ -114,10 +128,11 @@ set cap_table {
 # SPINES
 # Each net runs vertically in metal4 at these x positions, and every pin joins its nearest spine in metal3.
 set spine_table {
-    ib      {-1.5}
-    tail    {-0.5}
-    vss     {0.5}
-    vcm     {-0.5}
+    ib      {-1.75}
+    sp      {-0.75}
+    sn      {0.75}
+    vss     {1.75}
+    vcm     {0.0}
     vcmfb   {0.0}
     outp    {-12.6}
     inp     {-18.1}
@@ -471,11 +486,11 @@ foreach side {top bottom} {
     set intervals [concat $inner $outer]
     foreach interval $intervals {
         lassign $interval net low high
-        set slot [dict get $row $net]
+        set track [dict get $row $net]
         if {$side eq "top"} {
-            set y_track [expr {[lindex $frame 3] + $track_gap + $slot * $track_pitch}]
+            set y_track [expr {[lindex $frame 3] + $track_gap + $track * $track_pitch}]
         } else {
-            set y_track [expr {[lindex $frame 1] - $track_gap - $slot * $track_pitch}]
+            set y_track [expr {[lindex $frame 1] - $track_gap - $track * $track_pitch}]
         }
         if {[dict exists $spine_table $net]} {
             join_spine $net $y_track $low $high
@@ -490,7 +505,7 @@ foreach side {top bottom} {
             }
         }
     }
-    puts "array: [expr {$slot}] tracks on the $side"
+    puts "array: $slot tracks on the $side"
 }
 
 # centroid of each matched pair of strings, in unit pitches from the array centre
