@@ -126,6 +126,14 @@ C {sg13g2_pr/cap_cmim.sym} 800 720 0 0 {name=Cxn model=cap_cmim w=6.2e-6 l=6.2e-
 T {Cf over: 60 fF} 760 770 0 0 0.2 0.2 {}
 C {lab_pin.sym} 800 690 0 0 {name=l65 lab=xn}
 C {lab_pin.sym} 800 750 0 0 {name=l66 lab=inn}
+C {sg13g2_pr/cap_cmim.sym} 1400 1440 0 0 {name=Cnp model=cap_cmim w=4.5e-6 l=4.5e-6 m=1 spiceprefix=X}
+T {neutralizes Msfp: off, its 30 fF from outp to xp acts as sensitive feedback capacitance} 1360 1490 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1400 1410 0 0 {name=l901 lab=xp}
+C {lab_pin.sym} 1400 1470 0 0 {name=l902 lab=outn}
+C {sg13g2_pr/cap_cmim.sym} 1600 1440 0 0 {name=Cnn model=cap_cmim w=4.5e-6 l=4.5e-6 m=1 spiceprefix=X}
+T {neutralizes Msfn: matches Cnp} 1560 1490 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1600 1410 0 0 {name=l903 lab=xn}
+C {lab_pin.sym} 1600 1470 0 0 {name=l904 lab=outp}
 C {sg13g2_pr/rppd.sym} 1000 720 0 0 {name=Rlp w=0.5e-6 l=29e-6 model=rppd body=vss spiceprefix=X b=1 m=1}
 T {RL sens half: 30 kOhm, CM sense} 960 770 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1000 690 0 0 {name=l67 lab=outp}
