@@ -85,6 +85,11 @@ Both ranges keep more than 0.5 dB inside their windows at every corner on the sc
 - Fix: followers 250 um / 0.25 um (the lowest V_T of the kit's lengths, V_GS 0.21 to 0.30 V at 1.08 V and 85 C) and sinks 112 um / 2 um at 0.2 mA each. The sinks keep at least 0.20 V in the pulse bench at 1.08 V and 85 C, and the row `sink_hot_low` is met.
 - The post amplifier alone is run at the six cases with the core's full-scale output through 395 Ohm, at the core's own output common mode for each case (`make postamp-alone`, doc/records/postamp_alone.txt).
 
+### Sensitive bandwidth of the extracted core
+- With the revised core drawn, the channel's sensitive bandwidth fell from 83 to 85 MHz on the schematic to 67 to 69 MHz on the extracted core, and bw_ratio reached 1.58 at fast (limit 1.5).
+- Cause: the off R_f switches. Extraction gives 30.6 fF from outp to xp (and the same on the n side), about 24.5 fF of it inside the 90 um switch. In the sensitive range xp sits at inp through the overload string, so this capacitance acts as feedback capacitance across R_f sens, three times the 10 fF of Cf sens. Deleting only those two capacitors from the extracted netlist restored 82 MHz at fast. A narrower switch would break the 3 % R_on budget at slow.
+- Fix: two cross-coupled capacitors, xp to outn and xn to outp (cap_cmim 4.5 um x 4.5 um), cancel the switches' off capacitance for the differential signal. In a copy of the extracted netlist at fast they brought the sensitive bandwidth to 78.8 MHz and the ratio to 1.34, with no peaking. Removing Cf sens instead gave only 71 MHz.
+
 ## Crossings
 
 `make crossings` (doc/records/crossings.txt) runs the startup, idle, ac, stab, thd and pulse benches at four crossings beyond the sign-off corners, on the schematic. The misses stand in signoff/pending:
