@@ -115,14 +115,21 @@ set bent_table {
 }
 
 # MIM CAPACITORS
-# name, top plate net, bottom plate net, w, l, x and y of the centre
+# name, top plate net, bottom plate net, w, l, x and y of the centre, options. Options: strap (height
+# of the top plate strap above the centre) and drop (height of a metal3 wire from the bottom plate to
+# its spine, where other plates block a metal5 tab).
+# Cnp and Cnn cross to the far output. They sit above Csp and Csn and reach over the edge of the M3
+# and M4 row, which is free above metal3, so that their straps clear Cfp and Cfn. Their metal3 wires
+# pass one above the other under both plates, and the two sides couple alike.
 set cap_table {
-    Cfp  outp  inp   2.5  2.5  -18.1  93.25
-    Cxp  xp    inp   6.2  6.2  -18.1  86.20
-    Csp  outp  vcm   8.2  8.2   -6.1  87.20
-    Cfn  outn  inn   2.5  2.5   18.1  93.25
-    Cxn  xn    inn   6.2  6.2   18.1  86.20
-    Csn  outn  vcm   8.2  8.2    6.1  87.20
+    Cfp  outp  inp   2.5  2.5  -18.1  93.25 {}
+    Cxp  xp    inp   6.2  6.2  -18.1  86.20 {}
+    Csp  outp  vcm   8.2  8.2   -6.1  87.20 {}
+    Cnp  xp    outn  4.5  4.5   -6.1  96.46 {strap 1.34 drop -2.3}
+    Cfn  outn  inn   2.5  2.5   18.1  93.25 {}
+    Cxn  xn    inn   6.2  6.2   18.1  86.20 {}
+    Csn  outn  vcm   8.2  8.2    6.1  87.20 {}
+    Cnn  xn    outp  4.5  4.5    6.1  96.46 {strap 1.34 drop 0.1}
 }
 
 # SPINES
@@ -557,23 +564,33 @@ foreach {name first drop_first second drop_second width length x y} $bent_table 
 }
 
 # MIM CAPACITORS
-foreach {name top bottom width length x y} $cap_table {
+foreach {name top bottom width length x y options} $cap_table {
     set frame [generate cap_cmim $name $x [expr {$y - ($length + 1.2) / 2.0}] [list w $width l $length]]
     set plate_left [lindex $frame 0]
     set plate_right [lindex $frame 2]
     set y [expr {([lindex $frame 1] + [lindex $frame 3]) / 2.0}]
 
-    # bottom plate: down to its spine under the plate, or along a metal5 tab
-    set spine [nearest_spine $bottom $x]
-    if {$spine < $plate_left || $spine > $plate_right} {
-        metal m5 $bottom [expr {$spine < $plate_left ? $spine - 0.4 : $plate_right}] [expr {$y - 0.75}] \
-            [expr {$spine < $plate_left ? $plate_left : $spine + 0.4}] [expr {$y + 0.75}]
+    # bottom plate: down to its spine under the plate, along a metal5 tab, or by a metal3 wire
+    if {[dict exists $options drop]} {
+        set y_drop [expr {$y + [dict get $options drop]}]
+        via via4 $bottom $x $y_drop
+        via via3 $bottom $x $y_drop
+        join_spine $bottom $y_drop $x $x
+    } else {
+        set spine [nearest_spine $bottom $x]
+        if {$spine < $plate_left || $spine > $plate_right} {
+            metal m5 $bottom [expr {$spine < $plate_left ? $spine - 0.4 : $plate_right}] [expr {$y - 0.75}] \
+                [expr {$spine < $plate_left ? $plate_left : $spine + 0.4}] [expr {$y + 0.75}]
+        }
+        via via4 $bottom $spine $y 0
+        centred m4 $bottom $spine $y $pad $pad
+        dict lappend spine_ends "$bottom $spine" $y
     }
-    via via4 $bottom $spine $y 0
-    centred m4 $bottom $spine $y $pad $pad
-    dict lappend spine_ends "$bottom $spine" $y
 
     # top plate: a TopMetal1 strap out to a via stack on its spine
+    if {[dict exists $options strap]} {
+        set y [expr {$y + [dict get $options strap]}]
+    }
     set spine [nearest_spine $top $x]
     set half [expr {$top_wire / 2.0}]
     metal m6 $top [expr {min($x, $spine - $half)}] [expr {$y - $half}] [expr {max($x, $spine + $half)}] [expr {$y + $half}]
