@@ -31,10 +31,10 @@ C {lab_pin.sym} 380 0 0 0 {name=l10 lab=inn}
 C {lab_pin.sym} 420 30 0 0 {name=l11 lab=sn}
 C {lab_pin.sym} 420 0 0 0 {name=l12 lab=vss}
 T {gm/Id 14 at 0.39 mA, L 0.18u for V_DS when hot, tails still saturated} 440 -10 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 200 120 0 0 {name=RS w=4e-6 l=8.55e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 120 0 0 {name=RS w=4e-6 l=8.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 90 0 0 {name=l13 lab=sp}
 C {lab_pin.sym} 200 150 0 0 {name=l14 lab=sn}
-T {556 Ohm sets 5.9 dB with the loads, which centres Z at ff and 1.08 V} 230 110 0 0 0.25 0.25 {}
+T {547 Ohm sets 5.95 dB with the loads, which keeps Z over inside its window at ff, 1.08 V, 85 C} 230 110 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 250 0 0 {name=M3 l=2u w=240u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 220 0 0 {name=l15 lab=sp}
 C {lab_pin.sym} -20 250 0 0 {name=l16 lab=ib}
