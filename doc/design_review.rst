@@ -88,9 +88,12 @@ another command is named, and every figure quoted here comes from the schematic.
      - The transimpedance and bandwidth rows can pass on the schematic core while the extracted core,
        which binds them, has more feedback capacitance.
      - high
-     - The case holds for the plan. The core is not drawn yet, so its rows are judged on the schematic
-       and the extracted run is listed as not built.
-     - Pending item ``ac_extracted``.
+     - The case held. Extracted, the off R_f switches put 31 fF from outp to xp, which acts as
+       feedback capacitance in the sensitive range, so the bandwidth fell from 84 to 67 MHz and the
+       ratio reached 1.58 at fast. Cross-coupled capacitors (xp to outn, xn to outp) cancel it. With the
+       extracted core the sensitive bandwidth is 78.7 to 80.3 MHz and the ratio at most 1.34.
+     - Rows ``zt_sens``, ``zt_over``, ``bw_sens``, ``bw_over``, ``bw_ratio``, ``step`` and the phase
+       margins, every bench on the extracted core (the core's layout key in signoff/metia.toml).
    * - R3
      - The single-ended photocurrent swings the core's input common mode by I R_f / 2 at 1 MHz (155 mV
        p-p at tt on the first core). Held by ideal injection in a bench copy, the first core still
@@ -132,8 +135,8 @@ another command is named, and every figure quoted here comes from the schematic.
      - Margins for extraction were thin. zt_over at slow sat 0.23 dB inside its window and main at
        slow 0.24 dB.
      - medium
-     - On the schematic every Z window now keeps at least 0.6 dB (zt_over 64.64 to 67.26 dBOhm,
-       zt_sens 84.84 to 87.15 dBOhm), and main is at most 1.41 dB.
+     - Centred on the schematic with at least 0.6 dB to spare. With the extracted core zt_over runs
+       from 64.97 to 67.46 dBOhm and zt_sens from 85.17 to 87.35 dBOhm, and main is at most 1.45 dB.
      - Rows ``zt_sens``, ``zt_over`` and ``main`` on the extracted core at every corner.
    * - R8
      - The stab bench opened the loop in a copy of the schematic netlist, so it would never see the

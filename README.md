@@ -23,7 +23,7 @@ The bandwidth holds between ranges by gain-bandwidth independence, after Phang's
 | cell | source | contents |
 |---|---|---|
 | metia_bias | cells/metia_bias.sch | beta multiplier (1:4, rppd R_B) with a cascode on the large device, start-up branch, four 20 uA PMOS outputs |
-| metia_tia_core | cells/metia_tia_core.sch, layout/metia_tia_core.tcl | NMOS pair with two matched tails and one rppd unit of degeneration between the sources (shorted in the sensitive range), PMOS loads, switched R_f/Cf and RL arrays of one rppd unit, PMOS range switches, range inverter. Drawn in Magic with the arrays in one common-centroid row |
+| metia_tia_core | cells/metia_tia_core.sch, layout/metia_tia_core.tcl | NMOS pair with two matched tails and one rppd unit of degeneration between the sources (shorted in the sensitive range), PMOS loads, switched R_f/Cf and RL arrays of one rppd unit, PMOS range switches with cross-coupled capacitors that cancel their off capacitance, range inverter. Drawn in Magic with the arrays in one common-centroid row |
 | metia_cmfb | cells/metia_cmfb.sch | replica reference, NMOS error pair, PMOS diode that the core's loads mirror |
 | metia_postamp | cells/metia_postamp.sch | NMOS pair with split tails and rppd degeneration, rppd loads, gain 2, a PMOS bleed into the loads that holds their drop when hot |
 | metia_outbuf | cells/metia_outbuf.sch | NMOS source followers with NMOS sinks |
@@ -39,57 +39,74 @@ The bandwidth holds between ranges by gain-bandwidth independence, after Phang's
 
 ## Results
 
-Every figure is from the schematic with estimated wire loads, run by `signoff run signoff/metia.toml`. The step and the offset come from 30 mismatch samples at tt. Rows marked open stand in signoff/pending.
+The TIA core is simulated from its capacitance-only extraction (layout/metia_tia_core.tcl, built by `make layout`), and the other four blocks from their schematics with estimated wire loads. Every figure below comes from `signoff run signoff/metia.toml` on that netlist, made on 2026-12-22. signoff labels these rows "on the schematic" because four blocks are not drawn; its notes name the blocks that are simulated from schematics. The step and the offset come from 30 mismatch samples at tt. Rows marked open stand in signoff/pending.
 
 | figure | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
-| transimpedance, sensitive (dBOhm) | 84.02 to 88.02 | 86.01 | 87.09 | 84.89 | met |
-| transimpedance, overload (dBOhm) | 64.02 to 68.02 | 66.10 | 67.79 | 64.57 | met |
-| bandwidth, sensitive (MHz) | at least 50 | 96.9 | 99.5 | 92.7 | met |
-| bandwidth, overload (MHz) | at least 50 | 97.8 | 95.4 | 101.2 | met |
-| bandwidth ratio | at most 1.5 | 1.01 | 1.04 | 1.09 | met |
-| step between ranges (dB) | 19.6 to 20.4 | 19.80 to 20.01 | | | met |
-| output offset sigma (mV) | at most 15 | 4.13 | | | met |
-| THD, overload, 50 + 50 uA at 1 MHz (%) | at most 1 | 1.71 | 4.76 | 0.80 | open |
-| power (mW) | at most 5.5 | 3.19 | | | met |
-| pulse transimpedance error (dB) | at most 2 | 0.22 | 1.76 | 1.54 | met |
-| phase margin, sensitive (deg) | at least 45 | 74.5 | 71.1 | 77.8 | met |
-| phase margin, overload (deg) | at least 45 | 127.5 | 121.5 | 132.9 | met |
-| phase margin, CMFB (deg) | at least 45 | 83.5 | 61.1 | 98.0 | met |
+| transimpedance, sensitive (dBOhm) | 84.02 to 88.02 | 86.29 | 87.35 | 85.17 | met |
+| transimpedance, overload (dBOhm) | 64.02 to 68.02 | 66.22 | 67.46 | 64.97 | met |
+| bandwidth, sensitive (MHz) | at least 50 | 78.8 | 80.3 | 78.7 | met |
+| bandwidth, overload (MHz) | at least 50 | 97.5 | 90.5 | 105.7 | met |
+| bandwidth ratio | at most 1.5 | 1.24 | 1.13 | 1.34 | met |
+| step between ranges (dB) | 19.6 to 20.4 | 19.94 to 20.20 | | | met |
+| output offset sigma (mV) | at most 15 | 4.04 | | | met |
+| THD, overload, 50 + 50 uA at 1 MHz (%) | at most 1 | 0.29 | 0.77 | 0.27 | met |
+| power (mW) | at most 5.5 | 3.10 | | | met |
+| pulse transimpedance error (dB) | at most 2 | 0.31 | 1.45 | 1.05 | met |
+| phase margin, sensitive (deg) | at least 45 | 78.2 | 74.2 | 81.0 | met |
+| phase margin, overload (deg) | at least 45 | 100.4 | 98.9 | 101.6 | met |
+| phase margin, CMFB (deg) | at least 45 | 57.1 | 57.5 | 55.7 | met |
 | start-up on a 10 us ramp (us) | at most 20 | 7.04 | 8.88 | 3.83 | met |
-| noise, 1 kHz to 50 MHz, sensitive (nA rms, stretch) | at most 20 | 13.5 | 11.4 | 15.4 | met |
+| noise, 1 kHz to 50 MHz, sensitive (nA rms, stretch) | at most 20 | 13.3 | 11.3 | 15.2 | met |
+| bandwidth, both ranges (MHz, stretch) | at least 80 | 78.8 | 80.3 | 78.7 | missed (sensitive, tt and fast) |
 | model against transistors (dB) | at most 0.5 | | | | not built |
 
 The project adds its own rows to the same run:
 
 | own row | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
-| vcm less the CMFB reference, idle (mV) | -60 to 60 | 0.9 | 6.4 | -14.2 | met |
+| vcm less the CMFB reference, idle (mV) | -60 to 60 | 8.2 | 7.3 | 9.2 | met |
 | core bias diode voltage, idle (mV) | 300 to 700 | 339 | 361 | 327 | met |
-| core tail V_DS at the pulse extreme (V) | at least 0.1 | 0.184 | 0.113 | 0.248 | met |
-| follower sink V_DS at the pulse extreme, outn (V) | at least 0.15 | 0.267 | 0.165 | 0.374 | met |
+| core tail V_DS at the pulse extreme (V) | at least 0.15 | 0.283 | 0.154 | 0.405 | met |
+| core output CM swing at full scale (mV p-p) | at most 15 | 12.6 | 12.7 | 12.4 | met |
+| follower sink V_DS at the pulse extreme, outn (V) | at least 0.15 | 0.442 | 0.279 | 0.626 | met |
 | start-up on a 1 ms ramp (us) | at most 1000 | 470 | 596 | 374 | met |
 | start-up branch residual (uA) | at most 0.1 | 0.055 | 0.024 | 0.090 | met |
-| pulse error at 1.08 V, 85 C (dB) | at most 2 | 1.48 | 0.69 | 2.35 | open |
-| follower sink V_DS at 1.08 V, 85 C (V) | at least 0.15 | 0.148 | 0.110 | 0.186 | open |
-| THD at 1.08 V, 85 C (%) | at most 1 | 4.39 | 6.15 | 3.24 | open |
+| pulse error at 1.08 V, 85 C (dB) | at most 2 | 0.96 | 0.46 | 1.84 | met |
+| follower sink V_DS at 1.08 V, 85 C (V) | at least 0.15 | 0.351 | 0.286 | 0.414 | met |
+| THD at 1.08 V, 85 C (%) | at most 1 | 0.41 | 0.56 | 0.23 | met |
 
-In the last three rows the column names the process corner, run at 1.08 V and 85 C. The design notes explain the THD and headroom misses, and the design review lists how each planned risk is covered.
+In the last three rows the column names the process corner, run at 1.08 V and 85 C. `signoff run signoff/metia_tia_core.toml` judges the drawn core alone: DRC with no marker, LVS match, and its overload transimpedance on the extracted netlist (61.46, 62.45 and 60.47 dBOhm at tt, slow and fast, window 60.3 to 63.0 dBOhm). The core measures 83.9 um by 118.3 um.
+
+![drawn core](doc/metia_tia_core_layout.png)
+
+Longer sweeps are make targets whose records are committed in doc/records, misses included:
+
+| target | record | what it runs |
+|---|---|---|
+| `make stages` | stages.txt | HD2 and HD3 at the core, post amplifier and channel outputs at tt, slow, fast and 1.08 V / 85 C |
+| `make switches` | switches.txt | the core's overload transimpedance with each range switch shorted, at tt and slow |
+| `make crossings` | crossings.txt | the startup, idle, ac, stab, thd and pulse benches at four crossings beyond the sign-off corners |
+| `make postamp-alone` | postamp_alone.txt | the post amplifier alone with the core's full-scale output, at six cases |
+
+These records run the schematic netlists. The design notes explain each miss, and the design review lists how each planned risk is covered.
 
 ## Build and test
 
 The project needs these tools on the machine:
 - `signoff`, the sign-off command. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
-- ngspice 45 and xschem, with the IHP SG13G2 PDK under `$PDK_ROOT` (default /opt/pdk).
+- ngspice 45, xschem and Magic, with the IHP SG13G2 PDK under `$PDK_ROOT` (default /opt/pdk).
+- KLayout's Python module (`$PYTHON_EXE`, else python3), for the layout's last step and its picture.
 - Python 3 with numpy, spicelib and pytest (requirements.txt).
 
 ```
 make netlists    # xschem netlists of the leaves into build/netlist
+make layout      # the TIA core from its Magic Tcl script into build/layout
 make main        # the channel's ac and pulse benches at tt
 make test        # pytest, then signoff run on each configuration in signoff/
 ```
 
-`make test` is the test command, and `.ci/run` installs the Python packages, builds the netlists, prints signoff/pending and runs it.
+`make test` is the test command, and `.ci/run` installs the Python packages, builds the netlists and the layout, prints signoff/pending and runs it.
 
 ## Planted faults
 
@@ -97,18 +114,21 @@ Each fault is a patch in tests/faults that signoff applies to a copy of the proj
 
 | fault | row it must fail | result in the last run |
 |---|---|---|
-| one unit missing from the overload R_f string (outp side) | step | caught: 23.8 to 24.1 dB over the 30 samples |
-| CMFB error amplifier inputs swapped | main | caught: 94.6 to 110.7 dB pulse error |
+| one unit missing from the overload R_f string (outp side), in the schematic and the layout script alike | step | caught: 25.00 to 25.36 dB over the 30 samples |
+| CMFB error amplifier inputs swapped | main | caught: 8.4 to 123.5 dB pulse error |
+| one array unit of the drawn core wired to the wrong net (signoff/metia_tia_core.toml) | lvs | caught: outp gains an rppd end and outn loses one |
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | cells | xschem leaf cells |
+| layout | the Magic Tcl script that draws metia_tia_core, and the step that adds the rppd marker layer to its GDS |
+| mk | make targets for the layout and the recorded sweeps |
 | spice | metia_channel |
 | benches | ngspice testbench decks |
-| metia | measurement scripts that read the benches' raw files |
-| tools | loop_break.py, which opens the core's differential loop for the stab bench |
+| metia | measurement scripts that read the benches' raw files, the stab command bench with its loop break, and the record targets (metia/records) |
+| tools | layout_png.py, which renders the drawn core |
 | signoff | sign-off configuration, the copy of the locked limits, and the pending list |
 | tests | pytest cases, with own decks in tests/cases |
-| doc | design notes and the design review |
+| doc | design notes, the design review, the picture of the drawn core, and the records of the make targets (doc/records) |

@@ -20,21 +20,22 @@ The core follows Revision 1 of the plan. Its pair has two matched tails with one
 | R_f, overload branch | PMOS switch (90 um) then 2 units plus 0.83 kOhm (1 unit across 5) | Z_core 1.18 kOhm, step 20.07 dB at tt |
 | RL, overload | 3 units in series on each side, PMOS switch (40 um) between the centre nodes | R_o,over raised by about D |
 | Cf | 10 fF sensitive, 60 fF switched with the overload branch | unchanged |
+| Cn | cap_cmim 4.5 um x 4.5 um from xp to outn and from xn to outp | cancels the off R_f switches' capacitance in the sensitive range |
 | CMFB | replica 8 um / 0.5 um over 22 kOhm, error pair 288 um / 0.5 um, diodes 120 um / 1 um at 0.27 mA each | CM reference 0.80 V at tt |
 
 The switch record (`make switches`, doc/records/switches.txt) gives -2.05 % at tt and -3.36 % at slow on Z_core over with all three overload switches shorted. The R_f switch alone is -2.90 % at slow, inside its 3 % budget, and the RL switch is -0.48 %. The source switch is off in the overload range and is checked in the sensitive range instead, by an operating-point run of the channel at tt, slow and fast (R_on 13.0, 16.5 and 11.0 Ohm against 1 / g_m1 of 191, 205 and 179 Ohm).
 
 ## Z over corners
 
-Channel figures at 1 MHz from `signoff run signoff/metia.toml` (schematic), and the core's share of the overload range from `make switches` (no switch shorted).
+Channel figures at 1 MHz from `signoff run signoff/metia.toml` with the extracted core, and the core's share of the overload range from `make switches` (schematic, no switch shorted).
 
 | corner | rppd sheet | Z sens | Z_core over | Z over | step |
 |---|---|---|---|---|---|
-| tt | 0.00 dB | 86.09 dBOhm | 61.46 dBOhm | 66.01 dBOhm | 20.07 dB |
-| slow | +0.83 dB | 87.15 dBOhm | 62.45 dBOhm | 67.26 dBOhm | |
-| fast | -0.92 dB | 84.84 dBOhm | | 64.64 dBOhm | |
+| tt | 0.00 dB | 86.29 dBOhm | 61.46 dBOhm | 66.22 dBOhm | 19.94 to 20.20 dB (30 samples) |
+| slow | +0.83 dB | 87.35 dBOhm | 62.45 dBOhm | 67.46 dBOhm | |
+| fast | -0.92 dB | 85.17 dBOhm | | 64.97 dBOhm | |
 
-Both ranges keep more than 0.5 dB inside their windows at every corner on the schematic, which leaves room for the drawn arrays.
+Both ranges keep at least 0.56 dB inside their windows at every corner with the extracted core.
 
 ## Failures met on the way
 
@@ -88,14 +89,14 @@ Both ranges keep more than 0.5 dB inside their windows at every corner on the sc
 ### Sensitive bandwidth of the extracted core
 - With the revised core drawn, the channel's sensitive bandwidth fell from 83 to 85 MHz on the schematic to 67 to 69 MHz on the extracted core, and bw_ratio reached 1.58 at fast (limit 1.5).
 - Cause: the off R_f switches. Extraction gives 30.6 fF from outp to xp (and the same on the n side), about 24.5 fF of it inside the 90 um switch. In the sensitive range xp sits at inp through the overload string, so this capacitance acts as feedback capacitance across R_f sens, three times the 10 fF of Cf sens. Deleting only those two capacitors from the extracted netlist restored 82 MHz at fast. A narrower switch would break the 3 % R_on budget at slow.
-- Fix: two cross-coupled capacitors, xp to outn and xn to outp (cap_cmim 4.5 um x 4.5 um), cancel the switches' off capacitance for the differential signal. In a copy of the extracted netlist at fast they brought the sensitive bandwidth to 78.8 MHz and the ratio to 1.34, with no peaking. Removing Cf sens instead gave only 71 MHz.
+- Fix: two cross-coupled capacitors, xp to outn and xn to outp (cap_cmim 4.5 um x 4.5 um), cancel the switches' off capacitance for the differential signal. In a copy of the extracted netlist at fast they brought the sensitive bandwidth to 78.8 MHz and the ratio to 1.34, with no peaking. Removing Cf sens instead gave only 71 MHz. With the capacitors drawn, the channel gives 78.7 to 80.3 MHz in the sensitive range and a ratio of at most 1.34, and the sensitive phase margin is 74 degrees at slow.
 
 ## Crossings
 
-`make crossings` (doc/records/crossings.txt) runs the startup, idle, ac, stab, thd and pulse benches at four crossings beyond the sign-off corners, on the schematic. The misses stand in signoff/pending:
-- ff, 1.08 V, 85 C with res and cap bcs: Z sens 83.15 dBOhm and Z over 62.64 dBOhm, pulse error 3.72 dB, THD 1.46 %. The post amplifier compresses here, as in the hot low-supply rows.
-- ss, 1.32 V, -40 C with res and cap wcs: CMFB margin 44.2 degrees.
-- ff, 1.32 V, 85 C with res and cap wcs: the core's bias diode reads 299.3 mV against the 300 mV floor of its own window, with the bias running.
+`make crossings` (doc/records/crossings.txt) runs the startup, idle, ac, stab, thd and pulse benches at four crossings beyond the sign-off corners, on the schematic. Two cases miss an own row and stand in signoff/pending:
+- ff, 1.08 V, 85 C with res and cap bcs: the core's output CM swings 40.3 mV p-p at full scale (own row 15 mV at the corners). The core loads run short of V_SD there, so the CM loop loses gain. THD (0.24 %), pulse error (1.92 dB) and both Z windows are met. Z over is 64.06 dBOhm, 0.04 dB inside its window, after R_S of the post amplifier was lowered by 1.8 %.
+- ff, 1.32 V, 85 C with res and cap wcs: the core's bias diode reads 299.3 mV against the 300 mV floor of its own window, with the bias running. The window exists to catch a dead bias.
+- At ss, 1.32 V, -40 C the CMFB margin, 44.2 degrees with the 96 um error pair, is 52.9 degrees with the 288 um pair.
 
 ## Checks made once
 
