@@ -2,7 +2,7 @@
 
 The channel follows the shunt-feedback stage of Phang's thesis, "CMOS Optical Preamplifier Design Using Graphical Circuit Analysis", section 3.1 (equations 3.1 to 3.3). The core's load resistor is switched together with its feedback resistor, both built from one rppd unit, so the loop gain g_m R_o falls with the transimpedance and the closed-loop bandwidth stays near a / (2 pi Z C_in) in both ranges.
 
-Figures below come from the schematic. Unless a note names another command, they come from `signoff run signoff/metia.toml` on the committed netlists.
+Unless a note names another command, figures come from `signoff run signoff/metia.toml`. Since the core was drawn, that run simulates the core's capacitance-only extraction with the other blocks as schematics; figures of the first channel, of design attempts and of the make targets in doc/records come from the schematic, and each note says which. Scratch runs made while designing used copies of the channel's decks and are not part of the project.
 
 ## Core sizing as built
 
