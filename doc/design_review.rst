@@ -29,7 +29,7 @@ another command is named, and every figure quoted here comes from the schematic.
      - The Z_core equation left out the feed-through of R_f, which puts the step at 20.5 dB.
      - high
      - R_f sized as Z_core (1 + a) / a + 1 / g_m and trimmed by unit counts against the ac bench. The step
-       is 20.07 dB at tt, 19.92 to 20.23 dB over 30 samples.
+       is 19.94 to 20.20 dB over 30 samples with the extracted core.
      - Rows ``zt_sens``, ``zt_over`` and ``step`` (30 samples). The planted fault ``rf_unit_missing``
        must fail ``step``.
    * - DR3
@@ -37,7 +37,8 @@ another command is named, and every figure quoted here comes from the schematic.
        tail and the follower sinks at slow.
      - high
      - Every bench draws current from inp. The CM reference was raised to 0.80 V and the pair runs near
-       weak inversion. At slow the tails keep 0.156 V and the sinks 0.24 V at the pulse extreme.
+       weak inversion. At slow the tails keep 0.154 V and the sinks 0.28 V at the pulse extreme
+       (extracted core).
      - Own rows ``tail_headroom``, ``sink_headroom_p`` and ``sink_headroom_n`` from the pulse bench.
    * - DR4
      - Range switches are weak near 0.7 V. An NMOS switch there measured 1.9 kOhm for 20 um.
@@ -111,8 +112,8 @@ another command is named, and every figure quoted here comes from the schematic.
      - high
      - Revision 1 as planned: one rppd unit between the split tails' sources (D of 3.6), shorted by an
        NMOS switch in the sensitive range, RL over raised to 3 units a side, CM reference raised to
-       0.80 V. The post amplifier was resized for both temperature ends. Channel THD 0.21 % at tt,
-       0.72 % at slow, 0.26 % at fast, and 0.15 to 0.20 % at 1.08 V and 85 C.
+       0.80 V. The post amplifier was resized for both temperature ends. Channel THD 0.29 % at tt,
+       0.77 % at slow, 0.27 % at fast, and 0.23 to 0.56 % at 1.08 V and 85 C (extracted core).
      - Rows ``thd`` and ``thd_hot_low``. ``make stages`` prints each stage's HD2 and HD3 at tt, slow,
        fast and 1.08 V / 85 C for each process corner.
    * - R5
@@ -120,8 +121,8 @@ another command is named, and every figure quoted here comes from the schematic.
        against 3 % planned.
      - medium
      - The R_f switch is 90 um wide and sits where the output CM is now 0.80 V, the RL switch sees
-       3 kOhm a side. Shorting all three moves Z_core over by -2.05 % at tt and -3.36 % at slow, the R_f
-       switch alone by -2.90 % at slow.
+       3 kOhm a side. Shorting all three moves Z_core over by -2.05 % at tt and -3.38 % at slow, the R_f
+       switch alone by -2.92 % at slow (schematic).
      - ``make switches`` (doc/records/switches.txt).
    * - R6
      - The CMFB loop gain of about 13 dB let the core's output CM swing 43 mV p-p at full scale, which
@@ -156,7 +157,7 @@ another command is named, and every figure quoted here comes from the schematic.
        loads at low V_SD can pull the sensitive output pole down and push the bandwidth ratio up.
      - high
      - The loop gain comes mostly from g_m1 (5.2 mS near weak inversion), RL over is 3 kOhm a side.
-       The loads are 160 um / 1 um for their V_SD at 1.08 V. Sensitive bandwidth 83.8 to 85.3 MHz,
+       The loads are 160 um / 1 um for their V_SD at 1.08 V. Sensitive bandwidth 78.7 to 80.3 MHz on the extracted core (R2),
        ratio at most 1.35 (fast), sources at 0.32 V or more at rest at slow.
      - Rows ``bw_sens``, ``bw_over``, ``bw_ratio``, ``pm_sens`` and ``pm_over`` at every corner, on the
        extracted core.
@@ -174,9 +175,9 @@ another command is named, and every figure quoted here comes from the schematic.
      - medium
      - Post amplifier load 1.12 kOhm (0.31 V drop at -40 C), and a PMOS bleed into each load whose
        current rises faster than the bias when hot, so the drop stays near 0.33 V at 1.08 V and 85 C.
-       Followers 250 um / 0.25 um. Alone with the core's full-scale output it makes 0.21 % at tt,
-       0.33 % at slow and 0.37 % at fast, and 0.51 % at ff, 1.08 V, 85 C (open in that record). In the
-       channel the hot low-supply THD is 0.15 to 0.20 %.
+       Followers 250 um / 0.25 um. Alone with the core's full-scale output it makes 0.23 % at tt,
+       0.36 % at slow and 0.40 % at fast, and 0.52 % at ff, 1.08 V, 85 C (missed in that record). In the
+       channel with the extracted core the hot low-supply THD is 0.23 to 0.56 %.
      - ``make postamp-alone`` (doc/records/postamp_alone.txt). Rows ``thd``, ``thd_hot_low``,
        ``main_hot_low`` and ``sink_hot_low``.
 
@@ -202,9 +203,10 @@ named below were made on the schematic after the review.
        gain by an estimated 0.11 to 0.46 dB over the corners, so Z at tt is no longer centred within
        0.1 dB.
      - medium
-     - No change. The channel holds every Z window with at least 0.7 dB to spare (zt_sens 85.09 to
-       87.27 dBOhm, zt_over 64.89 to 67.38 dBOhm), and Z at tt sits 0.19 dB (sensitive) and 0.12 dB
-       (overload) above the centre. R_S stays where it centres the pulse error at ff, 1.08 V, 85 C.
+     - No change. With R_S at 556 Ohm the schematic channel held every Z window with at least 0.7 dB to
+       spare (zt_sens 85.09 to 87.27 dBOhm, zt_over 64.89 to 67.38 dBOhm). R_S was then lowered to
+       547 Ohm for Z over at ff, 1.08 V, 85 C. With the extracted core Z at tt sits 0.27 dB
+       (sensitive) and 0.20 dB (overload) above the centre, and every window keeps at least 0.56 dB.
      - Rows ``zt_sens``, ``zt_over``, ``main`` and ``main_hot_low``.
    * - DR14
      - The bleed rises about 10 % from 1.08 to 1.32 V, so at 85 C and 1.32 V its PMOS has 0.18 to
@@ -214,13 +216,14 @@ named below were made on the schematic after the review.
        0.26 % (ff) with the transimpedance inside its windows. A bleed cut by 20 % was also run and
        raised the hot low-supply THD from 0.15 to 0.20 % to 0.28 to 0.59 %, so the bleed was kept.
      - ``signoff sim signoff/metia.toml thd --at vdd=1.32 --at temp=85`` and ``ac`` likewise, at tt,
-       slow and fast (a run made once, outside CI).
+       slow and fast, on the schematic with R_S at 556 Ohm (a run made once, outside CI, not repeated
+       after the last R_S trim).
    * - DR15
      - The bleed's temperature slope rests on the kit's threshold step between L = 0.5 um and 2 um,
        which no corner varies. With 20 mV more on the short device the reviewer estimated THD over 1 %
        at 85 C and 1.32 V.
      - high
-     - Measured in a scratch copy of the post amplifier with 20 mV in series with M6's gate: THD 0.64
+     - Measured in a scratch copy of the post amplifier (R_S at 556 Ohm) with 20 mV in series with M6's gate: THD 0.64
        to 0.91 % and both Z inside their windows at tt and ff at 1.32 V, 85 C, at ff at 1.08 V, 85 C
        and at slow; with -20 mV, 0.12 to 0.72 %. The margin is thin, and a bleed from a branch with a
        defined temperature coefficient is the better design for a later revision.
@@ -229,11 +232,11 @@ named below were made on the schematic after the review.
      - Each bleed device adds about 45 nA rms at the post amplifier's output, 3.0 nA at the photodiode,
        the whole noise share of the post amplifier.
      - low
-     - No change. The noise row is a stretch row at 20 nA, and the channel gives 12.9 nA at tt.
+     - No change. The noise row is a stretch row at 20 nA, and the channel gives 13.3 nA at tt with the extracted core.
      - Row ``noise`` (stretch).
    * - DR17
      - The change's text said the load drop stays at 0.31 V cold. The bleed takes 38 uA there, so the
        drop is 0.27 V and the bleed PMOS keeps about 0.13 V of V_SD at the highest output.
      - low
-     - Text corrected. The post amplifier alone gives 0.33 % HD2 at slow.
+     - Text corrected. The post amplifier alone gives 0.36 % HD2 at slow.
      - ``make postamp-alone`` at slow; row ``thd`` at slow.

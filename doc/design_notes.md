@@ -17,13 +17,13 @@ The core follows Revision 1 of the plan. Its pair has two matched tails with one
 | source switch | NMOS 140 um / 0.13 um on rangeb | 17 Ohm at slow, 8 % of 1 / g_m1 |
 | loads | PMOS 160 um / 1 um | V_SD at 1.08 V with the CM reference raised to 0.80 V |
 | R_f, sensitive | 13 units in series | Z_core 11.8 kOhm with a_sens of about 14 |
-| R_f, overload branch | PMOS switch (90 um) then 2 units plus 0.83 kOhm (1 unit across 5) | Z_core 1.18 kOhm, step 20.07 dB at tt |
+| R_f, overload branch | PMOS switch (90 um) then 2 units plus 0.83 kOhm (1 unit across 5) | Z_core 1.18 kOhm, step 20.07 dB at tt on the schematic |
 | RL, overload | 3 units in series on each side, PMOS switch (40 um) between the centre nodes | R_o,over raised by about D |
 | Cf | 10 fF sensitive, 60 fF switched with the overload branch | unchanged |
 | Cn | cap_cmim 4.5 um x 4.5 um from xp to outn and from xn to outp | cancels the off R_f switches' capacitance in the sensitive range |
 | CMFB | replica 8 um / 0.5 um over 22 kOhm, error pair 288 um / 0.5 um, diodes 120 um / 1 um at 0.27 mA each | CM reference 0.80 V at tt |
 
-The switch record (`make switches`, doc/records/switches.txt) gives -2.05 % at tt and -3.36 % at slow on Z_core over with all three overload switches shorted. The R_f switch alone is -2.90 % at slow, inside its 3 % budget, and the RL switch is -0.48 %. The source switch is off in the overload range and is checked in the sensitive range instead, by an operating-point run of the channel at tt, slow and fast (R_on 13.0, 16.5 and 11.0 Ohm against 1 / g_m1 of 191, 205 and 179 Ohm).
+The switch record (`make switches`, doc/records/switches.txt) gives -2.05 % at tt and -3.38 % at slow on Z_core over with all three overload switches shorted. The R_f switch alone is -2.92 % at slow, inside its 3 % budget, and the RL switch is -0.48 %. The source switch is off in the overload range and is checked in the sensitive range instead, by an operating-point run of the channel at tt, slow and fast (R_on 13.0, 16.5 and 11.0 Ohm against 1 / g_m1 of 191, 205 and 179 Ohm).
 
 ## Z over corners
 
@@ -63,7 +63,7 @@ Both ranges keep at least 0.56 dB inside their windows at every corner with the 
   1. One unit of R_S with the old pair and loads: core HD2 1.27 % at tt and 2.06 % at slow. The sources fell to 0.08 V at the slow extreme, so the tails left saturation.
   2. Loads 100 um wide and the CM reference 60 mV higher: core HD2 0.17 % at tt and 0.41 % at slow, but at ss, 1.08 V and 85 C the loads ran out of V_SD and the CM loop lost control (vcm 57 mV under its reference).
   3. Pair 120 um / 0.5 um (V_GS1 60 mV lower) with 160 um loads: core HD2 0.06 % at tt, 0.27 % at slow and 0.03 % at fast (kept).
-- With the post amplifier resized for both temperature ends, `make stages` (doc/records/stages.txt) gives a channel THD of 0.21 % at tt, 0.65 % at slow and 0.45 % at fast. The row `thd` is met.
+- With the post amplifier resized for both temperature ends, `make stages` (doc/records/stages.txt) gave a channel THD of 0.21 % at tt, 0.65 % at slow and 0.45 % at fast on the schematic. With the bleed below and the extracted core, `signoff run` gives 0.29, 0.77 and 0.27 %, and the row `thd` is met.
 
 ### Hot low-supply THD and pulse error
 - With the first resized post amplifier the channel gave 0.37 % (ss), 1.16 % (tt) and 2.37 % (ff) THD at 1.08 V and 85 C, and a pulse error of 3.72 dB at ff. The core itself stays under 0.45 % HD2 there. The post amplifier's load drop follows the PTAT bias to about 0.55 V when hot, while its input common mode, the core's output, stays near 0.8 V, so its pair fell to 0.11 V of V_DS at the extreme and the sensitive pulse compressed.
@@ -72,8 +72,8 @@ Both ranges keep at least 0.56 dB inside their windows at every corner with the 
 - Attempt 3: a post amplifier mirror whose copy ratio falls when hot (diode at L = 1 um against tails at L = 2 um) met its own HD2 everywhere (0.37 % at worst), but its gain fell from 5.95 dB at slow to 4.75 dB hot and zt_over kept only 0.10 dB of margin.
 - Attempt 4: rhigh loads and R_S (TC1 -2300 ppm/K) flattened the load drop (0.31 V cold, 0.30 to 0.38 V hot), but with only 0.155 V for I R_S / 2 plus V_eff at gain 2, the pair's 1 / g_m is two thirds of the degeneration and follows the rppd bias, while R_S follows rhigh. The gain ran from 4.83 to 7.55 dB and zt_sens left its window at slow (88.89 dBOhm).
 - Attempt 5: a PMOS bleed into each load (MP1, MP2) that carries part of the pair current, with a PTAT current. It keeps the hot/cold drop ratio, so 0.45 % at slow and 1.12 % at ff hot.
-- Fix (kept): the bleed's reference comes from an NMOS copy at L = 0.5 um of the 2 um bias diode (M6). Its current rises much faster than the PTAT bias, so the bleed carries about 15 % of the tail current at ss and -40 C and about 40 % at 85 C. The load drop is 0.27 V at slow (the bleed takes 38 uA there) and stays near 0.33 V at 1.08 V and 85 C. The gain is set by R_D, R_S and the pair, less the bleed's output conductance across R_D (a review estimate of 1 to 5 %). R_S was then lowered by 3 % to centre the gain at ff, 1.08 V. The rows `thd_hot_low`, `main_hot_low` and `sink_hot_low` are met (0.15 to 0.20 %, at most 1.87 dB, at least 0.29 V).
-- The bleed depends on the kit's threshold against length near 0.5 um, which no corner varies. A scratch run with 20 mV in series with M6's gate (more bleed) gave THD of 0.64 to 0.91 % and both Z inside their windows at tt and ff at 1.32 V and 85 C, ff at 1.08 V and 85 C, and slow. With -20 mV the THD was 0.12 to 0.72 %. The sf and fs corners have not been run.
+- Fix (kept): the bleed's reference comes from an NMOS copy at L = 0.5 um of the 2 um bias diode (M6). Its current rises much faster than the PTAT bias, so the bleed carries about 15 % of the tail current at ss and -40 C and about 40 % at 85 C. The load drop is 0.27 V at slow (the bleed takes 38 uA there) and stays near 0.33 V at 1.08 V and 85 C. The gain is set by R_D, R_S and the pair, less the bleed's output conductance across R_D (a review estimate of 1 to 5 %). R_S was then lowered by 3 % and later by 1.8 % more to hold the gain at ff, 1.08 V. With the extracted core the rows `thd_hot_low`, `main_hot_low` and `sink_hot_low` are met (0.23 to 0.56 %, at most 1.84 dB, at least 0.29 V).
+- The bleed depends on the kit's threshold against length near 0.5 um, which no corner varies. A scratch run (R_S at 556 Ohm) with 20 mV in series with M6's gate (more bleed) gave THD of 0.64 to 0.91 % and both Z inside their windows at tt and ff at 1.32 V and 85 C, ff at 1.08 V and 85 C, and slow. With -20 mV the THD was 0.12 to 0.72 %. The sf and fs corners have not been run.
 
 ### Core output CM swing over 15 mV
 - The photocurrent's common-mode half is drawn through R_f from the core's outputs, so the CM loop has to supply it. With a 16 um / 1 um error pair the core's output CM swung 29 mV p-p at full scale.
