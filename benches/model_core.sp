@@ -1,0 +1,80 @@
+metia model: TIA core block with its photodiode, dummy, bias, CMFB and the post amplifier as load
+* The model bench puts the corner header and the cells in front and fills in {probes}, the op-point
+* vectors of the core's pair and loads.
+
+* SUPPLIES AND RANGE PIN
+vdd vdd 0 {vdd}
+vddc vddc 0 {vdd}
+.param overload=0
+erange rs 0 vdd 0 {overload}
+rrange rs range 1k
+
+* PHOTODIODE AND DUMMY
+ipd inp 0 dc 0 ac 0
+cpd inp 0 1p
+cdummy inn 0 1p
+
+* BALANCED PORT DRIVES, INPUT AND OUTPUT
+i1p 0 inp dc 0 ac 0.5
+i1n inn 0 dc 0 ac 0.5
+i2p 0 cop dc 0 ac 0
+i2n con 0 dc 0 ac 0
+
+xbias vdd 0 ib_core ib_cmfb ib_pa ib_buf metia_bias
+xcore vddc 0 inp inn cop con vcm vcmfb range ib_core metia_tia_core
+xcmfb vdd 0 vcm vcmfb ib_cmfb metia_cmfb
+xpa vdd 0 cop con pop pon ib_pa metia_postamp
+
+.control
+set num_threads=1
+
+* Op-point probes must be saved by name, and every vector after them, so the saves are
+* dropped once the op point is written.
+
+* SENSITIVE RANGE
+save v(cop) v(con) i(vddc) {probes}
+op
+print v(cop) v(con) i(vddc) {probes} > model_core_op_sens.txt
+delete all
+ac dec 20 10k 1G
+write model_core_in_sens.raw v(inp) v(inn) v(cop) v(con)
+alter @i1p[acmag]=0
+alter @i1n[acmag]=0
+alter @i2p[acmag]=0.5
+alter @i2n[acmag]=0.5
+ac dec 20 10k 1G
+write model_core_out_sens.raw v(inp) v(inn) v(cop) v(con)
+alter @i2p[acmag]=0
+alter @i2n[acmag]=0
+alter @ipd[acmag]=1
+noise v(cop,con) ipd dec 10 1k 50meg
+setplot previous
+write model_core_noise_sens.raw inoise_spectrum
+
+* OVERLOAD RANGE, SOURCES BACK TO THE DECK'S VALUES
+alterparam overload=1
+reset
+save v(cop) v(con) i(vddc) {probes}
+op
+print v(cop) v(con) i(vddc) {probes} > model_core_op_over.txt
+delete all
+ac dec 20 10k 1G
+write model_core_in_over.raw v(inp) v(inn) v(cop) v(con)
+alter @i1p[acmag]=0
+alter @i1n[acmag]=0
+alter @i2p[acmag]=0.5
+alter @i2n[acmag]=0.5
+ac dec 20 10k 1G
+write model_core_out_over.raw v(inp) v(inn) v(cop) v(con)
+alter @i2p[acmag]=0
+alter @i2n[acmag]=0
+alter @ipd[acmag]=1
+noise v(cop,con) ipd dec 10 1k 50meg
+setplot previous
+write model_core_noise_over.raw inoise_spectrum
+
+* DC TRANSFER, OVERLOAD RANGE, PHOTOCURRENT DRAWN FROM INP
+dc ipd 0 600u 5u
+write model_core_dc.raw v(cop) v(con)
+.endc
+.end
