@@ -4,12 +4,13 @@ import time
 from pathlib import Path
 
 from metia.measure import MeasureError
-from metia.records import crossings, netlist, sim, stages, switches
+from metia.records import compression, crossings, netlist, sim, stages, switches
 
 TARGETS = {
     "stages": stages.record,
     "switches": switches.record,
     "crossings": crossings.record,
+    "compression": compression.record,
 }
 
 

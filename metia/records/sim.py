@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent.parent
 PROJECT_CONFIG = "signoff/metia.toml"
 JOBS = 2
 TIMEOUT_S = 3600
+LAYOUT_KEYS = ("name", "layout", "schematic", "parasitics", "extracted")
 
 FIGURE = re.compile(r"(\w+)=([^,\s]+)")
 FIGURE_LIST = re.compile(r"\w+=[^,\s]+(, \w+=[^,\s]+)*")
@@ -99,9 +100,17 @@ def toml_table(header, table):
     return "\n".join(lines)
 
 
-def sim_config(project, corners, benches, schematic=None):
+def drawn_cells(project):
+    """The project's [[cell]] entries that have a layout, with their layout keys only."""
+    return [{key: cell[key] for key in LAYOUT_KEYS if key in cell}
+            for cell in project.get("cell", []) if cell.get("layout")]
+
+
+def sim_config(project, corners, benches, schematic=None, layout=False):
     """Text of a configuration for signoff sim: the project's kit, cells and
-    options, with only the given corners and benches and no rows."""
+    options, with only the given corners and benches and no rows. With
+    layout, the drawn cells keep their layouts, so that a run without
+    --schematic simulates their extraction."""
     library = dict(project["library"])
     if schematic is not None:
         library["schematic"] = schematic
@@ -110,6 +119,8 @@ def sim_config(project, corners, benches, schematic=None):
         if table in project:
             parts.append(toml_table(f"[{table}]", project[table]))
     parts.append(toml_table("[library]", library))
+    if layout:
+        parts += [toml_table("[[cell]]", cell) for cell in drawn_cells(project)]
     parts += [toml_table("[[corner]]", corner) for corner in corners]
     parts += [toml_table("[[bench]]", bench) for bench in benches]
     return "\n\n".join(parts) + "\n"
@@ -181,15 +192,21 @@ def parse_output(text, benches, corners):
     return outcomes
 
 
-def simulate(config_text, benches, corners, work):
-    """Run signoff sim on a generated configuration; outcomes by (bench, corner)."""
+def simulate(config_text, benches, corners, work, schematic=True):
+    """Run signoff sim on a generated configuration; outcomes by (bench, corner).
+
+    schematic=False simulates the extraction of every cell that the
+    configuration gives a layout.
+    """
     work = Path(work)
     work.mkdir(parents=True, exist_ok=True)
     config_path = work / "records.toml"
     config_path.write_text(config_text)
     command = ["signoff", "sim", str(config_path), *benches,
-               "--corner", ",".join(corners), "--samples", "0", "--schematic",
+               "--corner", ",".join(corners), "--samples", "0",
                "-j", str(JOBS), "--out", str(work / "sim")]
+    if schematic:
+        command.append("--schematic")
     try:
         result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=TIMEOUT_S)
         output = result.stdout + result.stderr

@@ -88,8 +88,9 @@ Longer sweeps are make targets whose records are committed in doc/records, misse
 | `make switches` | switches.txt | the core's overload transimpedance with each range switch shorted, at tt and slow |
 | `make crossings` | crossings.txt | the startup, idle, ac, stab, thd and pulse benches at four crossings beyond the sign-off corners |
 | `make postamp-alone` | postamp_alone.txt | the post amplifier alone with the core's full-scale output, at six cases |
+| `make compression` | compression.txt | the overload range's pulse transimpedance against the pulse peak (20 to 500 uA) and the 1 dB full scale, at tt, slow and fast |
 
-These records run the schematic netlists. The design notes explain each miss, and the design review lists how each planned risk is covered.
+These records run the schematic netlists, except compression, which runs the channel with the extracted core as the sign-off benches do. The design notes explain each miss, and the design review lists how each planned risk is covered.
 
 ## Build and test
 

@@ -2,7 +2,7 @@
 
 The channel follows the shunt-feedback stage of Phang's thesis, "CMOS Optical Preamplifier Design Using Graphical Circuit Analysis", section 3.1 (equations 3.1 to 3.3). The core's load resistor is switched together with its feedback resistor, both built from one rppd unit, so the loop gain g_m R_o falls with the transimpedance and the closed-loop bandwidth stays near a / (2 pi Z C_in) in both ranges.
 
-Unless a note names another command, figures come from `signoff run signoff/metia.toml`. Since the core was drawn, that run simulates the core's capacitance-only extraction with the other blocks as schematics; figures of the first channel, of design attempts and of the make targets in doc/records come from the schematic, and each note says which. Scratch runs made while designing used copies of the channel's decks and are not part of the project.
+Unless a note names another command, figures come from `signoff run signoff/metia.toml`. Since the core was drawn, that run simulates the core's capacitance-only extraction with the other blocks as schematics; figures of the first channel, of design attempts and of the make targets in doc/records come from the schematic, except those of `make compression`, which runs the extracted core. Each note says which. Scratch runs made while designing used copies of the channel's decks and are not part of the project.
 
 ## Core sizing as built
 
@@ -97,6 +97,12 @@ Both ranges keep at least 0.56 dB inside their windows at every corner with the 
 - ff, 1.08 V, 85 C with res and cap bcs: the core's output CM swings 40.3 mV p-p at full scale (own row 15 mV at the corners). It grows at 1.08 V and 85 C at every process corner (`make stages`, 36 to 55 mV). An operating point with 50 uA in the overload range puts the core loads at 0.25 V of V_SD against a V_DSAT of 0.26 V at ss, 1.08 V, 85 C (0.27 against 0.26 V at ff), so the CM loop loses its gain there. Wider loads or a CM reference that falls with temperature are the levers. THD (0.24 %), pulse error (1.92 dB) and both Z windows are met. Z over is 64.06 dBOhm, 0.04 dB inside its window, after R_S of the post amplifier was lowered by 1.8 %.
 - ff, 1.32 V, 85 C with res and cap wcs: the core's bias diode reads 299.3 mV against the 300 mV floor of its own window, with the bias running. The window exists to catch a dead bias.
 - At ss, 1.32 V, -40 C the CMFB margin, 44.2 degrees with the 96 um error pair, is 52.9 degrees with the 288 um pair.
+
+## Overload full scale
+
+`make compression` (doc/records/compression.txt) sweeps the peak of a unipolar pulse in the overload range on the channel with the extracted core, at tt, slow and fast. Each run compares the swept pulse with a 10 uA reference pulse of the same run. The pulse transimpedance has compressed by 1 dB at 282.5 uA at tt, 203.5 uA at slow and 309.8 uA at fast, so the slow corner sets the overload full scale at about 200 uA.
+
+Above the full scale the output folds back. The settled output step (the record's Z_T times the peak) is largest at 300 uA at tt (537 mV), at 200 uA at slow (434 mV) and at 400 uA at fast (570 mV), and falls beyond. At slow, the 400 and 500 uA pulses drive outp - outn to the opposite sign of the reference pulse (-63 and -379 mV in those runs' raw files), so the record lists both runs as failed. A pulse beyond the fold can therefore read as a smaller one or with the wrong sign. The bench saves only the outputs and the photocurrent, so the stage that folds has not been found yet.
 
 ## Checks made once
 
