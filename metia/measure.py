@@ -245,11 +245,13 @@ def find_pulses(time, current, grid_points=200_001, detect=0.1, shortest=0.05):
     return [(rise, fall) for rise, fall in merged if fall - rise >= shortest * longest]
 
 
-def pulse_steps(time, current, output, tail=0.2):
+def pulse_steps(time, current, output, tail=0.2, guard=0.02):
     """Current and output step of every pulse, as (rise, di, dv) tuples.
 
     Each step is the mean over the last part of the pulse minus the mean
-    over the last part of the gap before it.
+    over the last part of the gap before it. Both windows stop guard times
+    their length short of the half-height crossing, so that no edge falls
+    inside them.
     """
     steps = []
     previous_fall = time[0]
@@ -258,8 +260,8 @@ def pulse_steps(time, current, output, tail=0.2):
         width = fall - rise
         if gap <= 0:
             raise MeasureError(f"pulse at {rise:g} s has no gap before it")
-        gap_window = (rise - tail * gap, rise)
-        pulse_window = (fall - tail * width, fall)
+        gap_window = (rise - tail * gap, rise - guard * gap)
+        pulse_window = (fall - tail * width, fall - guard * width)
         current_step = (window_mean(time, current, *pulse_window)
                         - window_mean(time, current, *gap_window))
         output_step = (window_mean(time, output, *pulse_window)

@@ -192,6 +192,17 @@ def test_pulse_steps():
         assert output_step / current_step == pytest.approx(2e4, rel=1e-3)
 
 
+def test_pulse_steps_keep_edges_out():
+    # slow current edges and an output that settles late: the steps must still be exact
+    time, current = pulse_train(0.0, [(2e-6, -2e-6), (7e-6, 0.0)], 10e-6, rise=40e-9)
+    output = np.where((time > 2.5e-6) & (time < 7.2e-6), 0.3 - 0.04, 0.3)
+    steps = pulse_steps(time, current, output)
+    assert len(steps) == 1
+    _, current_step, output_step = steps[0]
+    assert current_step == pytest.approx(-2e-6, rel=1e-4)
+    assert output_step == pytest.approx(-0.04, rel=1e-4)
+
+
 # REPORTING
 
 def test_print_figures_format():

@@ -18,9 +18,7 @@ PEAKS_UA = [20, 50, 100, 150, 200, 250, 300, 350, 400, 500]
 REFERENCE_UA = 10
 SPLIT_S = 7e-6                             # between the reference pulse (4 to 6 us) and the swept one (8 to 10 us)
 LIMIT_DB = 1.0
-# A current step reads about 1 % low, because the windows of pulse_steps end at the half-height
-# crossings and take in part of each edge.
-CURRENT_TOLERANCE = 0.02
+CURRENT_TOLERANCE = 0.02                   # current step against the peak asked for
 
 FIGURES = ["peak_ua", "zt_ref_dbohm", "zt_dbohm", "compression_db"]
 POINTS_HEADING = ["peak (uA)", "Z_T (dBOhm)", "compression (dB)"]
@@ -55,8 +53,8 @@ def pulse_pair(time, current, output, split=SPLIT_S):
     The record is cut in two because find_pulses does not see a pulse
     under a tenth of the largest one, and the swept pulse reaches 50 times
     the reference. The part before split is made as long as the part after
-    it, so that pulse_steps averages both pulses over the same windows and
-    the part of an edge inside those windows cancels in the compression.
+    it, so that pulse_steps averages both pulses over windows of the same
+    length.
     """
     start = split - (time[-1] - split)
     if not time[0] <= start < split < time[-1]:
