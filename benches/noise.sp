@@ -16,6 +16,8 @@ cloadn outn 0 0.5p
 .control
 set num_threads=1
 noise v(outp,outn) ipd dec 20 1k 50meg 1
+setplot noise1
+write noise.raw inoise_spectrum
 setplot noise2
 let in_rms_na = 1e9*inoise_total
 print in_rms_na

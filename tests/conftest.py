@@ -18,6 +18,7 @@ CASE_FILES = {
     "pulse.sp": ["pulse_a.raw", "pulse_b.raw"],
     "thd.sp": ["thd_sine.raw"],
     "loop.sp": ["loop_p2_100meg.raw", "loop_p2_50meg.raw", "loop_p2_25meg.raw"],
+    "noise.sp": ["noise_20k.raw", "noise_2k.raw"],
 }
 
 

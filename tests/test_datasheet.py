@@ -1,0 +1,433 @@
+import math
+import shutil
+import sys
+import types
+
+import numpy as np
+import pytest
+from PIL import Image
+
+from helpers import DECKS, copy_case, write_raw
+from metia import datasheet
+from metia.datasheet import DatasheetError
+from metia.measure import MeasureError
+from metia.rawfile import RawFileError
+
+EXTRACTED = "* The cells of bench ac\n* metia_tia_core, extracted by Magic\n.subckt metia_tia_core vdd vss inp\n.ends\n"
+SCHEMATIC = "* The cells of bench ac\n* metia_tia_core\n.subckt metia_tia_core vdd vss inp\n.ends\n"
+BOLTZMANN = 1.380649e-23
+ROOM_K = 300.15
+OMEGA = 2 * math.pi * 1e6
+STEP_SAMPLES = 12
+NOISE_PLOT = "Noise Spectral Density Curves"
+
+
+def step_value(number):
+    return 19.9 + 0.01 * ((7 * number) % 13)
+
+
+def corrupt(path):
+    content = path.read_bytes()
+    path.write_bytes(content[: len(content) // 2])
+
+
+def rc_bandwidth(resistance, capacitance):
+    """-3 dB point of a first-order network, relative to its 1 MHz level."""
+    corner = 1 / (2 * math.pi * resistance * capacitance)
+    return corner * math.sqrt(10 ** 0.3 * (1 + (1e6 / corner) ** 2) - 1), corner
+
+
+def sine_record(path, hd2):
+    """Differential 1 MHz sine of 100 mV with a cosine second harmonic of hd2."""
+    time = np.linspace(0, 8e-6, 16001)
+    differential = 0.1 * (np.sin(OMEGA * time) + hd2 * np.cos(2 * OMEGA * time))
+    write_raw(path, {"time": time, "v(outp)": 0.6 + differential / 2, "v(outn)": 0.6 - differential / 2})
+
+
+def noise_record(path, last_hz, density=1e-12):
+    frequency = np.logspace(3, math.log10(last_hz), 60)
+    write_raw(path, {"frequency": frequency, "inoise_spectrum": np.full(frequency.size, density)},
+              plotname=NOISE_PLOT)
+
+
+def bench_folder(run, bench, corner, cells=EXTRACTED):
+    folder = run / "spec" / bench / corner
+    folder.mkdir(parents=True)
+    (folder / "cells.spice").write_text(cells)
+    return folder
+
+
+@pytest.fixture
+def run(tmp_path, cases):
+    """A signoff run folder with the benches' raw files taken from tests/cases.
+
+    tt and fast carry the first-order networks and the 20 kOhm noise; slow has the
+    peaking network in the overload range, an HD2 of 2 % and the 2 kOhm noise.
+    """
+    folder = tmp_path / "run"
+    folder.mkdir()
+    (folder / "report.json").write_text("{}\n")
+
+    for corner in datasheet.CORNERS:
+        ac = bench_folder(folder, "ac", corner)
+        copy_case(cases / "rc_sens.raw", ac, "ac_sens.raw")
+        copy_case(cases / ("rlc_peak.raw" if corner == "slow" else "rc_over.raw"), ac, "ac_over.raw")
+
+        thd = bench_folder(folder, "thd", corner)
+        if corner == "slow":
+            sine_record(thd / "thd.raw", 0.02)
+        else:
+            copy_case(cases / "thd_sine.raw", thd, "thd.raw")
+
+        noise = bench_folder(folder, "noise", corner)
+        copy_case(cases / ("noise_2k.raw" if corner == "slow" else "noise_20k.raw"), noise, "noise.raw")
+
+    pulse = bench_folder(folder, "pulse", "tt")
+    copy_case(cases / "pulse_a.raw", pulse, "pulse_sens.raw")
+    copy_case(cases / "pulse_b.raw", pulse, "pulse_over.raw")
+
+    for number in range(1, STEP_SAMPLES + 1):
+        bench_folder(folder, "ac", f"tt_sample_{number}")
+    shutil.copyfile(DECKS / "values.csv", folder / "spec" / "values.csv")
+    return folder
+
+
+@pytest.fixture
+def sources(run, tmp_path):
+    return datasheet.last_run(run, tmp_path / "compression.txt")
+
+
+COMPRESSION = {
+    "tt": {"points": [(50.0, 66.2, 0.05), (150.0, 66.0, 0.3), (300.0, 65.0, 1.4)], "full_scale_ua": 250.0},
+    "slow": {"points": [(50.0, 67.4, 0.1), (300.0, 65.2, 2.3)], "full_scale_ua": None},
+}
+
+
+@pytest.fixture
+def compression_module(monkeypatch):
+    """A stand-in for metia.records.compression whose read_record returns a given dict."""
+    module = types.ModuleType("metia.records.compression")
+    module.curves = COMPRESSION
+    module.read_record = lambda path: module.curves
+    monkeypatch.setitem(sys.modules, "metia.records.compression", module)
+    return module
+
+
+def png_description(path):
+    with Image.open(path) as image:
+        assert image.format == "PNG" and image.size == (640, 400)
+        return image.info.get("Description", "")
+
+
+# TRANSIMPEDANCE
+
+@pytest.mark.parametrize("name, resistance, capacitance", [
+    ("rc_sens.raw", 20e3, 79.577e-15),
+    ("rc_over.raw", 2e3, 1.3263e-12),
+])
+def test_transimpedance_one_pole(cases, name, resistance, capacitance):
+    frequency, level, reference, bandwidth = datasheet.transimpedance(cases, name)
+    expected_bandwidth, corner = rc_bandwidth(resistance, capacitance)
+    flat = 20 * math.log10(resistance)
+    assert level[0] == pytest.approx(flat, abs=0.005)
+    assert reference == pytest.approx(flat - 10 * math.log10(1 + (1e6 / corner) ** 2), abs=0.005)
+    assert bandwidth == pytest.approx(expected_bandwidth, rel=2e-3)
+    at_corner = np.interp(math.log10(corner), np.log10(frequency), level)
+    assert at_corner == pytest.approx(flat - 3.0103, abs=0.01)
+
+
+def test_transimpedance_by_corner_and_range(sources):
+    curves, caption = datasheet.transimpedance_data(sources)
+    assert set(curves) == set(datasheet.CORNERS)
+    for corner in datasheet.CORNERS:
+        assert curves[corner]["sens"][2] == pytest.approx(86.02, abs=0.01)
+    assert curves["tt"]["over"][2] == pytest.approx(curves["fast"]["over"][2], abs=1e-9)
+    assert curves["tt"]["over"][2] == pytest.approx(66.0, abs=0.05)
+
+    # the peaking network sits in slow's overload range only
+    assert curves["slow"]["over"][3] > 1.5 * curves["tt"]["over"][3]
+    assert "extracted TIA core" in caption and "ac bench at tt, slow and fast" in caption
+
+
+def test_core_netlist_named(run, sources):
+    (run / "spec" / "ac" / "slow" / "cells.spice").write_text(SCHEMATIC)
+    with pytest.raises(DatasheetError, match="different core netlists"):
+        datasheet.transimpedance_data(sources)
+    for corner in datasheet.CORNERS:
+        (run / "spec" / "ac" / corner / "cells.spice").write_text(SCHEMATIC)
+    _, caption = datasheet.transimpedance_data(sources)
+    assert "schematic TIA core" in caption
+    (run / "spec" / "ac" / "tt" / "cells.spice").unlink()
+    with pytest.raises(DatasheetError, match="cells.spice"):
+        datasheet.transimpedance_data(sources)
+
+
+# PULSE
+
+def test_pulse_sign_and_ranges(sources):
+    records, caption = datasheet.pulse_data(sources)
+    for label, ratio, current in (("sens", 20e3, -10.1e-6), ("over", -2e3, 100.1e-6)):
+        time, output, photocurrent = records[label]
+        index = np.searchsorted(time, 16e-6)
+        assert photocurrent[index] == pytest.approx(current, rel=1e-3)
+        assert output[index] / photocurrent[index] == pytest.approx(ratio, rel=1e-3)
+    assert "pulse bench at tt" in caption
+
+
+# THD
+
+def test_harmonics_known(cases):
+    orders, level, thd_pct = datasheet.harmonics_dbc(cases, "thd_sine.raw")
+    assert list(orders) == list(range(2, 11))
+    assert level[0] == pytest.approx(-40.0, abs=0.05)
+    assert level[1] == pytest.approx(20 * math.log10(0.003), abs=0.05)
+    assert level[3] == pytest.approx(-60.0, abs=0.1)
+    assert thd_pct == pytest.approx(1.0488, rel=2e-3)
+
+
+def test_harmonics_by_corner(sources):
+    spectra, _ = datasheet.harmonics_data(sources)
+    assert spectra["tt"][0][0] == 2
+    assert spectra["tt"][1][0] == pytest.approx(-40.0, abs=0.05)
+    assert spectra["fast"][1][0] == pytest.approx(-40.0, abs=0.05)
+    assert spectra["slow"][1][0] == pytest.approx(20 * math.log10(0.02), abs=0.05)
+    assert spectra["slow"][2] == pytest.approx(2.0, rel=2e-3)
+
+
+def test_harmonics_short_record(tmp_path):
+    time = np.linspace(0, 3e-6, 3001)
+    write_raw(tmp_path / "thd.raw", {"time": time, "v(outp)": np.sin(OMEGA * time), "v(outn)": 0 * time})
+    with pytest.raises(MeasureError, match="cycles"):
+        datasheet.harmonics_dbc(tmp_path)
+
+
+# NOISE
+
+@pytest.mark.parametrize("name, resistance", [("noise_20k.raw", 20e3), ("noise_2k.raw", 2e3)])
+def test_noise_density_resistor(cases, name, resistance):
+    frequency, density = datasheet.noise_density(cases, name)
+    assert frequency[0] == pytest.approx(1e3)
+    assert frequency[-1] == pytest.approx(44.668e6, rel=1e-4)
+    assert density == pytest.approx(math.sqrt(4 * BOLTZMANN * ROOM_K / resistance), rel=1e-3)
+
+
+def test_noise_by_corner(sources):
+    spectra, caption = datasheet.noise_data(sources)
+    assert spectra["tt"][1][0] == pytest.approx(0.9104e-12, rel=1e-3)
+    assert spectra["slow"][1][0] == pytest.approx(2.879e-12, rel=1e-3)
+    assert caption.endswith("sweep ends at 44.7 MHz")
+
+
+@pytest.mark.parametrize("short", ["tt", "fast"])
+def test_noise_sweep_end_is_the_shortest(run, sources, short):
+    for corner in ("tt", "fast"):
+        noise_record(run / "spec" / "noise" / corner / "noise.raw", 30e6 if corner == short else 45e6)
+    _, caption = datasheet.noise_data(sources)
+    assert caption.endswith("sweep ends at 30.0 MHz")
+
+
+def test_noise_negative_density(tmp_path):
+    frequency = np.logspace(3, 7, 20)
+    density = np.full(20, 1e-12)
+    density[5] = -1e-12
+    write_raw(tmp_path / "noise.raw", {"frequency": frequency, "inoise_spectrum": density}, plotname=NOISE_PLOT)
+    with pytest.raises(MeasureError, match="negative"):
+        datasheet.noise_density(tmp_path)
+
+
+def test_noise_without_input_spectrum(tmp_path):
+    frequency = np.logspace(3, 7, 20)
+    write_raw(tmp_path / "noise.raw", {"frequency": frequency, "onoise_spectrum": np.full(20, 1e-8)},
+              plotname=NOISE_PLOT)
+    with pytest.raises(MeasureError, match="inoise_spectrum"):
+        datasheet.noise_density(tmp_path)
+
+
+# STEP
+
+def test_step_samples_in_sample_order():
+    rows = datasheet.read_values(DECKS / "values.csv")
+    samples = datasheet.mismatch_samples(rows, "step")
+    expected = [step_value(number) for number in range(1, STEP_SAMPLES + 1)]
+    assert samples == pytest.approx(expected, abs=1e-9)
+    assert min(samples) == pytest.approx(19.91) and max(samples) == pytest.approx(20.02)
+
+
+def test_step_samples_reversed_listing(tmp_path):
+    lines = (DECKS / "values.csv").read_text().splitlines()
+    (tmp_path / "values.csv").write_text("\n".join([lines[0]] + lines[:0:-1]) + "\n")
+    samples = datasheet.mismatch_samples(datasheet.read_values(tmp_path / "values.csv"), "step")
+    assert samples == pytest.approx([step_value(number) for number in range(1, STEP_SAMPLES + 1)], abs=1e-9)
+
+
+def test_step_data(sources):
+    samples, caption = datasheet.step_data(sources)
+    assert len(samples) == STEP_SAMPLES
+    assert samples[1] == pytest.approx(19.91) and samples[10] == pytest.approx(20.02)
+    assert "ac bench at tt" in caption and "12 mismatch samples" in caption
+
+
+def test_rows_keep_quoted_fields_and_empty_units():
+    rows = datasheet.read_values(DECKS / "values.csv")
+    assert ("offset", "tt, sigma of 12 samples", 4.0423, "mV", "schematic") in rows
+    assert ("bw_ratio", "tt", 1.23751, "", "schematic") in rows
+    with pytest.raises(DatasheetError, match="no mismatch samples"):
+        datasheet.mismatch_samples(rows, "offset")
+
+
+GARBLED_VALUES = {
+    "header": ("row,where,value,unit,netlist", "row,where,value,unit"),
+    "value": ("step,tt sample 4,19.92,dB,schematic", "step,tt sample 4,19.92 dB,dB,schematic"),
+    "fields": ("step,tt sample 4,19.92,dB,schematic", "step,tt sample 4,19.92"),
+    "nan": ("step,tt sample 4,19.92,dB,schematic", "step,tt sample 4,nan,dB,schematic"),
+    "twice": ("step,tt sample 4,19.92,dB,schematic", "step,tt sample 3,19.92,dB,schematic"),
+    "gap": ("step,tt sample 4,19.92,dB,schematic", "step,tt sample 40,19.92,dB,schematic"),
+}
+
+
+@pytest.mark.parametrize("fault", list(GARBLED_VALUES))
+def test_garbled_values(tmp_path, fault):
+    old, new = GARBLED_VALUES[fault]
+    text = (DECKS / "values.csv").read_text()
+    assert old in text
+    (tmp_path / "values.csv").write_text(text.replace(old, new))
+    with pytest.raises(DatasheetError):
+        datasheet.mismatch_samples(datasheet.read_values(tmp_path / "values.csv"), "step")
+
+
+def test_missing_and_empty_values(tmp_path):
+    with pytest.raises(DatasheetError, match="no such file"):
+        datasheet.read_values(tmp_path / "values.csv")
+    (tmp_path / "values.csv").write_text("row,where,value,unit,netlist\n")
+    with pytest.raises(DatasheetError, match="no values"):
+        datasheet.read_values(tmp_path / "values.csv")
+
+
+# COMPRESSION
+
+def test_compression_module_missing(sources, monkeypatch):
+    monkeypatch.setitem(sys.modules, "metia.records.compression", None)
+    with pytest.raises(DatasheetError, match="metia.records.compression"):
+        datasheet.compression_data(sources)
+
+
+def test_compression_record_missing(sources, compression_module):
+    with pytest.raises(DatasheetError, match="no compression record"):
+        datasheet.compression_data(sources)
+
+
+def test_compression_record_read(sources, compression_module):
+    sources.compression.write_text("record\n")
+    curves, caption = datasheet.compression_data(sources)
+    assert curves is COMPRESSION
+    assert caption.endswith("corners tt, slow")
+
+
+@pytest.mark.parametrize("curves", [
+    {},
+    {"tt": {"points": [], "full_scale_ua": None}},
+    {"tt": {"points": [(50.0, 66.2)], "full_scale_ua": None}},
+    {"tt": {"points": [50.0, 66.2, 0.1], "full_scale_ua": None}},
+    {"tt": {"points": [(50.0, "66.2 dBOhm", 0.1)], "full_scale_ua": None}},
+    {"tt": {"points": [(50.0, 66.2, 0.1)], "full_scale_ua": "250 uA"}},
+    {"tt": {"points": [(50.0, 66.2, 0.1)], "full_scale_ua": float("nan")}},
+    {"tt": [(50.0, 66.2, 0.1)]},
+])
+def test_compression_record_garbled(sources, compression_module, curves):
+    sources.compression.write_text("record\n")
+    compression_module.curves = curves
+    with pytest.raises(DatasheetError):
+        datasheet.compression_data(sources)
+
+
+def test_compression_reader_error(sources, compression_module):
+    sources.compression.write_text("record\n")
+
+    def refuse(path):
+        raise ValueError("line 3: no peak current")
+
+    compression_module.read_record = refuse
+    with pytest.raises(DatasheetError, match="no peak current"):
+        datasheet.compression_data(sources)
+
+
+def test_compression_plot_written(tmp_path):
+    path = datasheet.plot_compression(COMPRESSION, tmp_path / "compression.png", "Source: test")
+    assert "make datasheet" in png_description(path)
+
+
+# WHOLE DATASHEET
+
+def test_datasheet_written(run, tmp_path, compression_module, capsys):
+    record = tmp_path / "compression.txt"
+    record.write_text("record\n")
+    output = tmp_path / "datasheet"
+    code = datasheet.main(["--run", str(run), "--compression", str(record), "--output", str(output)])
+    assert code == 0, capsys.readouterr().err
+    names = sorted(path.name for path in output.iterdir())
+    assert names == sorted(name for name, _, _ in datasheet.PLOTS)
+    for path in output.iterdir():
+        description = png_description(path)
+        assert description.startswith("Generated by make datasheet")
+        assert "Source:" in description
+        assert path.stat().st_size < 60_000
+
+
+def test_datasheet_fails_without_compression(run, tmp_path, monkeypatch, capsys):
+    monkeypatch.setitem(sys.modules, "metia.records.compression", None)
+    output = tmp_path / "datasheet"
+    code = datasheet.main(["--run", str(run), "--compression", str(tmp_path / "none.txt"), "--output", str(output)])
+    error = capsys.readouterr().err
+    assert code == 1
+    assert "compression.png" in error and "metia.records.compression" in error
+    assert not (output / "compression.png").exists()
+    assert (output / "transimpedance.png").exists()
+
+
+@pytest.mark.parametrize("path", [
+    "spec/ac/fast/ac_over.raw",
+    "spec/pulse/tt/pulse_sens.raw",
+    "spec/thd/slow/thd.raw",
+    "spec/noise/tt/noise.raw",
+])
+def test_datasheet_fails_on_bad_raw(run, tmp_path, compression_module, capsys, path):
+    record = tmp_path / "compression.txt"
+    record.write_text("record\n")
+    arguments = ["--run", str(run), "--compression", str(record), "--output", str(tmp_path / "datasheet")]
+    corrupt(run / path)
+    assert datasheet.main(arguments) == 1
+    assert run.joinpath(path).name in capsys.readouterr().err
+    (run / path).unlink()
+    assert datasheet.main(arguments) == 1
+    assert "no such raw file" in capsys.readouterr().err
+
+
+def test_datasheet_fails_on_missing_bench_and_run(run, tmp_path, compression_module, capsys):
+    shutil.rmtree(run / "spec" / "ac" / "tt_sample_7")
+    assert datasheet.main(["--run", str(run), "--output", str(tmp_path / "datasheet")]) == 1
+    assert "no ac run at tt_sample_7" in capsys.readouterr().err
+    (run / "report.json").unlink()
+    assert datasheet.main(["--run", str(run), "--output", str(tmp_path / "datasheet")]) == 1
+    assert "no signoff run" in capsys.readouterr().err
+
+
+def test_raw_errors_are_raw_file_errors(tmp_path):
+    with pytest.raises(RawFileError):
+        datasheet.noise_density(tmp_path)
+
+
+# LIMITS
+
+def test_spec_limits(tmp_path):
+    assert datasheet.spec_limit("step", "min") == 19.6
+    assert datasheet.spec_limit("step", "max") == 20.4
+    assert datasheet.spec_limit("bw_over", "min") == 50
+    with pytest.raises(DatasheetError, match="has no max"):
+        datasheet.spec_limit("bw_sens", "max")
+    with pytest.raises(DatasheetError, match="no row"):
+        datasheet.spec_limit("bandwidth", "min")
+    with pytest.raises(DatasheetError, match="cannot be read"):
+        datasheet.spec_limit("step", "min", tmp_path / "missing.toml")
+    (tmp_path / "garbled.toml").write_text("[[spec]\nname = step\n")
+    with pytest.raises(DatasheetError, match="cannot be read"):
+        datasheet.spec_limit("step", "min", tmp_path / "garbled.toml")

@@ -97,13 +97,14 @@ The project needs these tools on the machine:
 - `signoff`, the sign-off command. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 - ngspice 45, xschem and Magic, with the IHP SG13G2 PDK under `$PDK_ROOT` (default /opt/pdk).
 - KLayout's Python module (`$PYTHON_EXE`, else python3), for the layout's last step and its picture.
-- Python 3 with numpy, spicelib and pytest (requirements.txt).
+- Python 3 with numpy, spicelib, matplotlib and pytest (requirements.txt).
 
 ```
 make netlists    # xschem netlists of the leaves into build/netlist
 make layout      # the TIA core from its Magic Tcl script into build/layout
 make main        # the channel's ac and pulse benches at tt
 make test        # pytest, then signoff run on each configuration in signoff/
+make datasheet   # plots of the last signoff run and the compression record into doc/datasheet
 ```
 
 `make test` is the test command, and `.ci/run` installs the Python packages, builds the netlists and the layout, prints signoff/pending and runs it.
@@ -124,11 +125,11 @@ Each fault is a patch in tests/faults that signoff applies to a copy of the proj
 |---|---|
 | cells | xschem leaf cells |
 | layout | the Magic Tcl script that draws metia_tia_core, and the step that adds the rppd marker layer to its GDS |
-| mk | make targets for the layout and the recorded sweeps |
+| mk | make targets for the layout, the recorded sweeps and the datasheet plots |
 | spice | metia_channel |
 | benches | ngspice testbench decks |
-| metia | measurement scripts that read the benches' raw files, the stab command bench with its loop break, and the record targets (metia/records) |
+| metia | measurement scripts that read the benches' raw files, the stab command bench with its loop break, the record targets (metia/records) and the datasheet plots (metia/datasheet.py) |
 | tools | layout_png.py, which renders the drawn core |
 | signoff | sign-off configuration, the copy of the locked limits, and the pending list |
 | tests | pytest cases, with own decks in tests/cases |
-| doc | design notes, the design review, the picture of the drawn core, and the records of the make targets (doc/records) |
+| doc | design notes, the design review, the picture of the drawn core, the records of the make targets (doc/records) and the generated datasheet plots (doc/datasheet) |

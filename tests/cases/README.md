@@ -10,6 +10,8 @@ The circuits are ideal networks whose figures are known in closed form, and the 
 | pulse.sp | pulse_a.raw, pulse_b.raw | current pulses of 1x and 5x the unit into 20 kOhm and 2 kOhm, with opposite signs of i(vpd) |
 | thd.sp | thd_sine.raw | 1 MHz differential sine of 100 mV peak with known HD2, HD3 and HD5 |
 | loop.sp | loop_p2_100meg.raw, loop_p2_50meg.raw, loop_p2_25meg.raw | tv and ti of two-pole loops with a low-frequency gain of 500 |
+| noise.sp | noise_20k.raw, noise_2k.raw | input noise current density of a lone 20 kOhm and 2 kOhm resistor, sqrt(4kT/R) at 27 C, on the noise bench's sweep |
+| values.csv | none, read as it stands | a signoff values table with 12 step samples of 19.9 + 0.01 ((7 N) mod 13) dB, listed in folder order, for the datasheet tests |
 | rec_switches.sp with rec_core.spice | rec_switches.raw | a stand-in core with two resistive range switches, for the switch record; tests/test_records.py runs it itself |
 
 When a deck changes, its file list in tests/conftest.py and the expected values in the tests must follow.
