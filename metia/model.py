@@ -124,8 +124,9 @@ def stage_from_transfer(frequency, transfer, low_hz=100e3, pole_fit_hz=100e6):
     """Gain at low_hz and the pole that gives the phase at pole_fit_hz."""
     frequency = np.asarray(frequency, dtype=float)
     transfer = np.asarray(transfer, dtype=complex)
-    gain = abs(at_point(frequency, transfer, low_hz))
-    phase = np.angle(at_point(frequency, transfer, pole_fit_hz) / at_point(frequency, transfer, low_hz))
+    low = at_point(frequency, transfer, low_hz)
+    gain = abs(low)
+    phase = np.angle(at_point(frequency, transfer, pole_fit_hz) * np.sign(low.real))
     if not -math.pi / 2 < phase < 0:
         raise ModelError(f"phase {math.degrees(phase):.3g} deg at {pole_fit_hz:g} Hz, no pole to fit")
     if not gain > 0:

@@ -286,35 +286,38 @@ def half_sweep(x, y, sign):
 
 # THE BENCH
 
-def run(work, header, cells, celsius, vdd, pdk_root):
-    netlist = Path(cells).read_text()
+def simulate_blocks(work, header, cells, netlist):
+    """The block decks in order, each set from the one before, with the channel's AC beside them."""
     probe_lists = probes(netlist)
-
-    # channel AC beside the blocks; only the error uses it
     channel = start(work, "model_channel", channel_deck(header, cells))
     try:
         simulate(work, "model_core", compose("model_core.sp", header, cells, probe_list=probe_lists["core"]))
-        wanted = ["v(cop)", "v(con)", *probe_lists["core"]]
-        core_op = {name: read_op(work / f"model_core_op_{name}.txt", wanted) for name in model.RANGES}
-        core_cm = (core_op["sens"]["v(cop)"] + core_op["sens"]["v(con)"]) / 2
-
-        ports = {name: port_matrix(work, name) for name in model.RANGES}
-        frequency, matrix = ports["sens"]
+        core_op = read_op(work / "model_core_op_sens.txt", ["v(cop)", "v(con)"])
+        frequency, matrix = port_matrix(work, "sens")
         core_output = float(model.at_point(frequency, matrix, 100e3)[1, 1].real)
+        simulate(work, "model_postamp", compose(
+            "model_postamp.sp", header, cells,
+            {"vcm": (core_op["v(cop)"] + core_op["v(con)"]) / 2, "zsource": core_output}, probe_lists["postamp"]))
 
-        simulate(work, "model_postamp", compose("model_postamp.sp", header, cells,
-                                                {"vcm": core_cm, "zsource": core_output}, probe_lists["postamp"]))
-        wanted = ["v(pop)", "v(pon)", *probe_lists["postamp"]]
-        postamp_op = read_op(work / "model_postamp_op.txt", wanted)
-        postamp_cm = (postamp_op["v(pop)"] + postamp_op["v(pon)"]) / 2
+        postamp_op = read_op(work / "model_postamp_op.txt", ["v(pop)", "v(pon)"])
         frequency, found = vectors(work / "model_postamp_out.raw", ["v(pop)", "v(pon)"])
         postamp_output = float(model.at_point(frequency, difference(found, "pop", "pon"), 100e3).real)
-
-        simulate(work, "model_outbuf", compose("model_outbuf.sp", header, cells,
-                                               {"vcm": postamp_cm, "zsource": postamp_output}, probe_lists["outbuf"]))
-        outbuf_op = read_op(work / "model_outbuf_op.txt", ["v(outp)", "v(outn)", *probe_lists["outbuf"]])
+        simulate(work, "model_outbuf", compose(
+            "model_outbuf.sp", header, cells,
+            {"vcm": (postamp_op["v(pop)"] + postamp_op["v(pon)"]) / 2, "zsource": postamp_output},
+            probe_lists["outbuf"]))
     finally:
         finish(work, "model_channel", channel)
+
+
+def build(work, netlist, celsius, vdd, pdk_root):
+    """The model from the block runs in work, and its figures against the channel's AC."""
+    probe_lists = probes(netlist)
+    core_op = {name: read_op(work / f"model_core_op_{name}.txt", ["v(cop)", "v(con)", *probe_lists["core"]])
+               for name in model.RANGES}
+    postamp_op = read_op(work / "model_postamp_op.txt", ["v(pop)", "v(pon)", *probe_lists["postamp"]])
+    outbuf_op = read_op(work / "model_outbuf_op.txt", ["v(outp)", "v(outn)", *probe_lists["outbuf"]])
+    ports = {name: port_matrix(work, name) for name in model.RANGES}
 
     # SMALL SIGNAL AND NOISE
     ranges = {}
@@ -418,7 +421,9 @@ def main():
         return 1
 
     try:
-        figures = run(work, header, cells, celsius, vdd, pdk_root)
+        netlist = cells.read_text()
+        simulate_blocks(work, header, cells, netlist)
+        figures = build(work, netlist, celsius, vdd, pdk_root)
         print_figures({f"{key}": value for key, value in figures.items()})
     except (BenchError, model.ModelError, RawFileError, MeasureError, NetlistError, OSError, ValueError) as error:
         print(f"model_bench: {error}", file=sys.stderr)
