@@ -15,7 +15,9 @@ cloadn outn 0 0.5p
 
 .control
 set num_threads=1
-noise v(outp,outn) ipd dec 20 1k 50meg 1
+* The 20-a-decade grid from 1 kHz has no point at 50 MHz and stops short of the stop value,
+* so the sweep is asked to 50.2 MHz and ends at its point of 50.1 MHz.
+noise v(outp,outn) ipd dec 20 1k 50.2meg 1
 setplot noise1
 write noise.raw inoise_spectrum
 setplot noise2
