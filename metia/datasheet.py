@@ -9,6 +9,7 @@ import csv
 import datetime
 import importlib
 import io
+import json
 import re
 import sys
 import tomllib
@@ -23,6 +24,7 @@ import matplotlib.ticker as ticker  # noqa: E402
 import numpy as np  # noqa: E402
 from PIL import Image, PngImagePlugin  # noqa: E402
 
+from metia import model  # noqa: E402
 from metia.measure import (MeasureError, decibel, differential, harmonic_amplitudes,  # noqa: E402
                            last_cycles, load)
 from metia.post import ac, thd  # noqa: E402
@@ -44,6 +46,7 @@ THD_SHOWN = range(2, 6)
 THD_FLOOR_DBC = -120
 NOISE_BAND_HZ = (1e3, 50e6)
 STEP_ROW = "step"
+PHOTODIODE_PF = np.geomspace(0.25, 4.0, 25)
 VALUES_COLUMNS = ("row", "where", "value", "unit", "netlist")
 
 WIDTH_IN, HEIGHT_IN, DPI = 6.4, 4.0, 100
@@ -250,6 +253,29 @@ def check_compression(curves):
     return curves
 
 
+def model_channels(sources, corners=CORNERS):
+    """The model that the model bench built at each corner, and the core netlist behind it."""
+    folders, netlist = bench_folders(sources, "model", corners)
+    channels = {}
+    for corner, folder in folders.items():
+        path = folder / "model.json"
+        try:
+            channels[corner] = model.channel_from_saved(json.loads(path.read_text()))
+        except (OSError, json.JSONDecodeError, model.ModelError) as error:
+            raise DatasheetError(f"{path}: {error}") from error
+    return channels, netlist
+
+
+def photodiode_bandwidth(channels, capacitances=PHOTODIODE_PF):
+    """{corner: {range: bandwidth in Hz at each photodiode capacitance}} from the model."""
+    try:
+        return {corner: {label: np.array([channel.bandwidth_hz(label, photodiode=value * 1e-12)
+                                          for value in capacitances]) for label in RANGES}
+                for corner, channel in channels.items()}
+    except model.ModelError as error:
+        raise DatasheetError(f"model bandwidth: {error}") from error
+
+
 # DRAWING
 
 def figure():
@@ -410,6 +436,24 @@ def plot_step(samples, path, caption):
     return save(fig, path, caption)
 
 
+def plot_photodiode(curves, path, caption):
+    """curves: {corner: {range: bandwidth in Hz at each of PHOTODIODE_PF}}."""
+    floor_hz = 1e6 * max(spec_limit("bw_sens", "min"), spec_limit("bw_over", "min"))
+    fig, axes = figure()
+    for corner in corner_order(curves):
+        for label, style in zip(RANGES, ("-", "--")):
+            axes.loglog(PHOTODIODE_PF, curves[corner][label] / 1e6, style, color=COLOURS.get(corner),
+                        linewidth=1.2, label=f"{RANGES[label]}, {corner}")
+    axes.axhline(floor_hz / 1e6, color="red", linewidth=1, linestyle=":")
+    axes.axvline(1.0, color="0.5", linewidth=0.8, linestyle=":")
+    axes.set_xlabel("photodiode capacitance (pF)")
+    axes.set_ylabel("-3 dB bandwidth (MHz)")
+    axes.set_title("Bandwidth against photodiode capacitance, from the model", fontsize=10)
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(fontsize=7, loc="upper right", ncol=2)
+    return save(fig, path, caption)
+
+
 # DATASHEET
 
 def transimpedance_data(sources):
@@ -454,6 +498,13 @@ def step_data(sources):
     return samples, source_line(sources, netlist, "ac", ["tt"]) + f", {len(samples)} mismatch samples"
 
 
+def photodiode_data(sources):
+    channels, netlist = model_channels(sources)
+    caption = (source_line(sources, netlist, "model", CORNERS).replace("Source: signoff run", "Source: model of the signoff run")
+               + ", the bench's 1 pF photodiode replaced")
+    return photodiode_bandwidth(channels), caption
+
+
 PLOTS = (
     ("transimpedance.png", transimpedance_data, plot_transimpedance),
     ("pulse.png", pulse_data, plot_pulse),
@@ -461,6 +512,7 @@ PLOTS = (
     ("compression.png", compression_data, plot_compression),
     ("noise.png", noise_data, plot_noise),
     ("step.png", step_data, plot_step),
+    ("photodiode.png", photodiode_data, plot_photodiode),
 )
 
 

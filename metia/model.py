@@ -429,3 +429,19 @@ def offset_sigma(channel, name, budget):
     buffer_gain = channel.outbuf.gain
     return math.sqrt((buffer_gain * channel.postamp.gain) ** 2 * (core_output ** 2 + postamp_input ** 2)
                      + (buffer_gain * postamp_output) ** 2 + (buffer_gain * follower) ** 2)
+
+
+def channel_from_saved(saved):
+    """The Channel that the model bench wrote to model.json."""
+    try:
+        record = saved["channel"]
+        ranges = {name: Range(core=Core(**item["core"]), noise=CoreNoise(**item["noise"]))
+                  for name, item in record["ranges"].items()}
+        channel = Channel(ranges=ranges, postamp=Stage(**record["postamp"]), outbuf=Stage(**record["outbuf"]),
+                          postamp_noise=VoltageNoise(**record["postamp_noise"]),
+                          outbuf_noise=VoltageNoise(**record["outbuf_noise"]), celsius=float(record["celsius"]))
+    except (KeyError, TypeError, ValueError) as error:
+        raise ModelError(f"saved model is incomplete or garbled ({error!r})") from error
+    if set(ranges) != set(RANGES):
+        raise ModelError(f"saved model holds ranges {sorted(ranges)}, expected {list(RANGES)}")
+    return channel

@@ -1,14 +1,16 @@
+import json
 import math
 import shutil
 import sys
 import types
+from dataclasses import asdict, replace
 
 import numpy as np
 import pytest
 from PIL import Image
 
 from helpers import DECKS, copy_case, write_raw
-from metia import datasheet
+from metia import datasheet, model
 from metia.datasheet import DatasheetError
 from metia.measure import MeasureError
 from metia.rawfile import RawFileError
@@ -57,6 +59,30 @@ def bench_folder(run, bench, corner, cells=EXTRACTED):
     return folder
 
 
+def one_pole_core(amplifier_pf):
+    """A core whose only pole is G_f (G_o + g_m) / (C_in (G_o + G_f)), with 1 pF of photodiode in C_in."""
+    return model.Core(r_f=10e3, c_f=0.0, g_m=4e-3, r_o=5e3, c_in=(1.0 + amplifier_pf) * 1e-12, c_out=0.0)
+
+
+def one_pole_hz(core, photodiode_pf):
+    """-3 dB point against the level at 1 MHz: 1 + (f/p)^2 = 2 (1 + (1 MHz/p)^2)."""
+    g_f, g_o = 1 / core.r_f, 1 / core.r_o
+    c_in = core.c_in + (photodiode_pf - 1.0) * 1e-12
+    pole = g_f * (g_o + core.g_m) / (c_in * (g_o + g_f)) / (2 * math.pi)
+    return pole * math.sqrt(1 + 2 * (1e6 / pole) ** 2)
+
+
+def saved_model(corner):
+    """model.json as the model bench writes it; slow has the larger amplifier capacitance."""
+    core = one_pole_core(1.0 if corner == "slow" else 0.5)
+    noise = {"flicker": 0.0, "excess": 0.0, "voltage": 0.0}
+    return {"channel": {"ranges": {"sens": {"core": asdict(core), "noise": noise},
+                                   "over": {"core": asdict(replace(core, r_f=2e3)), "noise": noise}},
+                        "postamp": {"gain": 2.0, "pole_hz": 1e15}, "outbuf": {"gain": 0.9, "pole_hz": 1e15},
+                        "postamp_noise": {"flicker": 0.0, "white": 0.0},
+                        "outbuf_noise": {"flicker": 0.0, "white": 0.0}, "celsius": 27.0}}
+
+
 @pytest.fixture
 def run(tmp_path, cases):
     """A signoff run folder with the benches' raw files taken from tests/cases.
@@ -81,6 +107,9 @@ def run(tmp_path, cases):
 
         noise = bench_folder(folder, "noise", corner)
         copy_case(cases / ("noise_2k.raw" if corner == "slow" else "noise_20k.raw"), noise, "noise.raw")
+
+        model_folder = bench_folder(folder, "model", corner)
+        (model_folder / "model.json").write_text(json.dumps(saved_model(corner)))
 
     pulse = bench_folder(folder, "pulse", "tt")
     copy_case(cases / "pulse_a.raw", pulse, "pulse_sens.raw")
@@ -354,6 +383,32 @@ def test_compression_reader_error(sources, compression_module):
 def test_compression_plot_written(tmp_path):
     path = datasheet.plot_compression(COMPRESSION, tmp_path / "compression.png", "Source: test")
     assert "make datasheet" in png_description(path)
+
+
+# MODEL
+
+def test_photodiode_bandwidth_of_one_pole(sources):
+    channels, netlist = datasheet.model_channels(sources)
+    assert netlist == "extracted"
+    curves = datasheet.photodiode_bandwidth(channels)
+    for corner, amplifier_pf in (("tt", 0.5), ("slow", 1.0)):
+        expected = [one_pole_hz(one_pole_core(amplifier_pf), value) for value in datasheet.PHOTODIODE_PF]
+        assert curves[corner]["sens"] == pytest.approx(expected, rel=1e-4)
+    assert np.all(curves["slow"]["sens"] < curves["tt"]["sens"])
+    assert np.all(curves["tt"]["over"] > curves["tt"]["sens"])
+
+
+@pytest.mark.parametrize("content", ["", "{}", '{"channel": {"ranges": {}}}'])
+def test_garbled_model_fails(run, sources, content):
+    (run / "spec" / "model" / "fast" / "model.json").write_text(content)
+    with pytest.raises(datasheet.DatasheetError, match="model.json"):
+        datasheet.model_channels(sources)
+
+
+def test_missing_model_fails(run, sources):
+    (run / "spec" / "model" / "tt" / "model.json").unlink()
+    with pytest.raises(datasheet.DatasheetError, match="model.json"):
+        datasheet.model_channels(sources)
 
 
 # WHOLE DATASHEET
