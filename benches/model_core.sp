@@ -14,9 +14,10 @@ ipd inp 0 dc 0 ac 0
 cpd inp 0 1p
 cdummy inn 0 1p
 
-* BALANCED PORT DRIVES, INPUT AND OUTPUT
-i1p 0 inp dc 0 ac 0.5
-i1n inn 0 dc 0 ac 0.5
+* PORT DRIVES
+* The input is driven from inp alone, as the photodiode drives it. For a balanced core this
+* equals a balanced drive, and a fault on one side reaches the model as it reaches the channel.
+i1p 0 inp dc 0 ac 1
 i2p 0 cop dc 0 ac 0
 i2n con 0 dc 0 ac 0
 
@@ -39,7 +40,6 @@ delete all
 ac dec 20 10k 1G
 write model_core_in_sens.raw v(inp) v(inn) v(cop) v(con)
 alter @i1p[acmag]=0
-alter @i1n[acmag]=0
 alter @i2p[acmag]=0.5
 alter @i2n[acmag]=0.5
 ac dec 20 10k 1G
@@ -61,7 +61,6 @@ delete all
 ac dec 20 10k 1G
 write model_core_in_over.raw v(inp) v(inn) v(cop) v(con)
 alter @i1p[acmag]=0
-alter @i1n[acmag]=0
 alter @i2p[acmag]=0.5
 alter @i2n[acmag]=0.5
 ac dec 20 10k 1G

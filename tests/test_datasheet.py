@@ -80,7 +80,8 @@ def saved_model(corner):
                                    "over": {"core": asdict(replace(core, r_f=2e3)), "noise": noise}},
                         "postamp": {"gain": 2.0, "pole_hz": 1e15}, "outbuf": {"gain": 0.9, "pole_hz": 1e15},
                         "postamp_noise": {"flicker": 0.0, "white": 0.0},
-                        "outbuf_noise": {"flicker": 0.0, "white": 0.0}, "celsius": 27.0}}
+                        "outbuf_noise": {"flicker": 0.0, "white": 0.0}, "celsius": 27.0},
+            "figures": {key: {"tt": 2.0, "slow": 1.0, "fast": 3.0}[corner] for key, _, _ in datasheet.MODEL_FIGURES}}
 
 
 @pytest.fixture
@@ -411,14 +412,123 @@ def test_missing_model_fails(run, sources):
         datasheet.model_channels(sources)
 
 
+# ELECTRICAL CHARACTERISTICS
+
+@pytest.fixture(autouse=True)
+def datasheet_copy(tmp_path, monkeypatch):
+    """main() rewrites the table of a copy, never the project's datasheet."""
+    path = tmp_path / "datasheet.md"
+    path.write_text(f"# metia\n\nbefore\n{datasheet.TABLE_BEGIN}\nold\n{datasheet.TABLE_END}\nafter\n")
+    monkeypatch.setattr(datasheet, "DATASHEET", path)
+    return path
+
+
+CORNER_VALUES = {"tt": 2.0, "slow": 1.0, "fast": 3.0}
+
+
+def complete_run(run, tmp_path, compression_module):
+    """Every row of both configurations at three corners, so that the table can be built."""
+    values = run / "spec" / "values.csv"
+    lines = values.read_text().splitlines()
+    for spec in datasheet.spec_rows(datasheet.CONFIGS["metia"]):
+        if spec["name"] != datasheet.STEP_ROW:
+            lines += [f"{spec['name']},{corner},{value},{spec.get('unit', '')},schematic"
+                      for corner, value in CORNER_VALUES.items()]
+    values.write_text("\n".join(lines) + "\n")
+    for bench in ("idle", "stab", "model"):
+        if not (run / "spec" / bench / "tt").is_dir():
+            bench_folder(run, bench, "tt")
+    bench_folder(run, "startup", "tt", cells="* The cells of bench startup\n.subckt metia_bias vdd vss\n.ends\n")
+
+    core_run = tmp_path / "core_run"
+    (core_run / "spec").mkdir(parents=True)
+    (core_run / "spec" / "values.csv").write_text(
+        "row,where,value,unit,netlist\n"
+        + "".join(f"zt_over_core,{corner},{60 + value},dBOhm,layout\n" for corner, value in CORNER_VALUES.items()))
+    compression_module.curves = {corner: {"points": [(50.0, 66.0, 0.1)], "full_scale_ua": 100 * value}
+                                 for corner, value in CORNER_VALUES.items()}
+    (tmp_path / "compression.txt").write_text("record\n")
+    return core_run
+
+
+@pytest.mark.parametrize("values", [[("tt", 2.0), ("slow", 1.0), ("fast", 3.0)],
+                                    [("fast", 3.0), ("slow", 1.0), ("tt", 2.0)],
+                                    [("slow", 3.0), ("tt", 2.0), ("fast", 1.0)]])
+def test_spread_in_any_order(values):
+    assert datasheet.spread(values) == (1.0, 2.0, 3.0)
+
+
+def test_spread_of_samples_and_sigma():
+    samples = [(f"tt sample {number}", value) for number, value in enumerate([20.1, 19.9, 20.0], start=1)]
+    assert datasheet.spread(samples) == (19.9, 20.0, 20.1)
+    assert datasheet.spread([("tt, sigma of 30 samples", 4.0)]) == (4.0, 4.0, 4.0)
+    assert datasheet.spread([("slow", 4.0)]) == (4.0, None, 4.0)
+
+
+def test_limit_and_condition_texts():
+    assert datasheet.limit_text({"min": 19.6, "max": 20.4}) == "19.6 to 20.4"
+    assert datasheet.limit_text({"min": 80, "stretch": True}) == "at least 80 (stretch)"
+    assert datasheet.limit_text({"max": 2.0}) == "at most 2"
+    assert datasheet.conditions_text({"at": {"vdd": 1.08, "temp": 85}}) == "1.08 V, 85 C"
+    assert datasheet.conditions_text({"corners": ["tt"]}) == "tt only"
+
+
+def test_table_of_every_row(run, tmp_path, compression_module):
+    core_run = complete_run(run, tmp_path, compression_module)
+    rows = datasheet.characteristic_rows({"metia": run, "metia_tia_core": core_run}, tmp_path / "compression.txt")
+    specs = datasheet.spec_rows(datasheet.CONFIGS["metia"]) + datasheet.spec_rows(datasheet.CONFIGS["metia_tia_core"])
+    assert len(rows) == len(specs) + len(datasheet.MODEL_FIGURES) + 1
+    by_parameter = {row.parameter: row for row in rows}
+    power = next(row for row in rows if row.unit == "mW")
+    assert (power.least, power.typical, power.greatest) == (1.0, 2.0, 3.0)
+    assert by_parameter[specs[-1]["about"]].source == "extracted core alone, core bench"
+    assert by_parameter[specs[-1]["about"]].typical == pytest.approx(62.0)
+    assert rows[-1].source == "extracted core, make compression" and rows[-1].greatest == 300.0
+    startup = next(row for row in rows if row.source.endswith("startup bench"))
+    assert startup.source.startswith("schematic")
+    assert any(row.source == "model, model bench" for row in rows)
+
+
+def test_table_row_without_value_fails(run, tmp_path, compression_module):
+    core_run = complete_run(run, tmp_path, compression_module)
+    values = run / "spec" / "values.csv"
+    values.write_text("\n".join(line for line in values.read_text().splitlines() if not line.startswith("power,")))
+    with pytest.raises(DatasheetError, match="row power has no value"):
+        datasheet.characteristic_rows({"metia": run, "metia_tia_core": core_run}, tmp_path / "compression.txt")
+
+
+def test_table_without_full_scale_fails(run, tmp_path, compression_module):
+    core_run = complete_run(run, tmp_path, compression_module)
+    compression_module.curves["slow"]["full_scale_ua"] = None
+    with pytest.raises(DatasheetError, match="no full scale at slow"):
+        datasheet.characteristic_rows({"metia": run, "metia_tia_core": core_run}, tmp_path / "compression.txt")
+
+
+def test_table_replaces_only_its_section(datasheet_copy):
+    datasheet.write_characteristics(datasheet_copy, datasheet.characteristics_table([], "2026-01-01"))
+    text = datasheet_copy.read_text()
+    assert text.startswith("# metia\n\nbefore\n") and text.endswith("after\n")
+    assert "old" not in text and "2026-01-01" in text
+
+
+@pytest.mark.parametrize("content", ["no markers\n", f"{datasheet.TABLE_END}\n{datasheet.TABLE_BEGIN}\n",
+                                     f"{datasheet.TABLE_BEGIN}\n{datasheet.TABLE_BEGIN}\n{datasheet.TABLE_END}\n"])
+def test_table_needs_one_pair_of_markers(datasheet_copy, content):
+    datasheet_copy.write_text(content)
+    with pytest.raises(DatasheetError, match="markers"):
+        datasheet.write_characteristics(datasheet_copy, "table")
+
+
 # WHOLE DATASHEET
 
-def test_datasheet_written(run, tmp_path, compression_module, capsys):
+def test_datasheet_written(run, tmp_path, compression_module, capsys, datasheet_copy):
+    core_run = complete_run(run, tmp_path, compression_module)
     record = tmp_path / "compression.txt"
-    record.write_text("record\n")
     output = tmp_path / "datasheet"
-    code = datasheet.main(["--run", str(run), "--compression", str(record), "--output", str(output)])
+    code = datasheet.main(["--run", str(run), "--compression", str(record), "--output", str(output),
+                           "--core-run", str(core_run)])
     assert code == 0, capsys.readouterr().err
+    assert "| Parameter |" in datasheet_copy.read_text()
     names = sorted(path.name for path in output.iterdir())
     assert names == sorted(name for name, _, _ in datasheet.PLOTS)
     for path in output.iterdir():
