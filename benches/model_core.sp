@@ -32,7 +32,8 @@ set num_threads=1
 * Op-point probes must be saved by name, and every vector after them, so the saves are
 * dropped once the op point is written.
 
-* SENSITIVE RANGE
+* SENSITIVE RANGE, THEN OVERLOAD RANGE
+* The DC sweeps draw the photocurrent from inp.
 save v(cop) v(con) i(vddc) {probes}
 op
 print v(cop) v(con) i(vddc) {probes} > model_core_op_sens.txt
@@ -50,8 +51,10 @@ alter @ipd[acmag]=1
 noise v(cop,con) ipd dec 10 1k 50meg
 setplot previous
 write model_core_noise_sens.raw inoise_spectrum
+dc ipd 0 60u 0.5u
+write model_core_dc_sens.raw v(cop) v(con)
 
-* OVERLOAD RANGE, SOURCES BACK TO THE DECK'S VALUES
+* sources back to the deck's values
 alterparam overload=1
 reset
 save v(cop) v(con) i(vddc) {probes}
@@ -72,8 +75,7 @@ noise v(cop,con) ipd dec 10 1k 50meg
 setplot previous
 write model_core_noise_over.raw inoise_spectrum
 
-* DC TRANSFER, OVERLOAD RANGE, PHOTOCURRENT DRAWN FROM INP
 dc ipd 0 600u 5u
-write model_core_dc.raw v(cop) v(con)
+write model_core_dc_over.raw v(cop) v(con)
 .endc
 .end

@@ -291,6 +291,7 @@ MODEL_FIGURES = (                           # printed by the model bench, not ju
     ("offset_over_mv", "differential output offset sigma, overload range", "mV"),
     ("noise_sens_na", "input noise current, 1 kHz to 50 MHz, sensitive range", "nA rms"),
     ("noise_over_na", "input noise current, 1 kHz to 50 MHz, overload range", "nA rms"),
+    ("full_scale_sens_ua", "sensitive range full scale (pulse transimpedance down 1 dB)", "uA"),
     ("full_scale_ua", "overload full scale (pulse transimpedance down 1 dB)", "uA"),
     ("dr_db", "dynamic range, overload full scale over sensitive-range noise", "dB"),
 )

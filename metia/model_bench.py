@@ -334,20 +334,9 @@ def build(work, netlist, celsius, vdd, pdk_root):
         celsius=celsius,
     )
 
-    # LARGE SIGNAL, OVERLOAD RANGE
+    # LARGE SIGNAL
     # Each law is fitted on the branch that the unipolar photocurrent drives, made positive.
-    current, found = vectors(work / "model_core_dc.raw", ["v(cop)", "v(con)"])
-    core_dc = difference(found, "cop", "con")
-    sign = 1.0 if core_dc[1] >= core_dc[0] else -1.0
-    laws = [model.compression_from_transfer(current, sign * (core_dc - core_dc[0]))]
-    for stem, inputs, outputs in (("postamp", ("cop", "con"), ("pop", "pon")),
-                                  ("outbuf", ("pop", "pon"), ("outp", "outn"))):
-        _, found = vectors(work / f"model_{stem}_dc.raw", [f"v({node})" for node in inputs + outputs])
-        x, y = half_sweep(difference(found, *inputs), difference(found, *outputs), sign)
-        if y[1] < 0:
-            sign, y = -sign, -y
-        laws.append(model.compression_from_transfer(x, y))
-    large = model.LargeSignal(*laws)
+    large = {name: large_signal(work, name) for name in model.RANGES}
 
     # OFFSET
     nmos, pmos, resistor = kit_mismatch(pdk_root)
@@ -375,7 +364,7 @@ def build(work, netlist, celsius, vdd, pdk_root):
             reference = 10 ** (np.interp(math.log10(target), np.log10(frequency), np.log10(transistors)))
             errors[(name, target)] = 20 * math.log10(abs(complex(channel_model.z(name, target))) / reference)
 
-    full_scale = large.full_scale()
+    full_scale = {name: large[name].full_scale() for name in model.RANGES}
     noise = {name: channel_model.noise_rms(name) for name in model.RANGES}
     figures = {"zt_err_db": worst_error(errors)}
     for (name, target), error in errors.items():
@@ -385,17 +374,34 @@ def build(work, netlist, celsius, vdd, pdk_root):
         figures[f"bw_{name}_mhz"] = channel_model.bandwidth_hz(name) / 1e6
         figures[f"offset_{name}_mv"] = 1e3 * model.offset_sigma(channel_model, name, budget)
         figures[f"noise_{name}_na"] = 1e9 * noise[name]
-    figures["full_scale_ua"] = 1e6 * full_scale
-    figures["dr_db"] = model.dynamic_range_db(full_scale, noise["sens"])
+    figures["full_scale_ua"] = 1e6 * full_scale["over"]
+    figures["full_scale_sens_ua"] = 1e6 * full_scale["sens"]
+    figures["dr_db"] = model.dynamic_range_db(full_scale["over"], noise["sens"])
 
     saved = {"channel": {"ranges": {name: {"core": asdict(item.core), "noise": asdict(item.noise)}
                                     for name, item in ranges.items()},
                          "postamp": asdict(channel_model.postamp), "outbuf": asdict(channel_model.outbuf),
                          "postamp_noise": asdict(channel_model.postamp_noise),
                          "outbuf_noise": asdict(channel_model.outbuf_noise), "celsius": celsius},
-             "large_signal": asdict(large), "figures": figures}
+             "large_signal": {name: asdict(item) for name, item in large.items()}, "figures": figures}
     (work / "model.json").write_text(json.dumps(saved, indent=1))
     return figures
+
+
+def large_signal(work, name):
+    """Compression laws of the core in one range and of the stages after it."""
+    current, found = vectors(work / f"model_core_dc_{name}.raw", ["v(cop)", "v(con)"])
+    core_dc = difference(found, "cop", "con")
+    sign = 1.0 if core_dc[1] >= core_dc[0] else -1.0
+    laws = [model.compression_from_transfer(current, sign * (core_dc - core_dc[0]))]
+    for stem, inputs, outputs in (("postamp", ("cop", "con"), ("pop", "pon")),
+                                  ("outbuf", ("pop", "pon"), ("outp", "outn"))):
+        _, found = vectors(work / f"model_{stem}_dc.raw", [f"v({node})" for node in inputs + outputs])
+        x, y = half_sweep(difference(found, *inputs), difference(found, *outputs), sign)
+        if y[1] < 0:
+            sign, y = -sign, -y
+        laws.append(model.compression_from_transfer(x, y))
+    return model.LargeSignal(*laws)
 
 
 def worst_error(errors):

@@ -215,8 +215,10 @@ def write_blocks(work, channel_scale=1.0, swap_ranges=False):
     # DC transfers: a core that folds at 300 uA, a soft post amplifier, linear followers
     current = np.linspace(0, 600e-6, 121)
     core_dc = np.where(current < 300e-6, 1183.0 * current, 0.355 - 1500.0 * (current - 300e-6))
-    write_raw(work / "model_core_dc.raw", {"i-sweep": current, "v(cop)": 0.808 + core_dc / 2,
-                                           "v(con)": 0.808 - core_dc / 2}, plotname=DC_PLOT)
+    write_raw(work / "model_core_dc_over.raw", {"i-sweep": current, "v(cop)": 0.808 + core_dc / 2,
+                                                "v(con)": 0.808 - core_dc / 2}, plotname=DC_PLOT)
+    write_raw(work / "model_core_dc_sens.raw", {"i-sweep": current / 10, "v(cop)": 0.808 + core_dc / 2,
+                                                "v(con)": 0.808 - core_dc / 2}, plotname=DC_PLOT)
     drive = np.linspace(-0.8, 0.8, 161)
     postamp_dc = model.Compression(1.98, 0.62, 2.4).y(drive)
     write_raw(work / "model_postamp_dc.raw", {"v-sweep": drive, "v(cop)": 0.808 + drive / 2,
@@ -266,6 +268,7 @@ def test_swapped_ranges_show(tmp_path):
 def test_full_scale_stops_before_the_core_folds(tmp_path):
     figures = build(write_blocks(tmp_path), tmp_path)
     assert 150 < figures["full_scale_ua"] < 310
+    assert figures["full_scale_sens_ua"] == pytest.approx(figures["full_scale_ua"] / 10, rel=1e-3)
 
 
 def test_missing_block_result_fails(tmp_path):
