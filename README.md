@@ -39,7 +39,7 @@ The bandwidth holds between ranges by gain-bandwidth independence, after Phang's
 
 ## Results
 
-The TIA core is simulated from its capacitance-only extraction (layout/metia_tia_core.tcl, built by `make layout`), and the other four blocks from their schematics with estimated wire loads. Every figure below comes from `signoff run signoff/metia.toml` on that netlist, made on 2026-12-22. signoff labels these rows "on the schematic" because four blocks are not drawn; its notes name the blocks that are simulated from schematics. The step and the offset come from 30 mismatch samples at tt. Rows marked open stand in signoff/pending.
+The TIA core is simulated from its capacitance-only extraction (layout/metia_tia_core.tcl, built by `make layout`), and the other four blocks from their schematics with estimated wire loads. Every figure below comes from `signoff run signoff/metia.toml` on that netlist, made on 2026-12-22. signoff labels these rows "on the schematic" because four blocks are not drawn; its notes name the blocks that are simulated from schematics. The step and the offset come from 30 mismatch samples at tt. The datasheet (doc/datasheet.md) lists every figure with its minimum, typical and maximum, its source and its run.
 
 | figure | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
@@ -52,14 +52,16 @@ The TIA core is simulated from its capacitance-only extraction (layout/metia_tia
 | output offset sigma (mV) | at most 15 | 4.04 | | | met |
 | THD, overload, 50 + 50 uA at 1 MHz (%) | at most 1 | 0.29 | 0.77 | 0.27 | met |
 | power (mW) | at most 5.5 | 3.10 | | | met |
-| pulse transimpedance error (dB) | at most 2 | 0.31 | 1.45 | 1.05 | met |
+| pulse transimpedance error (dB) | at most 2 | 0.28 | 1.42 | 1.09 | met |
 | phase margin, sensitive (deg) | at least 45 | 78.2 | 74.2 | 81.0 | met |
 | phase margin, overload (deg) | at least 45 | 100.4 | 98.9 | 101.6 | met |
 | phase margin, CMFB (deg) | at least 45 | 57.1 | 57.5 | 55.7 | met |
 | start-up on a 10 us ramp (us) | at most 20 | 7.04 | 8.88 | 3.83 | met |
-| noise, 1 kHz to 50 MHz, sensitive (nA rms, stretch) | at most 20 | 13.3 | 11.3 | 15.2 | met |
+| noise, 1 kHz to 50 MHz, sensitive (nA rms, stretch) | at most 20 | 14.4 | 12.3 | 16.5 | met |
 | bandwidth, both ranges (MHz, stretch) | at least 80 | 78.8 | 80.3 | 78.7 | missed (sensitive, tt and fast) |
-| model against transistors (dB) | at most 0.5 | | | | not built |
+| model against transistors, 1 and 50 MHz, both ranges (dB) | at most 0.5 | 0.09 | 0.11 | 0.07 | met |
+
+The model (metia/model.py) holds each block as equations: the core as a shunt-feedback stage, Z = (a R_f - R_o) / (1 + a) at low frequency with its input and output capacitances, and the post amplifier and followers as a gain with one pole. The bench `model` takes every parameter from block runs at the corner under test (the core with its photodiode, dummy and post amplifier as load; the post amplifier driven through the core's output impedance; the followers with 0.5 pF), then compares the model with the channel's ac bench at 1 and 50 MHz in both ranges. It also gives offset, noise, full scale and dynamic range, listed in the datasheet.
 
 The project adds its own rows to the same run:
 
@@ -72,7 +74,8 @@ The project adds its own rows to the same run:
 | follower sink V_DS at the pulse extreme, outn (V) | at least 0.15 | 0.442 | 0.279 | 0.626 | met |
 | start-up on a 1 ms ramp (us) | at most 1000 | 470 | 596 | 374 | met |
 | start-up branch residual (uA) | at most 0.1 | 0.055 | 0.024 | 0.090 | met |
-| pulse error at 1.08 V, 85 C (dB) | at most 2 | 0.96 | 0.46 | 1.84 | met |
+| model's overload transimpedance (dBOhm) | 64.02 to 68.02 | 66.22 | 67.46 | 64.97 | met |
+| pulse error at 1.08 V, 85 C (dB) | at most 2 | 0.99 | 0.43 | 1.87 | met |
 | follower sink V_DS at 1.08 V, 85 C (V) | at least 0.15 | 0.351 | 0.286 | 0.414 | met |
 | THD at 1.08 V, 85 C (%) | at most 1 | 0.41 | 0.56 | 0.23 | met |
 
@@ -105,7 +108,7 @@ make netlists    # xschem netlists of the leaves into build/netlist
 make layout      # the TIA core from its Magic Tcl script into build/layout
 make main        # the channel's ac and pulse benches at tt
 make test        # pytest, then signoff run on each configuration in signoff/
-make datasheet   # plots of the last signoff run and the compression record into doc/datasheet
+make datasheet   # plots and the table of doc/datasheet.md from the last signoff runs and the compression record
 ```
 
 `make test` is the test command, and `.ci/run` installs the Python packages, builds the netlists and the layout, prints signoff/pending and runs it.
@@ -117,7 +120,8 @@ Each fault is a patch in tests/faults that signoff applies to a copy of the proj
 | fault | row it must fail | result in the last run |
 |---|---|---|
 | one unit missing from the overload R_f string (outp side), in the schematic and the layout script alike | step | caught: 25.00 to 25.36 dB over the 30 samples |
-| CMFB error amplifier inputs swapped | main | caught: 8.4 to 123.5 dB pulse error |
+| the same patch | model_zt_over | caught: the model's overload transimpedance falls to 59.77 to 62.50 dBOhm |
+| CMFB error amplifier inputs swapped | main | caught: 8.4 to 126.1 dB pulse error |
 | one array unit of the drawn core wired to the wrong net (signoff/metia_tia_core.toml) | lvs | caught: outp gains an rppd end and outn loses one |
 
 ## Layout of the repository
@@ -129,8 +133,8 @@ Each fault is a patch in tests/faults that signoff applies to a copy of the proj
 | mk | make targets for the layout, the recorded sweeps and the datasheet plots |
 | spice | metia_channel |
 | benches | ngspice testbench decks |
-| metia | measurement scripts that read the benches' raw files, the stab command bench with its loop break, the record targets (metia/records) and the datasheet plots (metia/datasheet.py) |
+| metia | measurement scripts that read the benches' raw files, the stab command bench with its loop break, the channel's model (metia/model.py) and its command bench (metia/model_bench.py), the record targets (metia/records) and the datasheet generator (metia/datasheet.py) |
 | tools | layout_png.py, which renders the drawn core |
 | signoff | sign-off configuration, the copy of the locked limits, and the pending list |
 | tests | pytest cases, with own decks in tests/cases |
-| doc | design notes, the design review, the picture of the drawn core, the records of the make targets (doc/records) and the generated datasheet plots (doc/datasheet) |
+| doc | the datasheet, design notes, the design review, the picture of the drawn core, the records of the make targets (doc/records) and the generated datasheet plots (doc/datasheet) |

@@ -100,9 +100,40 @@ Both ranges keep at least 0.56 dB inside their windows at every corner with the 
 
 ## Overload full scale
 
-`make compression` (doc/records/compression.txt) sweeps the peak of a unipolar pulse in the overload range on the channel with the extracted core, at tt, slow and fast. Each run compares the swept pulse with a 10 uA reference pulse of the same run. The pulse transimpedance has compressed by 1 dB at 282.5 uA at tt, 203.5 uA at slow and 309.8 uA at fast, so the slow corner sets the overload full scale at about 200 uA.
+`make compression` (doc/records/compression.txt) sweeps the peak of a unipolar pulse in the overload range on the channel with the extracted core, at tt, slow and fast. Each run compares the swept pulse with a 10 uA reference pulse of the same run. The pulse transimpedance has compressed by 1 dB at 282.4 uA at tt, 203.5 uA at slow and 310.0 uA at fast, so the slow corner sets the overload full scale at about 200 uA.
 
-Above the full scale the output folds back. The settled output step (the record's Z_T times the peak) is largest at 300 uA at tt (537 mV), at 200 uA at slow (434 mV) and at 400 uA at fast (570 mV), and falls beyond. At slow, the 400 and 500 uA pulses drive outp - outn to the opposite sign of the reference pulse (-63 and -379 mV in those runs' raw files), so the record lists both runs as failed. A pulse beyond the fold can therefore read as a smaller one or with the wrong sign. The bench saves only the outputs and the photocurrent, so the stage that folds has not been found yet.
+Above the full scale the output folds back. The settled output step (the record's Z_T times the peak) is largest at 300 uA at tt, at 200 uA at slow and at 400 uA at fast, and falls beyond. At slow, the 400 and 500 uA pulses drive outp - outn to the opposite sign of the reference pulse, so the record lists both runs as failed. The model's block runs show that the core folds: its DC transfer in the overload range (benches/model_core.sp) peaks at 355 mV near 300 uA at tt, 266 mV near 200 uA at slow and 429 mV near 430 uA at fast, and then falls through zero. The photocurrent reaches inp through R_f from outp, and outp has only its PMOS load (0.33 mA at tt) as a source. Once the photocurrent and the shunt load's current take the whole load current, M1 turns off, the loop opens and the output collapses. A larger core current would move the fold up. The datasheet states the limit instead, because the specification sets no full scale.
+
+## Model
+
+metia/model.py describes the core as a shunt-feedback two-port and each later stage as a gain with one pole. The bench `model` (metia/model_bench.py) runs the blocks through $SIGNOFF_HEADER and $SIGNOFF_NETLIST at each corner: the core with its bias, CMFB, photodiode, dummy and the post amplifier as load; the post amplifier alone with followers as load, driven through the core's output resistance from the core run; the followers alone with 0.5 pF, driven through the post amplifier's. The core's Y matrix, from an input drive and an output drive, gives the parameters directly: y12 = -(1/R_f + s C_f), y21 - y12 = g_m, y11 + y12 = s C_in and y22 + y12 = 1/R_o + s C_out, with conductances at 100 kHz and capacitances at 10 MHz. Because each stage's transfer is measured from its own input pins with its real load, the product of the three is exact for a unilateral chain, and the lumped fit is what the model gives up. At tt the extracted parameters hold within 1 % up to 50 MHz (R_f drifts by 0.9 % at 52 MHz with the distributed capacitance of its string).
+
+| figure (last signoff run) | tt | slow | fast |
+|---|---|---|---|
+| model.zt_err_db, worst of 1 and 50 MHz, both ranges (dB) | 0.091 | 0.113 | 0.069 |
+| model bandwidth, sensitive / overload (MHz) | 80.0 / 101.6 | 81.3 / 94.5 | 79.9 / 109.7 |
+| ac bench bandwidth, sensitive / overload (MHz) | 78.8 / 97.5 | 80.3 / 90.5 | 78.7 / 105.7 |
+| model noise, sensitive, 1 kHz to 50 MHz (nA rms) | 14.34 | 12.18 | 16.34 |
+| noise bench (nA rms) | 14.45 | 12.26 | 16.47 |
+| model offset sigma, sensitive (mV) | 3.41 | 3.46 | 3.34 |
+| model overload full scale (uA) | 277 | 207 | 252 |
+| make compression, transistors (uA) | 282.4 | 203.5 | 310.0 |
+
+- The model's errors are largest at 50 MHz and of one sign: it rolls off slightly later than the transistors, so its bandwidths read 1 to 4 % high. The capacitances are read at 10 MHz; reading them nearer the band edge was not tried.
+- Noise is fitted per block: flicker, white and the pair's voltage noise times |1/R_f + j w (C_in + C_f)| for the core, flicker and white for the stages, each referred to the channel's input through the gain before it. The post amplifier's flicker noise sets the density below 10 kHz.
+- Offset uses the kit's Pelgrom figures for sg13_lv devices (delvto and factuo at 1 um^2) and rppd's sheet resistance figure, assumed to scale with the square root of the area like the MOS figures, with each device's g_m and I_D from the block runs. The model gives 3.41 mV against 4.04 mV from the 30-sample mismatch run; a sigma from 30 samples is itself uncertain by about 13 %. At tt the largest term is the post amplifier's pair (57.6/0.18 um, 3.0 mV at the output), then the core's pair (1.2 mV) and the post amplifier's load resistors (0.7 mV).
+- The compression law is Rapp's, y = g x / (1 + (g x / y_sat)^(2p))^(1/(2p)), fitted to each block's DC transfer from its operating point up to its largest output. It agrees with the record within 2 % at tt and slow and reads 19 % low at fast, where the core's DC transfer first expands by 3 % (1057 to 1092 Ohm at 360 uA) and so offsets part of the post amplifier's compression. A law with an added even-order term (1 + e x^2) brought fast to 322.8 uA but moved tt and slow to 294.9 and 218.4 uA, 4 to 7 % above the record, so the three-parameter law was kept. It errs low where it errs.
+
+### Model faults found on the way
+
+- The first fit of the compression law took every point up to the largest |y|. At slow the core's DC transfer folds through zero and ends at -788 mV, so the fit used the folded branch and gave a full scale of 896 uA. Fix: the fit stops at the largest output in the driven direction, and the direction comes from the first step of the sweep.
+- With a balanced input drive, the planted fault (one R_f unit missing on the outp side) moved the model's overload transimpedance by only 0.9 to 2.2 dB and left the window at fast alone (62.75 dBOhm). The channel's photodiode drives inp alone, so its transimpedance follows the driven side's R_f, while a balanced drive measures the mean of both sides. Fix: the core's input port is driven from inp alone, as the photodiode drives it. For a balanced core the two are equal (the model's figures moved by less than 0.02 dB), and the fault now gives 59.77 to 62.50 dBOhm, outside the window at every corner.
+- ngspice writes an operating point without a scale, so it repeats its first vector as the scale, and the raw reader refuses the repeated name. The op points are printed to a text file instead, and every expected name must appear there exactly once.
+
+### Measurement faults found on the way
+
+- `pulse_steps` averaged windows that ended at the half-height crossings, so each window took in half an edge and a current step read about 1 % low. Fix: both windows stop 2 % of their length short of the crossing. The record's reference transimpedance now equals the ac bench's 66.22 dBOhm, and the pulse error at tt moved from 0.31 to 0.28 dB.
+- The noise bench asked for `dec 20 1k 50meg`, whose last point is 44.7 MHz, so in_rms_na left out the top of the band where the density rises. It now sweeps to 50.1 MHz, the first grid point at or above 50 MHz, and reads 14.45 nA at tt instead of 13.30 nA.
 
 ## Checks made once
 
