@@ -408,7 +408,9 @@ def number_text(value):
 
 def characteristics_table(rows, date):
     lines = [TABLE_BEGIN, "",
-             f"Values of `signoff run` of {date} (and `make datasheet` for the model's own figures).", "",
+             f"Values of `signoff run` of {date} on signoff/metia.toml and signoff/metia_tia_core.toml. The model's "
+             "own figures are those that its bench printed in that run, and the last row is the compression record's.",
+             "",
              "| Parameter | Conditions | Min | Typ | Max | Limit | Unit | Source |",
              "|---|---|---|---|---|---|---|---|"]
     for row in rows:

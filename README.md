@@ -101,7 +101,7 @@ The project needs these tools on the machine:
 - `signoff`, the sign-off command. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 - ngspice 45, xschem and Magic, with the IHP SG13G2 PDK under `$PDK_ROOT` (default /opt/pdk).
 - KLayout's Python module (`$PYTHON_EXE`, else python3), for the layout's last step and its picture.
-- Python 3 with numpy, spicelib, matplotlib and pytest (requirements.txt).
+- Python 3 with numpy, scipy, spicelib, matplotlib, Pillow and pytest (requirements.txt).
 
 ```
 make netlists    # xschem netlists of the leaves into build/netlist

@@ -12,6 +12,7 @@ The circuits are ideal networks whose figures are known in closed form, and the 
 | loop.sp | loop_p2_100meg.raw, loop_p2_50meg.raw, loop_p2_25meg.raw | tv and ti of two-pole loops with a low-frequency gain of 500 |
 | noise.sp | noise_20k.raw, noise_2k.raw | input noise current density of a lone 20 kOhm and 2 kOhm resistor, sqrt(4kT/R) at 27 C, on the noise bench's sweep |
 | values.csv | none, read as it stands | a signoff values table with 12 step samples of 19.9 + 0.01 ((7 N) mod 13) dB, listed in folder order, for the datasheet tests |
+| model_cells.spice | none, read as it stands | the core drawn in fingers (pair devices named both ways round) and the post amplifier and followers as netlisted, for the model bench's device roles |
 | rec_switches.sp with rec_core.spice | rec_switches.raw | a stand-in core with two resistive range switches, for the switch record; tests/test_records.py runs it itself |
 
 When a deck changes, its file list in tests/conftest.py and the expected values in the tests must follow.
