@@ -160,7 +160,7 @@ def kit_mismatch(pdk_root):
     if not rppd:
         raise BenchError("the kit's resistor mismatch file has no rppd")
     return (
-        model.Mismatch(vt=kit_parameter(mos, "sg13g2_lv_nmos_delvto_mm") * 1.0,
+        model.Mismatch(vt=kit_parameter(mos, "sg13g2_lv_nmos_delvto_mm"),
                        beta=kit_parameter(mos, "sg13g2_lv_nmos_factuo_mm")),
         model.Mismatch(vt=kit_parameter(mos, "sg13g2_lv_pmos_delvto_mm"),
                        beta=kit_parameter(mos, "sg13g2_lv_pmos_factuo_mm")),
@@ -430,7 +430,7 @@ def main():
         netlist = cells.read_text()
         simulate_blocks(work, header, cells, netlist)
         figures = build(work, netlist, celsius, vdd, pdk_root)
-        print_figures({f"{key}": value for key, value in figures.items()})
+        print_figures(figures)
     except (BenchError, model.ModelError, RawFileError, MeasureError, NetlistError, OSError, ValueError) as error:
         print(f"model_bench: {error}", file=sys.stderr)
         return 1

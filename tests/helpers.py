@@ -107,6 +107,20 @@ def write_loop(path, frequency, forward, source_impedance=10e3, load_impedance=1
     return write_raw(path, {"frequency": frequency.astype(complex), "tv": tv, "ti": ti})
 
 
+# SHUNT-FEEDBACK CORE
+
+def core_z_matrix(core, frequency):
+    """Two-port impedance matrix of a model.Core, from its nodal admittances."""
+    s = 2j * np.pi * frequency
+    y_f = 1 / core.r_f + s * core.c_f
+    y = np.empty((frequency.size, 2, 2), dtype=complex)
+    y[:, 0, 0] = s * core.c_in + y_f
+    y[:, 0, 1] = -y_f
+    y[:, 1, 0] = core.g_m - y_f
+    y[:, 1, 1] = 1 / core.r_o + s * core.c_out + y_f
+    return np.linalg.inv(y)
+
+
 # RUNNING THE SCRIPTS
 
 def parse_figures(text):

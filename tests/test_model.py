@@ -3,24 +3,10 @@ import math
 import numpy as np
 import pytest
 
+from helpers import core_z_matrix
 from metia import model
 
 CORE = model.Core(r_f=13e3, c_f=80e-15, g_m=5e-3, r_o=3e3, c_in=1.5e-12, c_out=0.6e-12)
-
-
-def y_matrix(core, frequency):
-    s = 2j * math.pi * frequency
-    y_f = 1 / core.r_f + s * core.c_f
-    y = np.empty((frequency.size, 2, 2), dtype=complex)
-    y[:, 0, 0] = s * core.c_in + y_f
-    y[:, 0, 1] = -y_f
-    y[:, 1, 0] = core.g_m - y_f
-    y[:, 1, 1] = 1 / core.r_o + s * core.c_out + y_f
-    return y
-
-
-def z_matrix(core, frequency):
-    return np.linalg.inv(y_matrix(core, frequency))
 
 
 # CORE
@@ -34,7 +20,7 @@ def test_core_dc_is_the_shunt_feedback_formula():
 
 def test_core_transimpedance_is_the_two_port_z21():
     frequency = np.geomspace(1e3, 1e9, 25)
-    assert np.abs(CORE.z(frequency)) == pytest.approx(np.abs(z_matrix(CORE, frequency)[:, 1, 0]), rel=1e-9)
+    assert np.abs(CORE.z(frequency)) == pytest.approx(np.abs(core_z_matrix(CORE, frequency)[:, 1, 0]), rel=1e-9)
 
 
 def test_core_one_pole_limit():
@@ -60,14 +46,14 @@ def test_photodiode_capacitance_moves_the_input_only():
 
 def test_core_from_ports_recovers_every_parameter():
     frequency = np.geomspace(10e3, 1e9, 121)
-    found = model.core_from_ports(frequency, z_matrix(CORE, frequency))
+    found = model.core_from_ports(frequency, core_z_matrix(CORE, frequency))
     for name in ("r_f", "c_f", "g_m", "r_o", "c_in", "c_out"):
         assert getattr(found, name) == pytest.approx(getattr(CORE, name), rel=1e-6), name
 
 
 def test_core_from_ports_with_ports_swapped_fails():
     frequency = np.geomspace(10e3, 1e9, 121)
-    swapped = z_matrix(CORE, frequency)[:, ::-1, ::-1]
+    swapped = core_z_matrix(CORE, frequency)[:, ::-1, ::-1]
     with pytest.raises(model.ModelError):
         model.core_from_ports(frequency, swapped)
 
@@ -75,13 +61,13 @@ def test_core_from_ports_with_ports_swapped_fails():
 def test_core_from_ports_needs_its_frequencies():
     frequency = np.geomspace(1e6, 1e9, 61)
     with pytest.raises(model.ModelError, match="no sweep point"):
-        model.core_from_ports(frequency, z_matrix(CORE, frequency))
+        model.core_from_ports(frequency, core_z_matrix(CORE, frequency))
 
 
 def test_core_from_ports_refuses_wrong_shape():
     frequency = np.geomspace(10e3, 1e9, 121)
     with pytest.raises(model.ModelError, match="shape"):
-        model.core_from_ports(frequency, z_matrix(CORE, frequency)[:-1])
+        model.core_from_ports(frequency, core_z_matrix(CORE, frequency)[:-1])
 
 
 # GAIN STAGES

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from helpers import DECKS, write_raw
+from helpers import DECKS, core_z_matrix, write_raw
 from metia import model, model_bench
 
 CELLS = (DECKS / "model_cells.spice").read_text()
@@ -157,17 +157,6 @@ def test_no_error_fails():
 
 # THE MODEL FROM BLOCK RESULTS
 
-def z_matrix(core, frequency):
-    s = 2j * math.pi * frequency
-    y_f = 1 / core.r_f + s * core.c_f
-    y = np.empty((frequency.size, 2, 2), dtype=complex)
-    y[:, 0, 0] = s * core.c_in + y_f
-    y[:, 0, 1] = -y_f
-    y[:, 1, 0] = core.g_m - y_f
-    y[:, 1, 1] = 1 / core.r_o + s * core.c_out + y_f
-    return np.linalg.inv(y)
-
-
 def op_lines(path, values):
     path.write_text("".join(f"{name} = {value:.6e}\n" for name, value in values.items()))
 
@@ -181,7 +170,7 @@ def write_blocks(work, channel_scale=1.0, swap_ranges=False):
     work = Path(work)
     zero = np.zeros(FREQUENCY.size, dtype=complex)
     for name, core in CORES.items():
-        matrix = z_matrix(core, FREQUENCY)
+        matrix = core_z_matrix(core, FREQUENCY)
         write_raw(work / f"model_core_in_{name}.raw", {
             "frequency": FREQUENCY.astype(complex), "v(inp)": matrix[:, 0, 0], "v(inn)": zero,
             "v(cop)": matrix[:, 1, 0], "v(con)": zero})
