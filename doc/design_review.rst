@@ -232,7 +232,8 @@ named below were made on the schematic after the review.
      - Each bleed device adds about 45 nA rms at the post amplifier's output, 3.0 nA at the photodiode,
        the whole noise share of the post amplifier.
      - low
-     - No change. The noise row is a stretch row at 20 nA, and the channel gives 13.3 nA at tt with the extracted core.
+     - No change. The noise row is a stretch row at 20 nA, and the channel gives 14.4 nA at tt with the extracted core
+       (1 kHz to 50.1 MHz; 13.3 nA before the noise sweep was extended from its 44.7 MHz end).
      - Row ``noise`` (stretch).
    * - DR17
      - The change's text said the load drop stays at 0.31 V cold. The bleed takes 38 uA there, so the
