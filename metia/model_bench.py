@@ -204,6 +204,23 @@ def finish(work, name, job):
         log.close()
     if code != 0:
         raise BenchError(f"{name}: ngspice exited with {code}, see {work / (name + '.log')}")
+    check_log(work / f"{name}.log")
+
+
+# ngspice goes on after a failed alter, write or setplot and still exits 0, and a later run
+# would then repeat an earlier drive, so its log must be clean.
+# Its progress output has no newline, so a message can sit in the middle of a line.
+LOG_ERROR = re.compile(r"(?<![A-Za-z])Error\b|Warning from checkvalid")
+
+
+def check_log(path):
+    try:
+        lines = Path(path).read_text(errors="replace").splitlines()
+    except OSError as error:
+        raise BenchError(f"{path}: {error}") from error
+    errors = [line.strip() for line in lines if LOG_ERROR.search(line)]
+    if errors:
+        raise BenchError(f"{path}: ngspice reported {errors[0]!r}" + (f" and {len(errors) - 1} more" if len(errors) > 1 else ""))
 
 
 def simulate(work, name, text):

@@ -129,6 +129,29 @@ def test_missing_op_file_fails(tmp_path):
         model_bench.read_op(tmp_path / "op.txt", ["v(cop)"])
 
 
+# NGSPICE LOGS
+
+def test_clean_log_passes(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Doing analysis at TEMP = 27.000000\nOSDI(debug) n.xpa.xrs.nr1: WARNING: V(i1,c) voltage\n")
+    model_bench.check_log(log)
+
+
+@pytest.mark.parametrize("line", [" Reference value :  1.00000e+03Error: no such plot named noise1",
+                                  "Error during 'write': no writable vector found.",
+                                  "Warning from checkvalid: vector inoise_spectrum is not available"])
+def test_log_with_an_error_fails(tmp_path, line):
+    log = tmp_path / "run.log"
+    log.write_text(f"Doing analysis\n{line}\nNote: Simulation executed\n")
+    with pytest.raises(model_bench.BenchError, match="ngspice reported"):
+        model_bench.check_log(log)
+
+
+def test_missing_log_fails(tmp_path):
+    with pytest.raises(model_bench.BenchError):
+        model_bench.check_log(tmp_path / "run.log")
+
+
 # SWEEPS AND WORST
 
 @pytest.mark.parametrize("sign", [1.0, -1.0])
