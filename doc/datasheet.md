@@ -109,7 +109,7 @@ The photodiode's cathode goes to inp and its anode to vss (or a lower bias), so 
 
 ### Range pin
 
-The range pin is static. Low selects the sensitive range (20 kOhm), in which the core's feedback resistor is one string of 13 rppd units a side and its shunt load is two 30 kOhm halves. High selects the overload range (2 kOhm): PMOS switches add a parallel feedback branch and a differential shunt load, and an NMOS switch opens the source degeneration of the core's pair, so the core's loop gain falls from about 15 to about 2.8 and the bandwidth stays within a ratio of 1.34 of the sensitive range's. The step between ranges is 20.0 dB within 0.2 dB over 30 mismatch samples. The pin is not meant to toggle during a measurement, and no settling time after a change is specified.
+The range pin is static. Low selects the sensitive range (20 kOhm), in which the core's feedback resistor is one string of 13 rppd units a side and its shunt load is two 30 kOhm halves. High selects the overload range (2 kOhm): PMOS switches add a parallel feedback branch and a differential shunt load, and an NMOS switch opens the source degeneration of the core's pair, so the core's loop gain falls from about 15 to about 2.8 and the bandwidth stays within a ratio of 1.34 of the sensitive range's. The step between ranges is 19.94 to 20.20 dB over 30 mismatch samples. The pin is not meant to toggle during a measurement, and no settling time after a change is specified.
 
 ### Photodiode capacitance
 

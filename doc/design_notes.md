@@ -102,11 +102,11 @@ Both ranges keep at least 0.56 dB inside their windows at every corner with the 
 
 `make compression` (doc/records/compression.txt) sweeps the peak of a unipolar pulse in the overload range on the channel with the extracted core, at tt, slow and fast. Each run compares the swept pulse with a 10 uA reference pulse of the same run. The pulse transimpedance has compressed by 1 dB at 282.4 uA at tt, 203.5 uA at slow and 310.0 uA at fast, so the slow corner sets the overload full scale at about 200 uA.
 
-Above the full scale the output folds back. The settled output step (the record's Z_T times the peak) is largest at 300 uA at tt, at 200 uA at slow and at 400 uA at fast, and falls beyond. At slow, the 400 and 500 uA pulses drive outp - outn to the opposite sign of the reference pulse, so the record lists both runs as failed. The model's block runs show that the core folds: its DC transfer in the overload range (benches/model_core.sp) peaks at 355 mV near 300 uA at tt, 266 mV near 200 uA at slow and 429 mV near 430 uA at fast, and then falls through zero. The photocurrent reaches inp through R_f from outp, and outp has only its PMOS load (0.33 mA at tt) as a source. Once the photocurrent and the shunt load's current take the whole load current, M1 turns off, the loop opens and the output collapses. A larger core current would move the fold up. The datasheet states the limit instead, because the specification sets no full scale.
+Above the full scale the output folds back. The settled output step (the record's Z_T times the peak) is largest at 300 uA at tt, at 200 uA at slow and at 400 uA at fast, and falls beyond. At slow, the 400 and 500 uA pulses drive outp - outn to the opposite sign of the reference pulse, so the record lists both runs as failed. The model's block runs show that the core folds: its DC transfer in the overload range (benches/model_core.sp) peaks at 355 mV near 300 uA at tt, 266 mV near 200 uA at slow and 429 mV near 430 uA at fast, and then falls through zero. The photocurrent reaches inp through R_f from outp, and outp has only its PMOS load (0.33 mA at tt) as a source. Once the photocurrent and the shunt load's current take the whole load current, M1 turns off, the loop opens and the output collapses. A DC sweep of a scratch copy of the bench's core deck at tt, with the pair's fingers probed, shows it: M1's current falls from 329 uA at no photocurrent to 23 uA at 300 uA and 0.4 uA at 350 uA, while inp falls from 0.81 V to 0.12 V and then below ground. A larger core current would move the fold up. The datasheet states the limit instead, because the specification sets no full scale.
 
 ## Model
 
-metia/model.py describes the core as a shunt-feedback two-port and each later stage as a gain with one pole. The bench `model` (metia/model_bench.py) runs the blocks through $SIGNOFF_HEADER and $SIGNOFF_NETLIST at each corner: the core with its bias, CMFB, photodiode, dummy and the post amplifier as load; the post amplifier alone with followers as load, driven through the core's output resistance from the core run; the followers alone with 0.5 pF, driven through the post amplifier's. The core's Y matrix, from an input drive and an output drive, gives the parameters directly: y12 = -(1/R_f + s C_f), y21 - y12 = g_m, y11 + y12 = s C_in and y22 + y12 = 1/R_o + s C_out, with conductances at 100 kHz and capacitances at 10 MHz. Because each stage's transfer is measured from its own input pins with its real load, the product of the three is exact for a unilateral chain, and the lumped fit is what the model gives up. At tt the extracted parameters hold within 1 % up to 50 MHz (R_f drifts by 0.9 % at 52 MHz with the distributed capacitance of its string).
+metia/model.py describes the core as a shunt-feedback two-port and each later stage as a gain with one pole. The bench `model` (metia/model_bench.py) runs the blocks through $SIGNOFF_HEADER and $SIGNOFF_NETLIST at each corner: the core with its bias, CMFB, photodiode, dummy and the post amplifier as load; the post amplifier alone with followers as load, driven through the core's output resistance from the core run; the followers alone with 0.5 pF, driven through the post amplifier's. The core's Y matrix, from an input drive and an output drive, gives the parameters directly: y12 = -(1/R_f + s C_f), y21 - y12 = g_m, y11 + y12 = s C_in and y22 + y12 = 1/R_o + s C_out, with conductances at 100 kHz and capacitances at 10 MHz. Because each stage's transfer is measured from its own input pins with its real load, the product of the three is exact for a unilateral chain, and the lumped fit is what the model gives up. In a scratch run of the core deck on the extracted netlist at tt, the parameters read at each sweep point held within 1 % up to 50 MHz (R_f drifted by 0.9 % at 52 MHz with the distributed capacitance of its string).
 
 | figure (last signoff run) | tt | slow | fast |
 |---|---|---|---|
