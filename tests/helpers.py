@@ -107,6 +107,18 @@ def write_loop(path, frequency, forward, source_impedance=10e3, load_impedance=1
     return write_raw(path, {"frequency": frequency.astype(complex), "tv": tv, "ti": ti})
 
 
+def corrupt(path):
+    """Cut a file in half, as a run that stopped while writing it."""
+    content = path.read_bytes()
+    path.write_bytes(content[: len(content) // 2])
+
+
+def rc_bandwidth(resistance, capacitance):
+    """-3 dB point of a first-order network, relative to its 1 MHz level."""
+    corner = 1 / (2 * np.pi * resistance * capacitance)
+    return corner * np.sqrt(10 ** 0.3 * (1 + (1e6 / corner) ** 2) - 1), corner
+
+
 # SHUNT-FEEDBACK CORE
 
 def core_z_matrix(core, frequency):

@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 from PIL import Image
 
-from helpers import DECKS, copy_case, write_raw
+from helpers import DECKS, copy_case, corrupt, rc_bandwidth, write_raw
 from metia import datasheet, model
 from metia.datasheet import DatasheetError
 from metia.measure import MeasureError
@@ -26,17 +26,6 @@ NOISE_PLOT = "Noise Spectral Density Curves"
 
 def step_value(number):
     return 19.9 + 0.01 * ((7 * number) % 13)
-
-
-def corrupt(path):
-    content = path.read_bytes()
-    path.write_bytes(content[: len(content) // 2])
-
-
-def rc_bandwidth(resistance, capacitance):
-    """-3 dB point of a first-order network, relative to its 1 MHz level."""
-    corner = 1 / (2 * math.pi * resistance * capacitance)
-    return corner * math.sqrt(10 ** 0.3 * (1 + (1e6 / corner) ** 2) - 1), corner
 
 
 def sine_record(path, hd2):

@@ -3,24 +3,13 @@ import math
 import numpy as np
 import pytest
 
-from helpers import (FIGURE, copy_case, run_cli, run_main, two_pole, two_pole_margin,
+from helpers import (FIGURE, copy_case, corrupt, rc_bandwidth, run_cli, run_main, two_pole, two_pole_margin,
                      write_loop, write_raw)
 from metia.post import ac, pulse, stab, thd
 from metia.rawfile import read_raw
 
 
-def corrupt(path):
-    content = path.read_bytes()
-    path.write_bytes(content[: len(content) // 2])
-
-
 # AC
-
-def rc_bandwidth(resistance, capacitance):
-    """-3 dB point of a first-order network, relative to its 1 MHz level."""
-    corner = 1 / (2 * math.pi * resistance * capacitance)
-    return corner * math.sqrt(10 ** 0.3 * (1 + (1e6 / corner) ** 2) - 1), corner
-
 
 SENS_BW, SENS_CORNER = rc_bandwidth(20e3, 79.577e-15)
 OVER_BW, OVER_CORNER = rc_bandwidth(2e3, 1.3263e-12)
