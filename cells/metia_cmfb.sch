@@ -33,16 +33,16 @@ C {lab_pin.sym} 580 0 0 0 {name=l14 lab=pd}
 C {lab_pin.sym} 620 30 0 0 {name=l15 lab=vref}
 C {lab_pin.sym} 620 0 0 0 {name=l16 lab=vdd}
 T {replica feed: 20 uA} 560 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=Mrep l=0.5u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=Mrep l=0.5u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 0 {name=l17 lab=vref}
-C {lab_pin.sym} 780 0 0 0 {name=l18 lab=vref}
+C {lab_pin.sym} 780 0 0 0 {name=l18 lab=rs}
 C {lab_pin.sym} 820 30 0 0 {name=l19 lab=rs}
-C {lab_pin.sym} 820 0 0 0 {name=l20 lab=vss}
-T {replica of the pair: 1/15 of M1 at 1/16 current} 760 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1000 0 0 0 {name=Rs w=0.5e-6 l=21e-6 model=rppd body=vss spiceprefix=X b=1 m=1}
+C {lab_pin.sym} 820 0 0 0 {name=l20 lab=vref}
+T {PMOS diode, well on its source: its V_SG falls faster with temperature than an NMOS V_GS, so vref rises only 0.50 mV/K at ss} 760 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1000 0 0 0 {name=Rs w=0.5e-6 l=15.8e-6 model=rppd body=vss spiceprefix=X b=1 m=1}
 C {lab_pin.sym} 1000 -30 0 0 {name=l21 lab=rs}
 C {lab_pin.sym} 1000 30 0 0 {name=l22 lab=vss}
-T {22 kOhm: 0.43 V stands for the tail V_DS at rest} 960 50 0 0 0.2 0.2 {}
+T {16.5 kOhm: vref 0.75 V at tt, 0.71 V cold and 0.77 V hot at ss} 960 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 240 0 0 {name=M7 l=2u w=96u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 210 0 0 {name=l23 lab=ct}
 C {lab_pin.sym} -20 240 0 0 {name=l24 lab=ib}
@@ -61,13 +61,13 @@ C {lab_pin.sym} 380 240 0 0 {name=l32 lab=vref}
 C {lab_pin.sym} 420 270 0 0 {name=l33 lab=ct}
 C {lab_pin.sym} 420 240 0 0 {name=l34 lab=vss}
 T {error pair, vref side} 360 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 240 0 0 {name=M9 l=1u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 240 0 0 {name=M9 l=0.8u w=240u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 210 0 0 {name=l35 lab=vdd}
 C {lab_pin.sym} 580 240 0 0 {name=l36 lab=d5}
 C {lab_pin.sym} 620 270 0 0 {name=l37 lab=d5}
 C {lab_pin.sym} 620 240 0 0 {name=l38 lab=vdd}
 T {dummy diode: matches M8 drain voltage} 560 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 240 0 0 {name=M8 l=1u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 240 0 0 {name=M8 l=0.8u w=240u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 210 0 0 {name=l39 lab=vdd}
 C {lab_pin.sym} 780 240 0 0 {name=l40 lab=vcmfb}
 C {lab_pin.sym} 820 270 0 0 {name=l41 lab=vcmfb}

@@ -54,13 +54,13 @@ C {lab_pin.sym} 20 210 0 0 {name=l23 lab=sp}
 C {lab_pin.sym} -20 240 0 0 {name=l24 lab=rangeb}
 C {lab_pin.sym} 20 270 0 0 {name=l25 lab=sn}
 C {lab_pin.sym} 20 240 0 0 {name=l26 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 240 0 0 {name=M3 l=1u w=160u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {load: wide for V_SD at 1.08 V, L 1u for r_o} 160 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 240 0 0 {name=M3 l=0.8u w=320u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {load: V_DSAT 0.19 V at ss, 1.08 V, 85 C; L 0.8u keeps the vcmfb pole} 160 290 0 0 0.2 0.2 {}
 C {lab_pin.sym} 220 270 0 0 {name=l27 lab=outp}
 C {lab_pin.sym} 180 240 0 0 {name=l28 lab=vcmfb}
 C {lab_pin.sym} 220 210 0 0 {name=l29 lab=vdd}
 C {lab_pin.sym} 220 240 0 0 {name=l30 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 240 0 0 {name=M4 l=1u w=160u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 240 0 0 {name=M4 l=0.8u w=320u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {load: matches M3} 360 290 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 270 0 0 {name=l31 lab=outn}
 C {lab_pin.sym} 380 240 0 0 {name=l32 lab=vcmfb}

@@ -21,13 +21,13 @@ set mos_table {
     Mss  sg13_lv_nmos sp     rangeb sn   vss  140 0.13 14  16.68  44.50 {drain 0.6 source 0.4}
     Mi1  sg13_lv_nmos rangeb range  vss  vss    1 0.13 1   26.00  44.50 {drain 0.5 source 0.5 flip 1 tie {left source}}
     Mi2  sg13_lv_pmos rangeb range  vdd  vdd    2 0.13 1   32.00  45.30 {drain 0.5 source 0.5 tie {right source}}
-    M3a  sg13_lv_pmos outp   vcmfb  vdd  vdd   80 1    8  -18.09  97.00 {drain 0.8 source 0.5}
-    M4a  sg13_lv_pmos outn   vcmfb  vdd  vdd   80 1    8   -6.03  97.00 {drain 0.2 source 0.5}
-    M4b  sg13_lv_pmos outn   vcmfb  vdd  vdd   80 1    8    6.03  97.00 {drain 0.2 source 0.5}
-    M3b  sg13_lv_pmos outp   vcmfb  vdd  vdd   80 1    8   18.09  97.00 {drain 0.8 source 0.5 tie {right source}}
-    Msfp sg13_lv_pmos xp     rangeb outp outp  90 0.13 18 -13.13 111.20 {drain 0.5 source 0.2 tie {left source}}
-    Msl  sg13_lv_pmos an     rangeb ap   ap    40 0.13 8    0.00 111.20 {drain 0.2 source 0.8 tie {left source}}
-    Msfn sg13_lv_pmos xn     rangeb outn outn  90 0.13 18  13.13 111.20 {drain 0.5 source 0.8 tie {right source}}
+    M3a  sg13_lv_pmos outp   vcmfb  vdd  vdd  160 0.8  8  -15.69  97.00 {drain 0.8 source 0.5}
+    M4a  sg13_lv_pmos outn   vcmfb  vdd  vdd  160 0.8  8   -5.23  97.00 {drain 0.2 source 0.5}
+    M4b  sg13_lv_pmos outn   vcmfb  vdd  vdd  160 0.8  8    5.23  97.00 {drain 0.2 source 0.5}
+    M3b  sg13_lv_pmos outp   vcmfb  vdd  vdd  160 0.8  8   15.69  97.00 {drain 0.8 source 0.5 tie {right source}}
+    Msfp sg13_lv_pmos xp     rangeb outp outp  90 0.13 18 -13.13 121.20 {drain 0.5 source 0.2 tie {left source}}
+    Msl  sg13_lv_pmos an     rangeb ap   ap    40 0.13 8    0.00 121.20 {drain 0.2 source 0.8 tie {left source}}
+    Msfn sg13_lv_pmos xn     rangeb outn outn  90 0.13 18  13.13 121.20 {drain 0.5 source 0.8 tie {right source}}
 }
 
 # RPPD UNIT ARRAY
