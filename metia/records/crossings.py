@@ -2,6 +2,7 @@ from metia.records import limits, report, sim
 
 CROSSINGS = [                              # corners the specification's ranges allow beyond the sign-off three
     {"name": "slow_cold_high", "process": "ss", "vdd": 1.32, "temp": -40, "res": "wcs", "cap": "wcs"},
+    {"name": "slow_hot_low", "process": "ss", "vdd": 1.08, "temp": 85, "res": "wcs", "cap": "wcs"},
     {"name": "fast_hot_low", "process": "ff", "vdd": 1.08, "temp": 85, "res": "bcs", "cap": "bcs"},
     {"name": "ss_passives_bcs", "process": "ss", "vdd": 1.08, "temp": -40, "res": "bcs", "cap": "bcs"},
     {"name": "ff_passives_wcs", "process": "ff", "vdd": 1.32, "temp": 85, "res": "wcs", "cap": "wcs"},
@@ -54,10 +55,13 @@ def record(work):
     project = sim.read_config()
     benches = [sim.project_bench(project, name) for name in BENCHES]
     names = [corner["name"] for corner in CROSSINGS]
-    outcomes = sim.simulate(sim.sim_config(project, CROSSINGS, benches), list(BENCHES), names, work)
+    outcomes = sim.simulate(sim.sim_config(project, CROSSINGS, benches, layout=True), list(BENCHES), names, work,
+                            schematic=False)
+    drawn = ", ".join(cell["name"] for cell in sim.drawn_cells(project)) or "no cell"
 
     lines = [
-        report.header("crossings", f"the schematic netlists ({project['library']['schematic']})"),
+        report.header("crossings", f"the netlists that signoff simulates: {drawn} extracted from its layout, "
+                                   f"the other cells from {project['library']['schematic']}"),
         "",
         "Each block's shortest bench, run once at the crossings of process, supply, temperature and",
         "passives that the specification's ranges allow beyond tt, slow and fast. Decks and post scripts",
