@@ -323,10 +323,10 @@ def conditions_text(spec):
     parts = []
     if "at" in spec:
         at = spec["at"]
-        if "vdd" in at:
-            parts.append(f"{at['vdd']:g} V")
-        if "temp" in at:
-            parts.append(f"{at['temp']:g} C")
+        for key, unit in (("vdd", "V"), ("temp", "C")):
+            if key in at:
+                values = at[key] if isinstance(at[key], list) else [at[key]]
+                parts.append(" and ".join(f"{value:g}" for value in values) + f" {unit}")
     if "corners" in spec:
         parts.append(", ".join(spec["corners"]) + " only")
     return ", ".join(parts) or "tt, slow, fast"
@@ -393,12 +393,14 @@ def characteristic_rows(runs, compression=COMPRESSION_RECORD, roots=None):
         rows.append(Row(parameter, "tt, slow, fast", least, typical, greatest, "none", unit, "model, model bench"))
 
     curves = compression_curves(compression)
-    missing = [corner for corner in CORNERS if curves.get(corner, {}).get("full_scale_ua") is None]
-    if missing:
-        raise DatasheetError(f"compression record: no full scale at {', '.join(missing)}")
-    least, typical, greatest = spread([(corner, curves[corner]["full_scale_ua"]) for corner in CORNERS])
-    rows.append(Row("overload full scale (pulse transimpedance down 1 dB)", "tt, slow, fast", least, typical,
-                    greatest, "none", "uA", "extracted core, make compression"))
+    for range_name, label in (("over", "overload"), ("sens", "sensitive range")):
+        names = {corner: f"{corner}_{range_name}" for corner in CORNERS}
+        missing = [name for name in names.values() if curves.get(name, {}).get("full_scale_ua") is None]
+        if missing:
+            raise DatasheetError(f"compression record: no full scale for {', '.join(missing)}")
+        least, typical, greatest = spread([(corner, curves[name]["full_scale_ua"]) for corner, name in names.items()])
+        rows.append(Row(f"{label} full scale (pulse transimpedance down 1 dB)", "tt, slow, fast", least, typical,
+                        greatest, "none", "uA", "extracted core, make compression"))
     return rows
 
 
@@ -465,8 +467,11 @@ def save(fig, path, caption):
 
 
 def corner_order(names):
-    known = [corner for corner in CORNERS if corner in names]
-    return known + sorted(name for name in names if name not in CORNERS)
+    """Corners in the order tt, slow, fast, also as the first part of a name such as tt_over."""
+    def key(name):
+        corner, _, rest = name.partition("_")
+        return (CORNERS.index(corner) if corner in CORNERS else len(CORNERS), corner, rest)
+    return sorted(names, key=key)
 
 
 # PLOTS
@@ -538,22 +543,25 @@ def plot_harmonics(spectra, path, caption):
 
 
 def plot_compression(curves, path, caption):
-    """curves: {corner: {"points": [(peak_ua, zt_dbohm, compression_db), ...], "full_scale_ua": float or None}}."""
+    """curves: {corner_range: {"points": [(peak_ua, zt_dbohm, compression_db), ...], "full_scale_ua": float or None}}."""
     fig, axes = figure()
-    for corner in corner_order(curves):
-        points = sorted(curves[corner]["points"])
+    for name in corner_order(curves):
+        corner, _, range_name = name.partition("_")
+        points = sorted(curves[name]["points"])
         peak = [point[0] for point in points]
         compression = [point[2] for point in points]
         colour = COLOURS.get(corner)
-        axes.plot(peak, compression, "o-", color=colour, markersize=3, linewidth=1.2, label=corner)
-        full_scale = curves[corner].get("full_scale_ua")
+        style = "s--" if range_name == "sens" else "o-"
+        axes.plot(peak, compression, style, color=colour, markersize=3, linewidth=1.2, label=name)
+        full_scale = curves[name].get("full_scale_ua")
         if full_scale is not None:
-            axes.axvline(full_scale, color=colour, linewidth=0.8, linestyle="--")
+            axes.axvline(full_scale, color=colour, linewidth=0.6, linestyle=":")
     axes.axhline(1.0, color="red", linewidth=1, linestyle=":")
     axes.text(0.01, 1.0, "1 dB", color="red", fontsize=7, va="bottom", transform=axes.get_yaxis_transform())
+    axes.set_xscale("log")
     axes.set_xlabel("peak photocurrent (uA)")
     axes.set_ylabel("compression (dB)")
-    axes.set_title("Overload range compression (dashed: full scale)", fontsize=10)
+    axes.set_title("Compression against pulse peak, both ranges (dotted: full scale)", fontsize=10)
     axes.grid(True, linewidth=0.3)
     axes.legend(fontsize=7, loc="upper left")
     return save(fig, path, caption)

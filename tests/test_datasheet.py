@@ -424,7 +424,7 @@ def complete_run(run, tmp_path, compression_module):
             lines += [f"{spec['name']},{corner},{value},{spec.get('unit', '')},schematic"
                       for corner, value in CORNER_VALUES.items()]
     values.write_text("\n".join(lines) + "\n")
-    for bench in ("idle", "stab", "model"):
+    for bench in ("idle", "stab", "model", "headroom"):
         if not (run / "spec" / bench / "tt").is_dir():
             bench_folder(run, bench, "tt")
     bench_folder(run, "startup", "tt", cells="* The cells of bench startup\n.subckt metia_bias vdd vss\n.ends\n")
@@ -434,8 +434,8 @@ def complete_run(run, tmp_path, compression_module):
     (core_run / "spec" / "values.csv").write_text(
         "row,where,value,unit,netlist\n"
         + "".join(f"zt_over_core,{corner},{60 + value},dBOhm,layout\n" for corner, value in CORNER_VALUES.items()))
-    compression_module.curves = {corner: {"points": [(50.0, 66.0, 0.1)], "full_scale_ua": 100 * value}
-                                 for corner, value in CORNER_VALUES.items()}
+    compression_module.curves = {f"{corner}_{name}": {"points": [(50.0, 66.0, 0.1)], "full_scale_ua": scale * value}
+                                 for corner, value in CORNER_VALUES.items() for name, scale in (("over", 100), ("sens", 10))}
     (tmp_path / "compression.txt").write_text("record\n")
     return core_run
 
@@ -460,19 +460,21 @@ def test_limit_and_condition_texts():
     assert datasheet.limit_text({"max": 2.0}) == "at most 2"
     assert datasheet.conditions_text({"at": {"vdd": 1.08, "temp": 85}}) == "1.08 V, 85 C"
     assert datasheet.conditions_text({"corners": ["tt"]}) == "tt only"
+    assert datasheet.conditions_text({"at": {"vdd": [1.08, 1.32], "temp": [-40, 85]}}) == "1.08 and 1.32 V, -40 and 85 C"
 
 
 def test_table_of_every_row(run, tmp_path, compression_module):
     core_run = complete_run(run, tmp_path, compression_module)
     rows = datasheet.characteristic_rows({"metia": run, "metia_tia_core": core_run}, tmp_path / "compression.txt")
     specs = datasheet.spec_rows(datasheet.CONFIGS["metia"]) + datasheet.spec_rows(datasheet.CONFIGS["metia_tia_core"])
-    assert len(rows) == len(specs) + len(datasheet.MODEL_FIGURES) + 1
+    assert len(rows) == len(specs) + len(datasheet.MODEL_FIGURES) + 2
     by_parameter = {row.parameter: row for row in rows}
     power = next(row for row in rows if row.unit == "mW")
     assert (power.least, power.typical, power.greatest) == (1.0, 2.0, 3.0)
     assert by_parameter[specs[-1]["about"]].source == "extracted core alone, core bench"
     assert by_parameter[specs[-1]["about"]].typical == pytest.approx(62.0)
-    assert rows[-1].source == "extracted core, make compression" and rows[-1].greatest == 300.0
+    assert rows[-2].source == "extracted core, make compression" and rows[-2].greatest == 300.0
+    assert rows[-1].parameter.startswith("sensitive range full scale") and rows[-1].greatest == 30.0
     startup = next(row for row in rows if row.source.endswith("startup bench"))
     assert startup.source.startswith("schematic")
     assert any(row.source == "model, model bench" for row in rows)
@@ -488,8 +490,8 @@ def test_table_row_without_value_fails(run, tmp_path, compression_module):
 
 def test_table_without_full_scale_fails(run, tmp_path, compression_module):
     core_run = complete_run(run, tmp_path, compression_module)
-    compression_module.curves["slow"]["full_scale_ua"] = None
-    with pytest.raises(DatasheetError, match="no full scale at slow"):
+    compression_module.curves["slow_over"]["full_scale_ua"] = None
+    with pytest.raises(DatasheetError, match="no full scale for slow_over"):
         datasheet.characteristic_rows({"metia": run, "metia_tia_core": core_run}, tmp_path / "compression.txt")
 
 

@@ -15,13 +15,13 @@ The core follows Revision 1 of the plan. Its pair has two matched tails with one
 | tails | two of 240 um / 4 um, 15 times the 20 uA bias each | L for r_o against the input CM swing |
 | R_S, overload | one unit between the sources | D = 1 + g_m R_S / 2 of 3.6 |
 | source switch | NMOS 140 um / 0.13 um on rangeb | 17 Ohm at slow, 8 % of 1 / g_m1 |
-| loads | PMOS 160 um / 1 um | V_SD at 1.08 V with the CM reference raised to 0.80 V |
+| loads | PMOS 320 um / 0.8 um in 20 um fingers | V_DSAT 0.19 V at ss, 1.08 V, 85 C; L 0.8 um keeps the vcmfb pole above the CM crossover |
 | R_f, sensitive | 13 units in series | Z_core 11.8 kOhm with a_sens of about 14 |
 | R_f, overload branch | PMOS switch (90 um) then 2 units plus 0.83 kOhm (1 unit across 5) | Z_core 1.18 kOhm, step 20.07 dB at tt on the schematic |
 | RL, overload | 3 units in series on each side, PMOS switch (40 um) between the centre nodes | R_o,over raised by about D |
 | Cf | 10 fF sensitive, 60 fF switched with the overload branch | unchanged |
 | Cn | cap_cmim 4.5 um x 4.5 um from xp to outn and from xn to outp | cancels the off R_f switches' capacitance in the sensitive range |
-| CMFB | replica 8 um / 0.5 um over 22 kOhm, error pair 288 um / 0.5 um, diodes 120 um / 1 um at 0.27 mA each | CM reference 0.80 V at tt |
+| CMFB | PMOS replica diode 40 um / 0.5 um over 16.5 kOhm, error pair 288 um / 0.5 um, diodes 240 um / 0.8 um at 0.25 mA each | CM reference 0.75 V at tt, rising 0.50 mV/K at ss |
 
 The switch record (`make switches`, doc/records/switches.txt) gives -2.05 % at tt and -3.38 % at slow on Z_core over with all three overload switches shorted. The R_f switch alone is -2.92 % at slow, inside its 3 % budget, and the RL switch is -0.48 %. The source switch is off in the overload range and is checked in the sensitive range instead, by an operating-point run of the channel at tt, slow and fast (R_on 13.0, 16.5 and 11.0 Ohm against 1 / g_m1 of 191, 205 and 179 Ohm).
 
@@ -90,6 +90,49 @@ Both ranges keep at least 0.56 dB inside their windows at every corner with the 
 - With the revised core drawn, the channel's sensitive bandwidth fell from 83 to 85 MHz on the schematic to 67 to 69 MHz on the extracted core, and bw_ratio reached 1.58 at fast (limit 1.5).
 - Cause: the off R_f switches. Extraction gives 30.6 fF from outp to xp (and the same on the n side), about 24.5 fF of it inside the 90 um switch. In the sensitive range xp sits at inp through the overload string, so this capacitance acts as feedback capacitance across R_f sens, three times the 10 fF of Cf sens. Deleting only those two capacitors from the extracted netlist restored 82 MHz at fast. A narrower switch would break the 3 % R_on budget at slow.
 - Fix: two cross-coupled capacitors, xp to outn and xn to outp (cap_cmim 4.5 um x 4.5 um), cancel the switches' off capacitance for the differential signal. In a copy of the extracted netlist at fast they brought the sensitive bandwidth to 78.8 MHz and the ratio to 1.34, with no peaking. Removing Cf sens instead gave only 71 MHz. With the capacitors drawn, the channel gives 78.7 to 80.3 MHz in the sensitive range and a ratio of at most 1.34, and the sensitive phase margin is 74 degrees at slow.
+
+## Operating range at 1.08 V and 85 C
+
+The first drawn channel was signed off at tt, slow and fast only. At ss, 1.08 V and 85 C its core loads sat at 0.243 V of V_SD against a V_DSAT of 0.250 V before any signal, because the CM reference (an NMOS replica over an rppd resistor, both fed from the PTAT bias) rose by 92 mV from -40 to 85 C while the loads' V_DSAT rose by 89 mV. The extracted channel there gave bw_sens of 52.5 MHz, a bandwidth ratio of 1.53 and a step of 20.66 dB (`signoff sim signoff/metia.toml ac --at vdd=1.08 --at temp=85` at the three process corners, before the change), and the crossing record showed 40 mV of CM swing at ff.
+
+The stack was closed on operating points before any change to the reference. The rules are those of the plan's second revision: loads at V_DSAT + 50 mV at rest and at V_DSAT at the peaks, tails at V_DSAT at the peaks, at both temperature ends. The peaks are 100 uA in the overload range and 10 uA in the sensitive range, where the output swings as far and the CM loop droops less, so the sensitive peak sets the loads' need. Figures below are DC operating points of the schematic netlists, whose DC equals the capacitance-only extraction, at 1.08 V with rppd at wcs.
+
+| ss, 1.08 V | landed, 85 C | now, 85 C | now, -40 C | rule |
+|---|---|---|---|---|
+| CM reference vref | 0.822 V | 0.771 V | 0.709 V | |
+| core output CM at rest | 0.837 V | 0.779 V | 0.716 V | |
+| load V_SD less V_DSAT, rest | -7 mV | +112 mV | +240 mV | 50 mV or more |
+| load V_SD less V_DSAT, 100 uA overload peak | -20 mV | +58 mV | +181 mV | 0 or more |
+| load V_SD less V_DSAT, 10 uA sensitive peak | -60 mV | +47 mV | +174 mV | 0 or more |
+| tail V_DS less V_DSAT, 100 uA overload peak | +18 mV | +4 mV | +2 mV | 0 or more |
+| tail V_DSAT | 0.227 V | 0.227 V | 0.138 V | |
+| V_GS1 at rest | 0.393 V | 0.387 V | 0.418 V | |
+
+The changes:
+- Loads 320 um / 0.8 um (twice the W/L) lower their V_DSAT from 0.250 to 0.189 V at ss and 85 C. The CMFB diodes M8 and M9 follow at 240 um / 0.8 um, so the mirror ratio stays 1.33.
+- The replica is a PMOS diode (40 um / 0.5 um, its n-well on its source) over 16.5 kOhm. Its V_SG falls faster with temperature than the NMOS replica's V_GS, so the reference rises 0.50 mV/K at ss instead of 0.74 mV/K, and it sits 51 mV lower when hot and 21 mV lower when cold.
+- The own row `tail_headroom` (0.15 V fixed) is replaced by three rows from a headroom bench (`metia/headroom_bench.py`), which finds the core's tails and loads by their connections in the netlist that signoff simulates, extracted fingers included, and reads V_DS and V_DSAT at rest and at both peaks. Its rows hold at 1.08 and 1.32 V and at -40 and 85 C at each process corner. The thinnest margins are the tails at slow (+2.4 mV at -40 C, +3.5 mV at 85 C), because the reference must stay low enough for the CM swing at 85 C.
+
+Attempts on the way, each run with the ac, thd and stab benches on a scratch copy of the extracted netlist with the added devices in parallel:
+1. Loads 400 um / 1 um with the old reference lowered by 24 to 34 mV: every AC row and the CM swing (14.3 to 14.8 mV) met at 1.08 V and 85 C, but pm_cmfb fell to 41 degrees at fast. The loads' gate capacitance on vcmfb grew 2.5 times and pulled the vcmfb pole under the CM crossover.
+2. Loads 280 um / 0.7 um: pm_cmfb 56 degrees at fast, but a CM swing of 15.1 mV at ss, 1.08 V, 85 C, because the shorter loads' r_o lowers the CM loop gain once they near triode at the peak.
+3. Tails 320 um / 4 um for the cold margin: the core's own HD2 at slow rose from 0.27 to 0.36 %, so the tails stayed at 240 um.
+4. Replica sizes of the NMOS diode from 1 um / 2 um to 160 um / 1 um all rose 0.69 to 0.75 mV/K, because the IR term is PTAT whatever the diode. The PMOS diode was kept.
+
+With loads of 320 um / 0.8 um and the reference at 18 kOhm the scratch estimate of the CM swing at ss, 1.08 V, 85 C was 14.8 mV, but the drawn core gave 16.7 mV. A further 21 mV off the reference (16.5 kOhm) brought it to 14.67 mV. The CM swing there is linear (its second harmonic is 1 % of the fundamental), set by the CM loop gain at 1 MHz, which is near its weak-inversion limit for this error amplifier. A wider error pair (432 um) made it worse (17.1 mV).
+
+Results on the extracted core (`signoff run signoff/metia.toml`, rows at 1.08 V and 85 C at each process corner):
+
+| row at 1.08 V, 85 C | tt | slow (ss) | fast (ff) | limit |
+|---|---|---|---|---|
+| zt_sens_hot_low (dBOhm) | 85.85 | 86.81 | 84.93 | 84.02 to 88.02 |
+| zt_over_hot_low (dBOhm) | 65.64 | 66.62 | 64.70 | 64.02 to 68.02 |
+| bw_sens_hot_low (MHz) | 71.8 | 66.8 | 78.0 | at least 50 |
+| bw_over_hot_low (MHz) | 92.8 | 84.4 | 102.9 | at least 50 |
+| bw_ratio_hot_low | 1.29 | 1.26 | 1.32 | at most 1.4 |
+| core_cm_swing_hot_low (mV p-p) | 13.09 | 14.67 | 11.58 | at most 15 |
+
+The CMFB margin paid for it. pm_cmfb fell from 55.7 to 47.9 degrees at fast (51.0 at tt, 53.6 at slow), above the row's 45 degrees and below the plan's aim of 60 degrees, which the landed channel also missed at fast.
 
 ## Crossings
 
