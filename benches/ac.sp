@@ -7,13 +7,15 @@ metia ac: transimpedance and bandwidth in both ranges
 vdd vdd 0 {vdd}
 erange rs 0 vdd 0 {overload}
 rrange rs range 1k
+valr as 0 0
+ralr as alr 1k
 
 * PHOTODIODE, DRAWN FROM INP
 ipd inp 0 dc 0 ac 1
 cpd inp 0 1p
 cdummy inn 0 1p
 
-xdut vdd 0 inp inn outp outn range metia_channel
+xdut vdd 0 inp inn outp outn range alr metia_channel
 cloadp outp 0 0.5p
 cloadn outn 0 0.5p
 

@@ -13,7 +13,8 @@ ipd inp 0 dc 0 ac 1
 cpd inp 0 1p
 cdummy inn 0 1p
 
-xbias vdd 0 ib_core ib_cmfb ib_pa ib_buf metia_bias
+xbias vdd 0 ib_core ib_cmfb ib_pa ib_buf ib_alr metia_bias
+xload_alr ib_alr ib_alr 0 0 sg13_lv_nmos w=20u l=8u ng=20
 xcore vdd 0 inp inn cop con vcm vcmfb range ib_core metia_tia_core
 xcmfb vdd 0 vcm vcmfb ib_cmfb metia_cmfb
 xpa vdd 0 cop con pop pon ib_pa metia_postamp

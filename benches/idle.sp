@@ -4,11 +4,13 @@ metia idle: offset, power and common-mode loop state, sensitive range, from a su
 vdd vdd 0 pwl(0 0 1u {vdd})
 vrange rs 0 0
 rrange rs range 1k
+valr as 0 0
+ralr as alr 1k
 
 cpd inp 0 1p
 cdummy inn 0 1p
 
-xdut vdd 0 inp inn outp outn range metia_channel
+xdut vdd 0 inp inn outp outn range alr metia_channel
 cloadp outp 0 0.5p
 cloadn outn 0 0.5p
 

@@ -8,6 +8,8 @@ vddc vddc 0 {vdd}
 .param overload=0
 erange rs 0 vdd 0 {overload}
 rrange rs range 1k
+valr as 0 0
+ralr as alr 1k
 
 * PHOTODIODE AND DUMMY
 ipd inp 0 dc 0 ac 0
@@ -21,10 +23,11 @@ i1p 0 inp dc 0 ac 1
 i2p 0 cop dc 0 ac 0
 i2n con 0 dc 0 ac 0
 
-xbias vdd 0 ib_core ib_cmfb ib_pa ib_buf metia_bias
+xbias vdd 0 ib_core ib_cmfb ib_pa ib_buf ib_alr metia_bias
 xcore vddc 0 inp inn cop con vcm vcmfb range ib_core metia_tia_core
 xcmfb vdd 0 vcm vcmfb ib_cmfb metia_cmfb
 xpa vdd 0 cop con pop pon ib_pa metia_postamp
+xalr vdd 0 pop pon inp inn alr range ib_alr metia_alr
 
 .control
 set num_threads=1

@@ -12,7 +12,8 @@ esn dn cm drive 0 -0.5
 rzp dp pop {zsource} noisy=0
 rzn dn pon {zsource} noisy=0
 
-xbias vdd 0 ib_core ib_cmfb ib_pa ib_buf metia_bias
+xbias vdd 0 ib_core ib_cmfb ib_pa ib_buf ib_alr metia_bias
+xload_alr ib_alr ib_alr 0 0 sg13_lv_nmos w=20u l=8u ng=20
 xbuf vdd 0 pop pon outp outn ib_buf metia_outbuf
 cloadp outp 0 0.5p
 cloadn outn 0 0.5p

@@ -4,12 +4,14 @@ metia noise: input-referred noise current, sensitive range, from .noise
 vdd vdd 0 {vdd}
 vrange rs 0 0
 rrange rs range 1k
+valr as 0 0
+ralr as alr 1k
 
 ipd inp 0 dc 0 ac 1
 cpd inp 0 1p
 cdummy inn 0 1p
 
-xdut vdd 0 inp inn outp outn range metia_channel
+xdut vdd 0 inp inn outp outn range alr metia_channel
 cloadp outp 0 0.5p
 cloadn outn 0 0.5p
 

@@ -16,7 +16,8 @@ vsn dn cm dc {-vdc/2} sin({-vdc/2} {-vpeak/2} 1meg)
 rzp dp cop {zcore/2}
 rzn dn con {zcore/2}
 
-xbias vdd 0 ib_core ib_cmfb ib_pa ib_buf metia_bias
+xbias vdd 0 ib_core ib_cmfb ib_pa ib_buf ib_alr metia_bias
+xload_alr ib_alr ib_alr 0 0 sg13_lv_nmos w=20u l=8u ng=20
 xpa vdd 0 cop con pop pon ib_pa metia_postamp
 xbuf vdd 0 pop pon outp outn ib_buf metia_outbuf
 cloadp outp 0 0.5p

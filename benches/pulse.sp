@@ -7,6 +7,8 @@ metia pulse: unipolar photocurrent pulses in both ranges, from a supply ramp
 vdd vdd 0 pwl(0 0 1u {vdd})
 erange rs 0 vdd 0 {overload}
 rrange rs range 1k
+valr as 0 0
+ralr as alr 1k
 
 * PHOTODIODE, DRAWN FROM INP, 10 NS EDGES
 vpd inp pd 0
@@ -14,7 +16,7 @@ ipd pd 0 pwl(0 0 4u 0 4.01u {ismall} 6u {ismall} 6.01u 0 8u 0 8.01u {ilarge} 10u
 cpd inp 0 1p
 cdummy inn 0 1p
 
-xdut vdd 0 inp inn outp outn range metia_channel
+xdut vdd 0 inp inn outp outn range alr metia_channel
 cloadp outp 0 0.5p
 cloadn outn 0 0.5p
 

@@ -4,13 +4,15 @@ metia rec_switches: core transimpedance in the overload range, with probes in th
 vdd vdd 0 {vdd}
 erange rs 0 vdd 0 1
 rrange rs range 1k
+valr as 0 0
+ralr as alr 1k
 
 vpd inp pd 0
 ipd pd 0 dc 0 ac 1
 cpd inp 0 1p
 cdummy inn 0 1p
 
-xdut vdd 0 inp inn outp outn range metia_channel
+xdut vdd 0 inp inn outp outn range alr metia_channel
 cloadp outp 0 0.5p
 cloadn outn 0 0.5p
 

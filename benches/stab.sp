@@ -6,6 +6,8 @@ metia stab: loop gain of the core's differential loop and of the CMFB loop, by d
 vdd vdd 0 {vdd}
 erange rs 0 vdd 0 {overload}
 rrange rs range 1k
+valr as 0 0
+ralr as alr 1k
 
 cpd inp 0 1p
 cdummy inn 0 1p
@@ -13,11 +15,12 @@ cdummy inn 0 1p
 * CHANNEL, WITH BOTH LOOPS OPEN FOR INJECTION
 * The differential loop opens between the feedback network (inp, inn) and the pair's gates (gp, gn).
 * The common-mode loop opens between the CMFB output (vcmfb_amp) and the load gates (vcmfb_core).
-xbias vdd 0 ib_core ib_cmfb ib_pa ib_buf metia_bias
+xbias vdd 0 ib_core ib_cmfb ib_pa ib_buf ib_alr metia_bias
 xcore vdd 0 inp inn cop con vcm vcmfb_core range ib_core gp gn metia_tia_core_loop
 xcmfb vdd 0 vcm vcmfb_amp ib_cmfb metia_cmfb
 xpa vdd 0 cop con pop pon ib_pa metia_postamp
 xbuf vdd 0 pop pon outp outn ib_buf metia_outbuf
+xalr vdd 0 outp outn inp inn alr range ib_alr metia_alr
 cloadp outp 0 0.5p
 cloadn outn 0 0.5p
 

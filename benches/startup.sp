@@ -4,7 +4,7 @@
 * SUPPLY RAMP
 vdd vdd 0 pwl(0 0 {tramp} {vdd})
 
-xbias vdd 0 ib_core ib_cmfb ib_pa ib_buf metia_bias
+xbias vdd 0 ib_core ib_cmfb ib_pa ib_buf ib_alr metia_bias
 
 * BLOCK LOADS: EACH BLOCK'S OWN IB DIODE
 vcore ib_core load_core 0
@@ -15,6 +15,7 @@ vpa ib_pa load_pa 0
 xload_pa load_pa load_pa 0 0 sg13_lv_nmos w=12u l=2u ng=1
 vbuf ib_buf load_buf 0
 xload_buf load_buf load_buf 0 0 sg13_lv_nmos w=8u l=1u ng=1
+xload_alr ib_alr ib_alr 0 0 sg13_lv_nmos w=20u l=8u ng=20
 
 * The residual is read across the cell's sense resistor. A replica of the same
 * geometry carrying 1 uA calibrates it at the running corner and temperature.

@@ -10,6 +10,7 @@ C {iopin.sym} -400 -360 0 0 {name=p3 lab=ib_core}
 C {iopin.sym} -400 -340 0 0 {name=p4 lab=ib_cmfb}
 C {iopin.sym} -400 -320 0 0 {name=p5 lab=ib_pa}
 C {iopin.sym} -400 -300 0 0 {name=p6 lab=ib_buf}
+C {iopin.sym} -400 -280 0 0 {name=p7 lab=ib_alr}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=MP1 l=4u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -270 0 0 {name=l1 lab=ngate}
 C {lab_pin.sym} -20 -300 0 0 {name=l2 lab=pgate}
@@ -52,6 +53,12 @@ C {lab_pin.sym} 2380 -300 0 0 {name=l26 lab=pgate}
 C {lab_pin.sym} 2420 -330 0 0 {name=l27 lab=vdd}
 C {lab_pin.sym} 2420 -300 0 0 {name=l28 lab=vdd}
 T {two units, 20 uA, saturated to 0.75 V at 1.08 V} 2450 -310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -300 0 0 {name=MO5 l=4u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2820 -270 0 0 {name=l101 lab=ib_alr}
+C {lab_pin.sym} 2780 -300 0 0 {name=l102 lab=pgate}
+C {lab_pin.sym} 2820 -330 0 0 {name=l103 lab=vdd}
+C {lab_pin.sym} 2820 -300 0 0 {name=l104 lab=vdd}
+T {two units, 20 uA, saturated to 0.75 V at 1.08 V} 2850 -310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MN1 l=2u w=56u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l29 lab=ngate}
 C {lab_pin.sym} -20 0 0 0 {name=l30 lab=ngate}

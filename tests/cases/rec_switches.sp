@@ -9,7 +9,7 @@ rchannel d s {6e-3/w}
 
 .include core.spice
 
-.subckt metia_channel vdd vss inp inn outp outn range
+.subckt metia_channel vdd vss inp inn outp outn range alr
 xcore vdd vss inp inn cop con vcm vcmfb range ib metia_tia_core
 rbufp cop outp 1k
 rbufn con outn 1k
@@ -18,10 +18,11 @@ rbufn con outn 1k
 vdd vdd 0 1.2
 vpd inp pd 0
 ipd pd 0 dc 0 ac 1
-xdut vdd 0 inp inn outp outn range metia_channel
+xdut vdd 0 inp inn outp outn range alr metia_channel
 rloadp outp 0 1meg
 rloadn outn 0 1meg
 rrange range 0 1meg
+ralr alr 0 1k
 
 .control
 set num_threads=1
