@@ -1,0 +1,49 @@
+metia alr_fhp: high-pass corner of the closed ALR loop at 10, 50 and 100 uA of ambient, both ranges
+.include ../spice/metia_channel.spice
+
+.param overload=0 ambient=10u
+
+* SUPPLY, RANGE AND ALR PINS
+vdd vdd 0 {vdd}
+erange rs 0 vdd 0 {overload}
+rrange rs range 1k
+valr as 0 {vdd}
+ralr as alr 1k
+
+* AMBIENT AND SIGNAL, DRAWN FROM INP
+ipd inp 0 dc {ambient} ac 1
+cpd inp 0 1p
+cdummy inn 0 1p
+
+xdut vdd 0 inp inn outp outn range alr metia_channel
+cloadp outp 0 0.5p
+cloadn outn 0 0.5p
+
+.control
+set num_threads=1
+save v(outp) v(outn)
+ac dec 20 10 10meg
+write alr_fhp_sens_10.raw v(outp) v(outn)
+alterparam ambient=50u
+reset
+ac dec 20 10 10meg
+write alr_fhp_sens_50.raw v(outp) v(outn)
+alterparam ambient=100u
+reset
+ac dec 20 10 10meg
+write alr_fhp_sens_100.raw v(outp) v(outn)
+alterparam overload=1
+alterparam ambient=10u
+reset
+ac dec 20 10 10meg
+write alr_fhp_over_10.raw v(outp) v(outn)
+alterparam ambient=50u
+reset
+ac dec 20 10 10meg
+write alr_fhp_over_50.raw v(outp) v(outn)
+alterparam ambient=100u
+reset
+ac dec 20 10 10meg
+write alr_fhp_over_100.raw v(outp) v(outn)
+.endc
+.end
