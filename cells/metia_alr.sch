@@ -161,18 +161,18 @@ C {lab_pin.sym} 380 960 0 0 {name=l94 lab=gn}
 C {lab_pin.sym} 420 930 0 0 {name=l95 lab=vdd}
 C {lab_pin.sym} 420 960 0 0 {name=l96 lab=vdd}
 T {inn source: matches MSP} 360 1010 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 960 0 0 {name=MPR l=0.6u w=3.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 960 0 0 {name=MPR l=0.6u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 990 0 0 {name=l97 lab=gn}
 C {lab_pin.sym} 780 960 0 0 {name=l98 lab=gp}
 C {lab_pin.sym} 820 930 0 0 {name=l99 lab=vdd}
 C {lab_pin.sym} 820 960 0 0 {name=l100 lab=vdd}
-T {1/17 copy of MSP} 760 1010 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 960 0 0 {name=MDN l=0.6u w=3.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {1/15 copy of MSP} 760 1010 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 960 0 0 {name=MDN l=0.6u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 990 0 0 {name=l101 lab=gn}
 C {lab_pin.sym} 1180 960 0 0 {name=l102 lab=gn}
 C {lab_pin.sym} 1220 930 0 0 {name=l103 lab=vdd}
 C {lab_pin.sym} 1220 960 0 0 {name=l104 lab=vdd}
-T {1/17 diode of MSN: takes the sink current MPR leaves} 1160 1010 0 0 0.2 0.2 {}
+T {1/15 diode of MSN: takes the sink current MPR leaves} 1160 1010 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 960 0 0 {name=MNSC l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 930 0 0 {name=l105 lab=gn}
 C {lab_pin.sym} 1580 960 0 0 {name=l106 lab=vc}
@@ -184,7 +184,7 @@ C {lab_pin.sym} 2020 930 0 0 {name=l109 lab=ns}
 C {lab_pin.sym} 1980 960 0 0 {name=l110 lab=nt}
 C {lab_pin.sym} 2020 990 0 0 {name=l111 lab=vss}
 C {lab_pin.sym} 2020 960 0 0 {name=l112 lab=vss}
-T {25 nA: I0 about 0.25 uA in each source} 1960 1010 0 0 0.2 0.2 {}
+T {25 nA: I0 = 15 x 25 nA / 2, about 0.19 uA a source} 1960 1010 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=MNSX l=8u w=9u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 0 {name=l113 lab=nsx}
 C {lab_pin.sym} -20 1200 0 0 {name=l114 lab=nt}
@@ -197,10 +197,10 @@ C {lab_pin.sym} 380 1200 0 0 {name=l118 lab=range}
 C {lab_pin.sym} 420 1230 0 0 {name=l119 lab=nsx}
 C {lab_pin.sym} 420 1200 0 0 {name=l120 lab=vss}
 T {sink switch, on in overload} 360 1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 800 1200 0 0 {name=CGP model=cap_cmim w=50e-6 l=50e-6 m=10 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 1200 0 0 {name=CGP model=cap_cmim w=51.3e-6 l=51.3e-6 m=10 spiceprefix=X}
 C {lab_pin.sym} 800 1170 0 0 {name=l121 lab=gp}
 C {lab_pin.sym} 800 1230 0 0 {name=l122 lab=vdd}
-T {C_int 37.5 pF: MIM, because a thin-oxide MOS cap leaks 40 pA/um2 at 0.8 V} 760 1250 0 0 0.2 0.2 {}
+T {C_int 39.5 pF: MIM, because a thin-oxide MOS cap leaks 40 pA/um2 at 0.8 V} 760 1250 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 1200 0 0 {name=CGN model=cap_cmim w=40e-6 l=40e-6 m=2 spiceprefix=X}
 C {lab_pin.sym} 1200 1170 0 0 {name=l123 lab=gn}
 C {lab_pin.sym} 1200 1230 0 0 {name=l124 lab=vdd}
