@@ -5,7 +5,9 @@ The plan was reviewed before design work by reviewers who had no part in it and 
 requirements and the plan. They worked concrete cases by hand and reported faults that they could show.
 A second reading of the plan and the specification added cases R1 and R2. Measurements of the first
 channel gave R3 to R9, and the plan's Revision 1 was read once more by a reviewer given only the
-specification and the plan, which added DR10 to DR12. The table keeps each finding,
+specification and the plan, which added DR10 to DR12. Revision 2 was read in the same way and gave DR18 to DR22,
+of which the rows below keep those of the ambient-light rejection loop (DR19, DR21 and DR22); DR18 and DR20 go with
+the core's operating point and the input clamp. The table keeps each finding,
 what was done about it and the run that covers it. Runs are ``signoff run signoff/metia.toml`` unless
 another command is named, and every figure quoted here comes from the schematic.
 
@@ -241,3 +243,31 @@ named below were made on the schematic after the review.
      - low
      - Text corrected. The post amplifier alone gives 0.36 % HD2 at slow.
      - ``make postamp-alone`` at slow; row ``thd`` at slow.
+   * - DR19
+     - f_HP = Z(0) g_m,int g_m,src / (2 pi C_int) follows the range's transimpedance, so an ALR sized for
+       the sensitive range settles too slowly in the overload range (over 1 ms for a 0 to 50 uA step).
+     - high
+     - The error amplifier's tail, and with it g_m,int, is switched by ten with the range pin; C_int is
+       fixed. f_HP at 100 uA is 3.39 and 3.49 kHz at tt in the two ranges, and the overload range settles
+       in 217 to 293 us at the three corners. At ff, 1.32 V, -40 C f_HP reaches 5.2 kHz (listed in
+       signoff/pending).
+     - Rows ``alr_settle_sens``, ``alr_settle_over``, ``alr_fhp_sens`` and ``alr_fhp_over`` at every
+       corner; ``signoff sim`` of alr_step and alr_fhp at ss, 1.08 V, 85 C and ff, 1.32 V, -40 C.
+   * - DR21
+     - A single source into inp can only lower the output, so a part with a negative offset parks the
+       integrator at a rail and moves the output by its offset when ambient arrives.
+     - medium
+     - Two matched sources, the inn one driven as 2 I0 less the inp one through a 1/15 copy, with 0.19 uA
+       each at balance. Negative offsets are nulled down to -2 I0 Z (about -7.6 mV in the sensitive
+       range); the rest is left until ambient arrives. The noise cost is 3.2 % at tt and 4.0 % at fast.
+     - Rows ``alr_residual_sens``, ``alr_residual_over`` and ``alr_noise``. No mismatch run with the ALR
+       on yet.
+   * - DR22
+     - A fault with the error amplifier's inputs swapped is invisible to AC and to an operating point,
+       which can land on the right equilibrium.
+     - medium
+     - The residual is read at the end of a transient, against the output read with the ALR off in a short
+       run before it. With the loop on, the operating point of the faulty copy started latched at a
+       rail, where a reference read with the loop on also hid it.
+     - Fault ``alr_inputs_swapped`` against row ``alr_residual_sens``; the ALR stab bench fails a loop
+       without negative feedback at 1 Hz.

@@ -4,6 +4,8 @@ metia is a fully differential, two-range transimpedance front end for the photod
 
 The bandwidth holds between ranges by gain-bandwidth independence, after Phang's thesis "CMOS Optical Preamplifier Design Using Graphical Circuit Analysis", section 3.1. The TIA core's shunt load is switched together with its feedback resistors, both built from one rppd unit, so the core's loop gain falls with the transimpedance and the closed-loop bandwidth barely moves. The range is a static pin. There is no logic and no trim.
 
+An ambient-light rejection loop after section 3.2 of the same thesis is switched on by the static pin alr. It integrates the output's DC and sources the ambient photocurrent back into inp, which gives the channel a high-pass corner of a few kHz.
+
 ```
               range (static)
                  |
@@ -22,12 +24,13 @@ The bandwidth holds between ranges by gain-bandwidth independence, after Phang's
 
 | cell | source | contents |
 |---|---|---|
-| metia_bias | cells/metia_bias.sch | beta multiplier (1:4, rppd R_B) with a cascode on the large device, start-up branch, four 20 uA PMOS outputs |
+| metia_bias | cells/metia_bias.sch | beta multiplier (1:4, rppd R_B) with a cascode on the large device, start-up branch, five 20 uA PMOS outputs |
 | metia_tia_core | cells/metia_tia_core.sch, layout/metia_tia_core.tcl | NMOS pair with two matched tails and one rppd unit of degeneration between the sources (shorted in the sensitive range), PMOS loads, switched R_f/Cf and RL arrays of one rppd unit, PMOS range switches with cross-coupled capacitors that cancel their off capacitance, range inverter. Drawn in Magic with the arrays in one common-centroid row |
 | metia_cmfb | cells/metia_cmfb.sch | replica reference, NMOS error pair, PMOS diode that the core's loads mirror |
 | metia_postamp | cells/metia_postamp.sch | NMOS pair with split tails and rppd degeneration, rppd loads, gain 2, a PMOS bleed into the loads that holds their drop when hot |
 | metia_outbuf | cells/metia_outbuf.sch | NMOS source followers with NMOS sinks |
-| metia_channel | spice/metia_channel.spice | the top level that wires the five leaves |
+| metia_alr | cells/metia_alr.sch | ambient-light rejection: rhigh sense string, NMOS-input OTA integrating on 39.5 pF of MIM, PMOS sources into inp and inn steered in opposite senses, g_m of the OTA switched by ten with the range |
+| metia_channel | spice/metia_channel.spice | the top level that wires the six leaves |
 
 | metia_channel port | function |
 |---|---|
@@ -36,6 +39,7 @@ The bandwidth holds between ranges by gain-bandwidth independence, after Phang's
 | inn | matched dummy input (1 pF) |
 | outp, outn | differential output to the ADC, 0.5 pF each |
 | range | 0 selects 20 kOhm, vdd selects 2 kOhm |
+| alr | 0 turns the ambient-light rejection off (its sources off), vdd turns it on |
 
 ## Results
 
@@ -60,6 +64,26 @@ The TIA core is simulated from its capacitance-only extraction (layout/metia_tia
 | noise, 1 kHz to 50 MHz, sensitive (nA rms, stretch) | at most 20 | 14.4 | 12.3 | 16.5 | met |
 | bandwidth, both ranges (MHz, stretch) | at least 80 | 78.8 | 80.3 | 78.7 | missed (sensitive, tt and fast) |
 | model against transistors, 1 and 50 MHz, both ranges (dB) | at most 0.5 | 0.09 | 0.11 | 0.07 | met |
+
+The table above predates metia_alr and has not been remade by a whole `signoff run`. With the ALR in place and alr low, `signoff sim` of the ac bench gives 77.7 / 95.4 MHz at tt, 79.3 / 88.5 MHz at slow and 77.5 / 103.4 MHz at fast (sensitive / overload), 1.3 to 2.3 % under the figures above, and the pulse, THD, stab and model figures at tt are unchanged. Every locked row is judged with alr low.
+
+The ALR's own rows, from `signoff sim` of each bench with alr high (design notes, "Ambient-light rejection"):
+
+| own row | limit | tt | slow | fast | status |
+|---|---|---|---|---|---|
+| settling after 0 to 50 uA of ambient, sensitive (us) | at most 1000 | 644 | 834 | 467 | met |
+| settling after 0 to 50 uA of ambient, overload (us) | at most 1000 | 259 | 293 | 217 | met |
+| output at 100 uA less output without ambient, sensitive (mV) | -10 to 10 | 2.87 | 1.99 | 5.70 | met |
+| output at 100 uA less output without ambient, overload (mV) | -10 to 10 | 1.12 | 0.99 | 1.22 | met |
+| high-pass corner, 10 to 100 uA, sensitive (kHz) | at most 4.8 | 3.39 | 2.99 | 4.43 | met |
+| high-pass corner, 10 to 100 uA, overload (kHz) | at most 4.8 | 3.49 | 3.26 | 3.84 | met |
+| ALR loop phase margin at 100 uA, sensitive (deg) | at least 60 | 88.4 | 88.4 | 88.3 | met |
+| ALR loop phase margin at 100 uA, overload (deg) | at least 60 | 89.7 | 89.5 | 89.9 | met |
+| noise with the ALR on over the ALR off, no ambient | at most 1.05 | 1.032 | 1.028 | 1.040 | met |
+| noise with 50 uA of ambient, 1 kHz to 50 MHz (nA rms) | at most 25 | 36.7 | 34.1 | 40.0 | missed (pending) |
+| ALR power, no ambient (mW) | at most 0.15 | 0.035 | 0.021 | 0.055 | met |
+
+At ff, 1.32 V, -40 C the high-pass corner reaches 4.99 and 5.23 kHz, and at ss, 1.08 V, 85 C the sensitive settling takes 945 us. Both cases stand in signoff/pending or in the design notes.
 
 The model (metia/model.py) holds each block as equations: the core as a shunt-feedback stage, Z = (a R_f - R_o) / (1 + a) at low frequency with its input and output capacitances, and the post amplifier and followers as a gain with one pole. The bench `model` takes every parameter from block runs at the corner under test (the core with its photodiode, dummy and post amplifier as load; the post amplifier driven through the core's output impedance; the followers with 0.5 pF), then compares the model with the channel's ac bench at 1 and 50 MHz in both ranges. It also gives offset, noise, full scale and dynamic range, listed in the datasheet.
 
@@ -123,6 +147,7 @@ Each fault is a patch in tests/faults that signoff applies to a copy of the proj
 | the same patch | model_zt_over | caught: the model's overload transimpedance falls to 59.77 to 62.50 dBOhm |
 | CMFB error amplifier inputs swapped | main | caught: 8.4 to 126.1 dB pulse error |
 | one array unit of the drawn core wired to the wrong net (signoff/metia_tia_core.toml) | lvs | caught: outp gains an rppd end and outn loses one |
+| ALR error amplifier inputs swapped | alr_residual_sens | caught in `signoff sim` of alr_step on a patched copy: -519 and -466 mV at slow and fast, -536 mV at tt on the first cut of the cell (not yet in a whole signoff run) |
 
 ## Layout of the repository
 
@@ -133,7 +158,7 @@ Each fault is a patch in tests/faults that signoff applies to a copy of the proj
 | mk | make targets for the layout, the recorded sweeps and the datasheet plots |
 | spice | metia_channel |
 | benches | ngspice testbench decks |
-| metia | measurement scripts that read the benches' raw files, the stab command bench with its loop break, the channel's model (metia/model.py) and its command bench (metia/model_bench.py), the record targets (metia/records) and the datasheet generator (metia/datasheet.py) |
+| metia | measurement scripts that read the benches' raw files, the stab command benches of the core and the ALR with their loop breaks, the channel's model (metia/model.py) and its command bench (metia/model_bench.py), the record targets (metia/records) and the datasheet generator (metia/datasheet.py) |
 | tools | layout_png.py, which renders the drawn core |
 | signoff | sign-off configuration, the copy of the locked limits, and the pending list |
 | tests | pytest cases, with own decks in tests/cases |

@@ -91,6 +91,94 @@ Both ranges keep at least 0.56 dB inside their windows at every corner with the 
 - Cause: the off R_f switches. Extraction gives 30.6 fF from outp to xp (and the same on the n side), about 24.5 fF of it inside the 90 um switch. In the sensitive range xp sits at inp through the overload string, so this capacitance acts as feedback capacitance across R_f sens, three times the 10 fF of Cf sens. Deleting only those two capacitors from the extracted netlist restored 82 MHz at fast. A narrower switch would break the 3 % R_on budget at slow.
 - Fix: two cross-coupled capacitors, xp to outn and xn to outp (cap_cmim 4.5 um x 4.5 um), cancel the switches' off capacitance for the differential signal. In a copy of the extracted netlist at fast they brought the sensitive bandwidth to 78.8 MHz and the ratio to 1.34, with no peaking. Removing Cf sens instead gave only 71 MHz. With the capacitors drawn, the channel gives 78.7 to 80.3 MHz in the sensitive range and a ratio of at most 1.34, and the sensitive phase margin is 74 degrees at slow.
 
+## Ambient-light rejection
+
+metia_alr (cells/metia_alr.sch) is the ambient-light rejection loop of Phang's thesis, "CMOS Optical Preamplifier Design Using Graphical Circuit Analysis", section 3.2. An integrating error amplifier senses the DC of the channel's output and steers a current source at the input, so the channel gains a high-pass corner f_HP = Z(0) g_m,int g_m,src / (2 pi C_int) (equation 3.9 there). With alr low, MAP and MAN hold both source gates at vdd and the sources are off. Every locked row is judged that way.
+
+The loop works as follows:
+- Each output reaches the error amplifier through nine 200 kOhm rhigh units, and one more unit runs from the tap to vb. The amplifier sees a tenth of outp - outn (alpha = 1/10) at a common mode close to vb, whatever the channel's output common mode.
+- The error amplifier is an NMOS pair in weak inversion with NMOS cascodes and a PMOS mirror. Its output gp integrates on CGP, 39.5 pF of MIM to vdd.
+- MSP, with its gate on gp, sources current into inp. MSN sources current into inn from gn, the diode node of a 1/15 copy. MNS sinks 25 nA from gn, MPR (a 1/15 copy of MSP) supplies part of it, and MDN takes the rest, so I_n = 2 I0 - I_p until it reaches zero. The two sources carry I0 = 0.19 uA each at balance (tt) and move in opposite senses. Above about 0.4 uA of net ambient the inn source is off.
+- The range pin switches the pair's tail and the n-path sink by ten (MST, MSW). g_m,int therefore follows 1/Z and f_HP stays put, while C_int is not switched. The cascode gate vc sits one V_GS of MK above vb, and MK's current switches with the tail (MSC), so the pair keeps its V_DS in both ranges.
+- MB takes the 20 uA of ib_alr, and every other current is a finger copy of it: 1 uA into MPB, 0.25 uA into MNT, 2 uA into the vb diode, 25 nA for the tail.
+
+| item | value | reason |
+|---|---|---|
+| MSP, MSN | PMOS 60 um / 0.6 um | V_DSAT 0.198 V at 100 uA at ss, 1.08 V, 85 C, where V_SD is 0.243 V. L as short as the gate leakage and drain capacitance want (below) |
+| MPR, MDN | PMOS 4 um / 0.6 um | 1/15 copies, so the n path carries 25 nA |
+| pair M1, M2 | NMOS 20 um / 4 um | weak inversion at 12.5 nA and 125 nA a side, 0.4 mV sigma |
+| cascodes M1C, M2C | NMOS 4 um / 20 um | the lv NMOS alone has a V_A under 2 V in weak inversion |
+| mirror M3, M4 | PMOS 8 um / 16 um | V_A of 30 to 100 V at 13 nA |
+| CGP | MIM, 10 of 51.3 um x 51.3 um | C_int. A thin-oxide MOS capacitor would leak (below) |
+| CGN | MIM, 2 of 40 um x 40 um | filters the n path's mirror noise above about 12 kHz |
+| sense string | rhigh 0.5 um / 67.6 um units, 9 + 1 a side | alpha = 1/10 by unit count, 2 MOhm load on each output |
+
+The attenuation sets the error amplifier's linear range to about 0.7 V at the output, so a channel held at its 0.65 V limit by a new ambient still drives the integrator at about 3/4 of its slew rate (2 I_D / C_int). f_HP at 100 uA is 3.4 kHz at tt. The spread over corners comes from g_m,src (mobility), the MIM corner and the process dependence of the bias, because Z and g_m,int, which follow R_f and 1/R_B, cancel.
+
+The DC residual at 100 uA has two parts, both of the form I / (alpha g_m1) at the output: the gate current of MSP and MPR, which rises with their V_SG, and the error amplifier's finite gain. C_int sets alpha g_m1 for a given f_HP, so only a larger C_int or a smaller gate area helps. At fast they are about 3 mV each.
+
+The n path lets the loop null offsets of either sign at zero ambient. A positive output offset is nulled to any size. A negative one is nulled down to -2 I0 Z, about -7.6 mV in the sensitive range, and the rest is taken up only once ambient arrives. The ALR's own offset, which becomes the channel's offset with the loop on, is estimated from the kit's Pelgrom figures at about 5 mV sigma at the output (the pair and mirror, 0.5 mV at the pair, over alpha). No mismatch run has been made with the ALR on.
+
+### Results
+
+Figures from `signoff sim signoff/metia.toml BENCH --corner C --samples 0` on the netlist that sign-off simulates (extracted core, the other blocks from their schematics). The crossings add `--at vdd=1.08 --at temp=85` at slow and `--at vdd=1.32 --at temp=-40` at fast.
+
+| row (limit) | tt | slow | fast | ss, 1.08 V, 85 C | ff, 1.32 V, -40 C |
+|---|---|---|---|---|---|
+| alr_settle_sens, 0 to 50 uA (at most 1000 us) | 644 | 834 | 467 | 945 | 457 |
+| alr_settle_over (at most 1000 us) | 259 | 293 | 217 | 395 | 166 |
+| alr_residual_sens, 100 uA (within 10 mV) | 2.87 | 1.99 | 5.70 | 5.67 | 2.56 |
+| alr_residual_over (within 10 mV) | 1.12 | 0.99 | 1.22 | 3.94 | 0.85 |
+| alr_fhp_sens, largest of 10, 50, 100 uA (at most 4.8 kHz) | 3.39 | 2.99 | 4.43 | 2.10 | 4.99 (missed) |
+| alr_fhp_over (at most 4.8 kHz) | 3.49 | 3.26 | 3.84 | 2.20 | 5.23 (missed) |
+| alr_pm_sens, 100 uA (at least 60 deg) | 88.4 | 88.4 | 88.3 | 89.2 | 87.8 |
+| alr_pm_over (at least 60 deg) | 89.7 | 89.5 | 89.9 | 92.4 | 89.3 |
+| alr_noise, on over off, no ambient (at most 1.05) | 1.032 | 1.028 | 1.040 | 1.028 | 1.035 |
+| alr_noise_ambient, 50 uA (at most 25 nA) | 36.7 (missed) | 34.1 (missed) | 40.0 (missed) | 37.5 | 36.6 |
+| alr_power (at most 0.15 mW) | 0.035 | 0.021 | 0.055 | 0.033 | 0.037 |
+
+The f_HP and phase-margin figures at slow, fast and the two crossings come from the netlist just before the n-path copies went from 1/19 to 1/15. That changes nothing at 10 uA and above, where the inn source is off, and the rerun of both benches at tt agreed to the fourth digit.
+
+With the ALR in place and alr low, the ac bench gives these bandwidths (MHz), against 78.8 / 97.5, 80.3 / 90.5 and 78.7 / 105.7 before:
+
+| corner | sensitive | overload |
+|---|---|---|
+| tt | 77.67 | 95.38 |
+| slow | 79.26 | 88.46 |
+| fast | 77.52 | 103.35 |
+
+At tt, alr low, the pulse error is 0.275 dB, THD 0.294 % and the core's CM swing 12.58 mV p-p, as before. The stab margins (78.2, 100.6 and 57.0 degrees) and the model's error (0.095 dB) at tt did not move either.
+
+Headroom of the inp source at 100 uA, 1.08 V and 85 C, from device sweeps at ss: V_SD 0.243 V against a V_DSAT of 0.198 V (45 mV of margin). Its output resistance there is 26 kOhm, twice R_f of the sensitive range (nine times that of the overload range), short of the 10 R_f that the plan asks. At tt it is 57 kOhm. Meeting 10 R_f at 1.08 V and 85 C would need about 100 mV over V_DSAT, so W/L near 200 and about twice the drain capacitance, or a longer device whose gate leakage breaks the residual. The cost at 100 uA of ambient is a transimpedance about 0.3 dB low in the sensitive range at ss, 1.08 V, 85 C, estimated from the core's input resistance over r_o and not simulated.
+
+### Failures met on the way
+
+- A thin-oxide MOS capacitor for C_int leaked 160 nA (4000 um2, gate at 0.8 V, tt), ten times the error amplifier's current. A thick-oxide NMOS loses half its capacitance at the 0.5 V that gp reaches at 100 uA and low supply, and an accumulation-mode PMOS gives only half its oxide capacitance even 0.9 V above its well. Fix: MIM.
+- With 200 um / 2 um sources the gate current of MSP rose by 0.6 nA from no ambient to 100 uA, which needs 14 to 18 mV at the output. Fix: 60 um / 0.6 um, same W/L, and small copies in the n path. The residual fell to 2.9 mV at tt and 5.7 mV at fast.
+- The first bias chain took its ratios from devices of different widths (down to 0.25 um) and left the standing current at 0.09 uA at slow against 0.5 uA planned. Fix: every copy is a number of equal fingers.
+- C_int switched by ten with the range pin through a PMOS in series with 90 % of it. A 10 um / 0.13 um switch leaked enough at ff and 85 C to keep the capacitor connected (overload f_HP 0.5 kHz), and a narrow one put its channel noise on gp through the capacitor, 29 nA of input noise at 50 uA of ambient. Fix: g_m,int is switched instead, by the tail.
+- With the tail switched by ten and a fixed cascode bias, the cascodes left weak inversion in overload and the pair fell to 20 mV of V_DS (residual 17 mV). Fix: vc from MK stacked on vb, with MK's current switched with the tail.
+- The bias chain's first mirror (L = 2 um) followed the supply through DIBL, so g_m,int was 60 % higher at ff, 1.32 V, -40 C than at slow and f_HP there reached 5.5 kHz. Fix: MB and MN0 at L = 8 um, 4.5 kHz on the scratch deck.
+- With a standing current of 0.6 uA each, the noise with the ALR on and no ambient was 7.9 % over the ALR-off figure at tt. The kit's PSP model gives the sources, besides their shot noise, about 2.2 nA each of gate noise over the band. Fix: I0 lowered to 0.19 uA at tt, 3.2 % at tt and 4.0 % at fast. A step to 0.24 uA had given 4.95 % at fast.
+- The step bench first read the output without ambient with the loop already on. The planted fault (inputs swapped) then started from an operating point latched at -537 mV, the output moved by 1.3 mV with ambient and the residual rows passed. Fix: the reference is a short run with alr low before each long run, and the fault fails both residual rows by 466 to 536 mV at tt, slow and fast.
+- The step post first let its settling window run to the second ambient edge, whose first nanoseconds already move the output, and read 1200 us. Fix: each window stops 2 % of its length short of the next edge.
+
+### Noise with 50 uA of ambient
+
+The row alr_noise_ambient is unmet. Three designs were run at tt:
+1. C_int switched through a PMOS (above): 47.6 nA. The switch gave 29 nA of it, MSP 30 nA (25 nA white, 13 nA gate noise, 10 nA flicker) and the error amplifier 17 nA.
+2. The design as built: 36.7 nA.
+3. Sources of 120 um / 1.2 um, four times the gate area, against flicker and gate noise: 36.1 nA, with the residual at fast rising to 13 mV. Not kept.
+
+At 50 uA, MSP runs at V_SD - V_DSAT of about 0.2 V and its white noise is close to full shot noise, about 25 nA over 1 kHz to 50 MHz. With the channel's own 14.5 nA that alone gives 29 nA. A lower noise needs a source with more V_DSAT at the same current, which the 0.24 V of V_SD at 1.08 V and 85 C does not allow. Note also that .noise refers the output noise to the photodiode through the channel's transfer, which the loop lowers below f_HP, so the error amplifier's and the post amplifier's noise between 1 and 10 kHz appear magnified (15 nA of the first design's total fell between 1 and 10 kHz at tt).
+
+### Not done
+
+- No mismatch run with the ALR on, so the residual over samples and the ALR's offset are estimates.
+- The model does not yet hold the ALR's high-pass.
+- The loop's start after alr rises was not simulated. From gp at vdd the error amplifier sees only the inn source's 2 I0, about 8 mV at the output, and moves gp by a few volts a second, so the start may take tens of milliseconds. A bench and, if needed, a faster start are for the next revision.
+- sf and fs corners, and the crossings other than the two above, were not run.
+
 ## Crossings
 
 `make crossings` (doc/records/crossings.txt) runs the startup, idle, ac, stab, thd and pulse benches at four crossings beyond the sign-off corners, on the schematic. Two cases miss an own row and stand in signoff/pending:
