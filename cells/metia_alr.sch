@@ -167,25 +167,25 @@ C {lab_pin.sym} 780 960 0 0 {name=l98 lab=gp}
 C {lab_pin.sym} 820 930 0 0 {name=l99 lab=vdd}
 C {lab_pin.sym} 820 960 0 0 {name=l100 lab=vdd}
 T {1/15 copy of MSP} 760 1010 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 960 0 0 {name=MDN l=0.6u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 960 0 0 {name=MDN l=0.6u w=1.33u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 990 0 0 {name=l101 lab=gn}
 C {lab_pin.sym} 1180 960 0 0 {name=l102 lab=gn}
 C {lab_pin.sym} 1220 930 0 0 {name=l103 lab=vdd}
 C {lab_pin.sym} 1220 960 0 0 {name=l104 lab=vdd}
-T {1/15 diode of MSN: takes the sink current MPR leaves} 1160 1010 0 0 0.2 0.2 {}
+T {1/45 diode of MSN: takes the sink current MPR leaves, so I_n falls by 3 uA for each uA more of I_p} 1160 1010 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 960 0 0 {name=MNSC l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 930 0 0 {name=l105 lab=gn}
 C {lab_pin.sym} 1580 960 0 0 {name=l106 lab=vc}
 C {lab_pin.sym} 1620 990 0 0 {name=l107 lab=ns}
 C {lab_pin.sym} 1620 960 0 0 {name=l108 lab=vss}
 T {cascode keeps the sink off DIBL} 1560 1010 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 960 0 0 {name=MNS l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 960 0 0 {name=MNS l=12u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 930 0 0 {name=l109 lab=ns}
 C {lab_pin.sym} 1980 960 0 0 {name=l110 lab=nt}
 C {lab_pin.sym} 2020 990 0 0 {name=l111 lab=vss}
 C {lab_pin.sym} 2020 960 0 0 {name=l112 lab=vss}
-T {25 nA: I0 = 15 x 25 nA / 2, about 0.19 uA a source} 1960 1010 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=MNSX l=8u w=9u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {17 nA: I0 = 17 nA / (1/15 + 1/45), about 0.19 uA a source} 1960 1010 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=MNSX l=12u w=9u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 0 {name=l113 lab=nsx}
 C {lab_pin.sym} -20 1200 0 0 {name=l114 lab=nt}
 C {lab_pin.sym} 20 1230 0 0 {name=l115 lab=vss}
@@ -204,7 +204,7 @@ T {C_int 39.5 pF: MIM, because a thin-oxide MOS cap leaks 40 pA/um2 at 0.8 V} 76
 C {sg13g2_pr/cap_cmim.sym} 1200 1200 0 0 {name=CGN model=cap_cmim w=40e-6 l=40e-6 m=2 spiceprefix=X}
 C {lab_pin.sym} 1200 1170 0 0 {name=l123 lab=gn}
 C {lab_pin.sym} 1200 1230 0 0 {name=l124 lab=vdd}
-T {4.8 pF: filters the n path to 50 kHz} 1160 1250 0 0 0.2 0.2 {}
+T {4.8 pF: filters the n path's mirror noise above about 5 kHz} 1160 1250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1200 0 0 {name=MAP l=2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 1230 0 0 {name=l125 lab=gp}
 C {lab_pin.sym} 1580 1200 0 0 {name=l126 lab=alr}
@@ -273,5 +273,5 @@ C {sg13g2_pr/cap_cpara.sym} 2600 1680 0 0 {name=Cw_inn model=cparasitic C=5f spi
 C {lab_pin.sym} 2600 1650 0 0 {name=l159 lab=inn}
 C {lab_pin.sym} 2600 1710 0 0 {name=l160 lab=vss}
 T {wire inn} 2560 1730 0 0 0.2 0.2 {}
-T {The sources leave the pair at rest only through MPR and MDN: the n source carries the sink current less the p copy, so the two move in opposite senses and the weaker is off above about twice I0.} 0 -520 0 0 0.2 0.2 {}
+T {The n source carries three times the sink current less three times the p copy, so the two move in opposite senses, the n source is off above 4/3 I0 of net ambient, and negative offsets up to 4 I0 Z are nulled.} 0 -520 0 0 0.2 0.2 {}
 T {gp integrates on CGP. Every leakage into gp needs an error of I_leak / (alpha gm) at the output, so gp carries no thin-oxide capacitor.} 0 -490 0 0 0.2 0.2 {}

@@ -257,9 +257,9 @@ named below were made on the schematic after the review.
      - A single source into inp can only lower the output, so a part with a negative offset parks the
        integrator at a rail and moves the output by its offset when ambient arrives.
      - medium
-     - Two matched sources, the inn one driven as 2 I0 less the inp one through a 1/15 copy, with 0.19 uA
-       each at balance. Negative offsets are nulled down to -2 I0 Z (about -7.6 mV in the sensitive
-       range); the rest is left until ambient arrives. The noise cost is 3.2 % at tt and 4.0 % at fast.
+     - Two matched sources, the inn one driven as 0.75 uA less three times the inp one through 1/15 and
+       1/45 copies, with about 0.25 uA each at balance. Negative offsets are nulled down to about -18 mV
+       in the sensitive range; the rest is left until ambient arrives.
      - Rows ``alr_residual_sens``, ``alr_residual_over`` and ``alr_noise``. No mismatch run with the ALR
        on yet.
    * - DR22

@@ -71,19 +71,19 @@ The ALR's own rows, from `signoff sim` of each bench with alr high (design notes
 
 | own row | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
-| settling after 0 to 50 uA of ambient, sensitive (us) | at most 1000 | 644 | 834 | 467 | met |
-| settling after 0 to 50 uA of ambient, overload (us) | at most 1000 | 259 | 293 | 217 | met |
+| settling after 0 to 50 uA of ambient, sensitive (us) | at most 1000 | 638 | 814 | 466 | met |
+| settling after 0 to 50 uA of ambient, overload (us) | at most 1000 | 256 | 285 | 219 | met |
 | output at 100 uA less output without ambient, sensitive (mV) | -10 to 10 | 2.87 | 1.99 | 5.70 | met |
 | output at 100 uA less output without ambient, overload (mV) | -10 to 10 | 1.12 | 0.99 | 1.22 | met |
 | high-pass corner, 10 to 100 uA, sensitive (kHz) | at most 4.8 | 3.39 | 2.99 | 4.43 | met |
 | high-pass corner, 10 to 100 uA, overload (kHz) | at most 4.8 | 3.49 | 3.26 | 3.84 | met |
 | ALR loop phase margin at 100 uA, sensitive (deg) | at least 60 | 88.4 | 88.4 | 88.3 | met |
 | ALR loop phase margin at 100 uA, overload (deg) | at least 60 | 89.7 | 89.5 | 89.9 | met |
-| noise with the ALR on over the ALR off, no ambient | at most 1.05 | 1.032 | 1.028 | 1.040 | met |
+| noise with the ALR on over the ALR off, no ambient | at most 1.05 | 1.037 | 1.038 | 1.044 | met |
 | noise with 50 uA of ambient, 1 kHz to 50 MHz (nA rms) | at most 25 | 36.7 | 34.1 | 40.0 | missed (pending) |
-| ALR power, no ambient (mW) | at most 0.15 | 0.035 | 0.021 | 0.055 | met |
+| ALR power, no ambient (mW) | at most 0.15 | 0.036 | 0.022 | 0.054 | met |
 
-At ff, 1.32 V, -40 C the high-pass corner reaches 4.99 and 5.23 kHz, and at ss, 1.08 V, 85 C the sensitive settling takes 945 us. Both cases stand in signoff/pending or in the design notes.
+At ff, 1.32 V, -40 C the high-pass corner reaches 4.99 and 5.23 kHz, and at ss, 1.08 V, 85 C the sensitive settling takes 935 us. Both cases stand in signoff/pending or in the design notes.
 
 The model (metia/model.py) holds each block as equations: the core as a shunt-feedback stage, Z = (a R_f - R_o) / (1 + a) at low frequency with its input and output capacitances, and the post amplifier and followers as a gain with one pole. The bench `model` takes every parameter from block runs at the corner under test (the core with its photodiode, dummy and post amplifier as load; the post amplifier driven through the core's output impedance; the followers with 0.5 pF), then compares the model with the channel's ac bench at 1 and 50 MHz in both ranges. It also gives offset, noise, full scale and dynamic range, listed in the datasheet.
 

@@ -98,26 +98,26 @@ metia_alr (cells/metia_alr.sch) is the ambient-light rejection loop of Phang's t
 The loop works as follows:
 - Each output reaches the error amplifier through nine 200 kOhm rhigh units, and one more unit runs from the tap to vb. The amplifier sees a tenth of outp - outn (alpha = 1/10) at a common mode close to vb, whatever the channel's output common mode.
 - The error amplifier is an NMOS pair in weak inversion with NMOS cascodes and a PMOS mirror. Its output gp integrates on CGP, 39.5 pF of MIM to vdd.
-- MSP, with its gate on gp, sources current into inp. MSN sources current into inn from gn, the diode node of a 1/15 copy. MNS sinks 25 nA from gn, MPR (a 1/15 copy of MSP) supplies part of it, and MDN takes the rest, so I_n = 2 I0 - I_p until it reaches zero. The two sources carry I0 = 0.19 uA each at balance (tt) and move in opposite senses. Above about 0.4 uA of net ambient the inn source is off.
+- MSP, with its gate on gp, sources current into inp. MSN sources current into inn from gn, the diode node of MDN, a 1/45 copy of it. MNS sinks 17 nA from gn, MPR (a 1/15 copy of MSP) supplies part of it, and MDN takes the rest, so I_n = 0.75 uA - 3 I_p until it reaches zero. The two sources carry about 0.25 uA each at balance at tt and move in opposite senses. Above about 0.25 uA of net ambient the inn source is off.
 - The range pin switches the pair's tail and the n-path sink by ten (MST, MSW). g_m,int therefore follows 1/Z and f_HP stays put, while C_int is not switched. The cascode gate vc sits one V_GS of MK above vb, and MK's current switches with the tail (MSC), so the pair keeps its V_DS in both ranges.
 - MB takes the 20 uA of ib_alr, and every other current is a finger copy of it: 1 uA into MPB, 0.25 uA into MNT, 2 uA into the vb diode, 25 nA for the tail.
 
 | item | value | reason |
 |---|---|---|
 | MSP, MSN | PMOS 60 um / 0.6 um | V_DSAT 0.198 V at 100 uA at ss, 1.08 V, 85 C, where V_SD is 0.243 V. L as short as the gate leakage and drain capacitance want (below) |
-| MPR, MDN | PMOS 4 um / 0.6 um | 1/15 copies, so the n path carries 25 nA |
+| MPR, MDN | PMOS 4 um and 1.33 um / 0.6 um | 1/15 and 1/45 copies: the n path carries 17 nA and moves I_n by three times I_p |
 | pair M1, M2 | NMOS 20 um / 4 um | weak inversion at 12.5 nA and 125 nA a side, 0.4 mV sigma |
 | cascodes M1C, M2C | NMOS 4 um / 20 um | the lv NMOS alone has a V_A under 2 V in weak inversion |
 | mirror M3, M4 | PMOS 8 um / 16 um | V_A of 30 to 100 V at 13 nA |
 | CGP | MIM, 10 of 51.3 um x 51.3 um | C_int. A thin-oxide MOS capacitor would leak (below) |
-| CGN | MIM, 2 of 40 um x 40 um | filters the n path's mirror noise above about 12 kHz |
+| CGN | MIM, 2 of 40 um x 40 um | filters the n path's mirror noise above about 5 kHz |
 | sense string | rhigh 0.5 um / 67.6 um units, 9 + 1 a side | alpha = 1/10 by unit count, 2 MOhm load on each output |
 
 The attenuation sets the error amplifier's linear range to about 0.7 V at the output, so a channel held at its 0.65 V limit by a new ambient still drives the integrator at about 3/4 of its slew rate (2 I_D / C_int). f_HP at 100 uA is 3.4 kHz at tt. The spread over corners comes from g_m,src (mobility), the MIM corner and the process dependence of the bias, because Z and g_m,int, which follow R_f and 1/R_B, cancel.
 
 The DC residual at 100 uA has two parts, both of the form I / (alpha g_m1) at the output: the gate current of MSP and MPR, which rises with their V_SG, and the error amplifier's finite gain. C_int sets alpha g_m1 for a given f_HP, so only a larger C_int or a smaller gate area helps. At fast they are about 3 mV each.
 
-The n path lets the loop null offsets of either sign at zero ambient. A positive output offset is nulled to any size. A negative one is nulled down to -2 I0 Z, about -7.6 mV in the sensitive range, and the rest is taken up only once ambient arrives. The ALR's own offset, which becomes the channel's offset with the loop on, is estimated from the kit's Pelgrom figures at about 5 mV sigma at the output (the pair and mirror, 0.5 mV at the pair, over alpha). No mismatch run has been made with the ALR on.
+The n path lets the loop null offsets of either sign at zero ambient. A positive output offset is nulled to any size. A negative one is nulled down to about -4 I0 Z: with current drawn from inn, operating points at tt null 0.9 uA (18 mV at 20 kOhm) to -1.6 mV and leave -5.7 mV of 1.2 uA. Beyond that the rest is taken up only once ambient arrives. The ALR's own offset, which becomes the channel's offset with the loop on, is estimated from the kit's Pelgrom figures at about 5 mV sigma at the output (the pair and mirror, 0.5 mV at the pair, over alpha). No mismatch run has been made with the ALR on.
 
 ### Results
 
@@ -125,19 +125,19 @@ Figures from `signoff sim signoff/metia.toml BENCH --corner C --samples 0` on th
 
 | row (limit) | tt | slow | fast | ss, 1.08 V, 85 C | ff, 1.32 V, -40 C |
 |---|---|---|---|---|---|
-| alr_settle_sens, 0 to 50 uA (at most 1000 us) | 644 | 834 | 467 | 945 | 457 |
-| alr_settle_over (at most 1000 us) | 259 | 293 | 217 | 395 | 166 |
+| alr_settle_sens, 0 to 50 uA (at most 1000 us) | 638 | 814 | 466 | 935 | 454 |
+| alr_settle_over (at most 1000 us) | 256 | 285 | 219 | 390 | 165 |
 | alr_residual_sens, 100 uA (within 10 mV) | 2.87 | 1.99 | 5.70 | 5.67 | 2.56 |
 | alr_residual_over (within 10 mV) | 1.12 | 0.99 | 1.22 | 3.94 | 0.85 |
 | alr_fhp_sens, largest of 10, 50, 100 uA (at most 4.8 kHz) | 3.39 | 2.99 | 4.43 | 2.10 | 4.99 (missed) |
 | alr_fhp_over (at most 4.8 kHz) | 3.49 | 3.26 | 3.84 | 2.20 | 5.23 (missed) |
 | alr_pm_sens, 100 uA (at least 60 deg) | 88.4 | 88.4 | 88.3 | 89.2 | 87.8 |
 | alr_pm_over (at least 60 deg) | 89.7 | 89.5 | 89.9 | 92.4 | 89.3 |
-| alr_noise, on over off, no ambient (at most 1.05) | 1.032 | 1.028 | 1.040 | 1.028 | 1.035 |
+| alr_noise, on over off, no ambient (at most 1.05) | 1.037 | 1.038 | 1.044 | 1.033 | 1.039 |
 | alr_noise_ambient, 50 uA (at most 25 nA) | 36.7 (missed) | 34.1 (missed) | 40.0 (missed) | 37.5 | 36.6 |
-| alr_power (at most 0.15 mW) | 0.035 | 0.021 | 0.055 | 0.033 | 0.037 |
+| alr_power (at most 0.15 mW) | 0.036 | 0.022 | 0.054 | 0.033 | 0.037 |
 
-The f_HP and phase-margin figures at slow, fast and the two crossings come from the netlist just before the n-path copies went from 1/19 to 1/15. That changes nothing at 10 uA and above, where the inn source is off, and the rerun of both benches at tt agreed to the fourth digit.
+The f_HP and phase-margin figures at slow, fast and the two crossings come from an earlier netlist that differs only in the n path (copies at 1/19, sink 25 nA). That changes nothing at 10 uA and above, where the inn source is off, and a rerun of both benches at tt after the n path was changed to 1/15 agreed to the fourth digit.
 
 With the ALR in place and alr low, the ac bench gives these bandwidths (MHz), against 78.8 / 97.5, 80.3 / 90.5 and 78.7 / 105.7 before:
 
@@ -159,8 +159,9 @@ Headroom of the inp source at 100 uA, 1.08 V and 85 C, from device sweeps at ss:
 - C_int switched by ten with the range pin through a PMOS in series with 90 % of it. A 10 um / 0.13 um switch leaked enough at ff and 85 C to keep the capacitor connected (overload f_HP 0.5 kHz), and a narrow one put its channel noise on gp through the capacitor, 29 nA of input noise at 50 uA of ambient. Fix: g_m,int is switched instead, by the tail.
 - With the tail switched by ten and a fixed cascode bias, the cascodes left weak inversion in overload and the pair fell to 20 mV of V_DS (residual 17 mV). Fix: vc from MK stacked on vb, with MK's current switched with the tail.
 - The bias chain's first mirror (L = 2 um) followed the supply through DIBL, so g_m,int was 60 % higher at ff, 1.32 V, -40 C than at slow and f_HP there reached 5.5 kHz. Fix: MB and MN0 at L = 8 um, 4.5 kHz on the scratch deck.
-- With a standing current of 0.6 uA each, the noise with the ALR on and no ambient was 7.9 % over the ALR-off figure at tt. The kit's PSP model gives the sources, besides their shot noise, about 2.2 nA each of gate noise over the band. Fix: I0 lowered to 0.19 uA at tt, 3.2 % at tt and 4.0 % at fast. A step to 0.24 uA had given 4.95 % at fast.
+- With a standing current of 0.6 uA each, the noise with the ALR on and no ambient was 7.9 % over the ALR-off figure at tt. The kit's PSP model gives the sources, besides their shot noise, about 2.2 nA each of gate noise over the band. Fix: the standing current lowered to about 0.2 uA, 3.2 % at tt and 4.0 % at fast. A step back to 0.24 uA had given 4.95 % at fast.
 - The step bench first read the output without ambient with the loop already on. The planted fault (inputs swapped) then started from an operating point latched at -537 mV, the output moved by 1.3 mV with ambient and the residual rows passed. Fix: the reference is a short run with alr low before each long run, and the fault fails both residual rows by 466 to 536 mV at tt, slow and fast.
+- The first n path moved I_n by exactly -I_p, which nulls negative offsets only down to -2 I0 Z, -7.6 mV in the sensitive range, less than twice the channel's offset sigma. Fix: MDN at 1/45 against MPR at 1/15, so I_n moves by -3 I_p. With the sink cut from 25 to 17 nA the standing current stays near its value, and the zero-ambient noise went to 3.7 % at tt and 4.4 % at fast.
 - The step post first let its settling window run to the second ambient edge, whose first nanoseconds already move the output, and read 1200 us. Fix: each window stops 2 % of its length short of the next edge.
 
 ### Noise with 50 uA of ambient
@@ -176,7 +177,7 @@ At 50 uA, MSP runs at V_SD - V_DSAT of about 0.2 V and its white noise is close 
 
 - No mismatch run with the ALR on, so the residual over samples and the ALR's offset are estimates.
 - The model does not yet hold the ALR's high-pass.
-- The loop's start after alr rises was not simulated. From gp at vdd the error amplifier sees only the inn source's 2 I0, about 8 mV at the output, and moves gp by a few volts a second, so the start may take tens of milliseconds. A bench and, if needed, a faster start are for the next revision.
+- The loop's start after alr rises was not simulated. From gp at vdd the error amplifier sees only the inn source's full current, about 0.9 uA or 18 mV at the output, and moves gp by about 20 V/s, so the start may take 10 to 20 ms. A bench and, if needed, a faster start are for the next revision.
 - sf and fs corners, and the crossings other than the two above, were not run.
 
 ## Crossings
