@@ -147,7 +147,7 @@ Each fault is a patch in tests/faults that signoff applies to a copy of the proj
 | the same patch | model_zt_over | caught: the model's overload transimpedance falls to 59.77 to 62.50 dBOhm |
 | CMFB error amplifier inputs swapped | main | caught: 8.4 to 126.1 dB pulse error |
 | one array unit of the drawn core wired to the wrong net (signoff/metia_tia_core.toml) | lvs | caught: outp gains an rppd end and outn loses one |
-| ALR error amplifier inputs swapped | alr_residual_sens | caught in `signoff sim` of alr_step on a patched copy: -519 and -466 mV at slow and fast, -536 mV at tt on the first cut of the cell (not yet in a whole signoff run) |
+| ALR error amplifier inputs swapped | alr_residual_sens | caught in `signoff sim` of alr_step on a patched copy: -536 mV at tt, and -519 and -466 mV at slow and fast on the cell before its last n-path change (not yet in a whole signoff run) |
 
 ## Layout of the repository
 
