@@ -122,6 +122,7 @@ The n path lets the loop null offsets of either sign at zero ambient. A positive
 ### Results
 
 Figures from `signoff sim signoff/metia.toml BENCH --corner C --samples 0` on the netlist that sign-off simulates (extracted core, the other blocks from their schematics). The crossings add `--at vdd=1.08 --at temp=85` at slow and `--at vdd=1.32 --at temp=-40` at fast.
+Settling and residuals are read against the output without ambient and with alr low, taken from a short run before each long one (DR22).
 
 | row (limit) | tt | slow | fast | ss, 1.08 V, 85 C | ff, 1.32 V, -40 C |
 |---|---|---|---|---|---|
