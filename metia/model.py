@@ -445,3 +445,61 @@ def channel_from_saved(saved):
     if set(ranges) != set(RANGES):
         raise ModelError(f"saved model holds ranges {sorted(ranges)}, expected {list(RANGES)}")
     return channel
+
+
+# AMBIENT-LIGHT REJECTION
+
+AMBIENT = 50e-6                # ambient at which the high-pass corner is compared
+HIGH_PASS_Z_HZ = 1e3           # Z(0) of the channel, read well above f_HP's loop and below its poles
+
+
+@dataclass(frozen=True)
+class AmbientLoop:
+    g_int: float            # integrator current per volt of outp - outn, sense divider included
+    c_int: float            # capacitance at the integrator node
+    g_src: float            # inp source's g_m at the ambient
+
+    def high_pass_hz(self, z0):
+        """f_HP = Z(0) g_m,int g_m,src / (2 pi C_int) for a channel of low-frequency transimpedance z0."""
+        return abs(z0) * self.g_int * self.g_src / (2 * math.pi * self.c_int)
+
+
+def source_at(gate, current, wanted):
+    """Gate voltage and g_m of the inp source where a DC sweep of its gate gives the wanted current.
+
+    current is the source's output current, positive, over a sweep of gate; g_m is the
+    slope of the sweep step that holds the wanted current.
+    """
+    gate, current = np.asarray(gate, dtype=float), np.asarray(current, dtype=float)
+    if gate.size < 3 or gate.shape != current.shape:
+        raise ModelError("source sweep needs three or more points of gate and current")
+    if not current.min() < wanted < current.max():
+        raise ModelError(f"source sweep spans {current.min() * 1e6:.3g} to {current.max() * 1e6:.3g} uA, "
+                         f"not {wanted * 1e6:.3g} uA")
+    # the source's leakage below a hundredth of the wanted current need not be monotonic
+    conducting = current >= wanted / 100
+    gate, current = gate[conducting], current[conducting]
+    order = np.argsort(current)
+    if np.any(np.diff(current[order]) <= 0) or np.any(np.diff(gate[order]) == 0) \
+            or not (np.all(np.diff(gate[order]) > 0) or np.all(np.diff(gate[order]) < 0)):
+        raise ModelError("source current is not monotonic over the sweep")
+    voltage = float(np.interp(wanted, current[order], gate[order]))
+    by_gate = np.argsort(gate)
+    gate, current = gate[by_gate], current[by_gate]
+    high = int(np.clip(np.searchsorted(gate, voltage), 1, gate.size - 1))
+    slope = abs((current[high] - current[high - 1]) / (gate[high] - gate[high - 1]))
+    return voltage, float(slope)
+
+
+def integrator_from_ac(frequency, drive_current, cap_current, low_hz=10.0, cap_hz=1e3):
+    """g_m,int and C_int of the integrator from two AC runs with its node held.
+
+    drive_current: current into the held node per volt of outp - outn. cap_current: current
+    into the node per volt applied to it, with the outputs quiet.
+    """
+    g_int = abs(complex(at_point(frequency, drive_current, low_hz)))
+    admittance = complex(at_point(frequency, cap_current, cap_hz))
+    c_int = abs(admittance.imag) / (2 * math.pi * cap_hz)
+    if g_int <= 0 or c_int <= 0:
+        raise ModelError(f"integrator without drive or capacitance (g_m,int {g_int:g} S, C_int {c_int:g} F)")
+    return g_int, c_int

@@ -19,7 +19,9 @@ from pathlib import Path
 import numpy as np
 
 from metia import model
+from metia.loop_break import open_alr_loop
 from metia.measure import MeasureError, print_figures
+from metia.post.alr_fhp import corner as high_pass_corner
 from metia.rawfile import RawFileError, read_raw
 from metia.records.netlist import NetlistError, instance_nodes, subckt_body
 
@@ -170,18 +172,18 @@ def kit_mismatch(pdk_root):
 
 # DECKS
 
-def compose(deck, header, cells, values=None, probe_list=()):
+def compose(deck, header, cells, values=None, probe_list=(), extra=()):
     title, body = (BENCHES / deck).read_text().split("\n", 1)
-    lines = [title, f".include {header}", f".include {cells}"]
+    lines = [title, f".include {header}", f".include {cells}", *[f".include {path}" for path in extra]]
     if values:
         lines.append(".param " + " ".join(f"{key}={value:.6g}" for key, value in values.items()))
     body = body.replace("{probes}", " ".join(probe_list))
     return "\n".join(lines + [body])
 
 
-def channel_deck(header, cells):
-    """The channel's AC bench, on the same header and cells."""
-    title, body = (BENCHES / "ac.sp").read_text().split("\n", 1)
+def channel_deck(header, cells, deck="ac.sp"):
+    """A bench of the whole channel, on the same header and cells."""
+    title, body = (BENCHES / deck).read_text().split("\n", 1)
     body = "\n".join(line for line in body.splitlines() if not line.lower().startswith(".include"))
     return "\n".join([title, f".include {header}", f".include {cells}", f".include {CHANNEL}", body])
 
@@ -307,6 +309,7 @@ def simulate_blocks(work, header, cells, netlist):
     """The block decks in order, each set from the one before, with the channel's AC beside them."""
     probe_lists = probes(netlist)
     channel = start(work, "model_channel", channel_deck(header, cells))
+    high_pass = start(work, "model_alr_fhp", channel_deck(header, cells, "alr_fhp.sp"))
     try:
         simulate(work, "model_core", compose("model_core.sp", header, cells, probe_list=probe_lists["core"]))
         core_op = read_op(work / "model_core_op_sens.txt", ["v(cop)", "v(con)"])
@@ -323,8 +326,53 @@ def simulate_blocks(work, header, cells, netlist):
             "model_outbuf.sp", header, cells,
             {"vcm": (postamp_op["v(pop)"] + postamp_op["v(pon)"]) / 2, "zsource": postamp_output},
             probe_lists["outbuf"]))
+        outbuf_op = read_op(work / "model_outbuf_op.txt", ["v(outp)", "v(outn)"])
+        simulate_ambient(work, header, cells, netlist, vdd=vdd_of(header),
+                         levels={"vout": (outbuf_op["v(outp)"] + outbuf_op["v(outn)"]) / 2,
+                                 "vin": (core_op["v(cop)"] + core_op["v(con)"]) / 2})
     finally:
         finish(work, "model_channel", channel)
+        finish(work, "model_alr_fhp", high_pass)
+
+
+def vdd_of(header):
+    """The supply that the corner header sets."""
+    match = re.search(r"^\.param\s+vdd\s*=\s*([-+\d.eE]+)", Path(header).read_text(), re.M | re.I)
+    if not match:
+        raise BenchError(f"{header}: no .param vdd")
+    return float(match.group(1))
+
+
+def simulate_ambient(work, header, cells, netlist, vdd, levels):
+    """The ALR block twice: a first run finds the inp source's gate at the ambient, the second holds
+    the integrator node there for its drive and capacitance."""
+    loop = work / "metia_alr_loop.spice"
+    try:
+        loop.write_text(open_alr_loop(netlist))
+    except ValueError as error:
+        raise BenchError(str(error)) from error
+    simulate(work, "model_alr_first", compose("model_alr.sp", header, cells, {**levels, "vgate": vdd / 2}, extra=[loop]))
+    gate, _ = ambient_source(work)
+    simulate(work, "model_alr", compose("model_alr.sp", header, cells, {**levels, "vgate": gate}, extra=[loop]))
+
+
+def ambient_source(work):
+    gate, found = vectors(work / "model_alr_source.raw", ["v(gq)", "i(vinp)"])
+    return model.source_at(found["v(gq)"], found["i(vinp)"], model.AMBIENT)
+
+
+def ambient_loops(work):
+    """The ALR of each range from the block runs."""
+    _, g_src = ambient_source(work)
+    frequency, cap = vectors(work / "model_alr_cap_sens.raw", ["i(vgp)"])
+    loops = {}
+    for name in model.RANGES:
+        frequency_drive, drive = vectors(work / f"model_alr_drive_{name}.raw", ["i(vgp)"])
+        if frequency_drive.shape != frequency.shape or np.any(frequency_drive != frequency):
+            raise BenchError(f"{name}: ALR drive and capacitance runs on different sweeps")
+        g_int, c_int = model.integrator_from_ac(frequency, drive["i(vgp)"], cap["i(vgp)"])
+        loops[name] = model.AmbientLoop(g_int=g_int, c_int=c_int, g_src=g_src)
+    return loops
 
 
 def build(work, netlist, celsius, vdd, pdk_root):
@@ -395,12 +443,24 @@ def build(work, netlist, celsius, vdd, pdk_root):
     figures["full_scale_sens_ua"] = 1e6 * full_scale["sens"]
     figures["dr_db"] = model.dynamic_range_db(full_scale["over"], noise["sens"])
 
+    # AMBIENT-LIGHT LOOP AGAINST THE TRANSISTORS
+    loops = ambient_loops(work)
+    high_pass_errors = []
+    for name in model.RANGES:
+        predicted = loops[name].high_pass_hz(complex(channel_model.z(name, model.HIGH_PASS_Z_HZ)))
+        measured = high_pass_corner(work, f"alr_fhp_{name}_{model.AMBIENT * 1e6:g}.raw")
+        figures[f"fhp_{name}_khz"] = predicted / 1e3
+        figures[f"fhp_{name}_err_pct"] = 100 * (predicted / measured - 1)
+        high_pass_errors.append(abs(predicted / measured - 1))
+    figures["fhp_err_pct"] = 100 * max(high_pass_errors)
+
     saved = {"channel": {"ranges": {name: {"core": asdict(item.core), "noise": asdict(item.noise)}
                                     for name, item in ranges.items()},
                          "postamp": asdict(channel_model.postamp), "outbuf": asdict(channel_model.outbuf),
                          "postamp_noise": asdict(channel_model.postamp_noise),
                          "outbuf_noise": asdict(channel_model.outbuf_noise), "celsius": celsius},
-             "large_signal": {name: asdict(item) for name, item in large.items()}, "figures": figures}
+             "large_signal": {name: asdict(item) for name, item in large.items()},
+             "ambient": {name: asdict(item) for name, item in loops.items()}, "figures": figures}
     (work / "model.json").write_text(json.dumps(saved, indent=1))
     return figures
 

@@ -295,3 +295,41 @@ def test_core_tails_count_in_the_overload_range_only():
 def test_core_degeneration_from_the_two_transconductances():
     chain = channel()
     assert model.core_degeneration(chain) == pytest.approx(2 * (1 / 1.35e-3 - 1 / 5e-3))
+
+
+# AMBIENT-LIGHT LOOP
+
+def test_high_pass_corner_of_a_known_loop():
+    loop = model.AmbientLoop(g_int=4e-8, c_int=40e-12, g_src=0.5e-3)
+    assert loop.high_pass_hz(20e3) == pytest.approx(20e3 * 4e-8 * 0.5e-3 / (2 * math.pi * 40e-12))
+    assert loop.high_pass_hz(-20e3) == loop.high_pass_hz(20e3)
+    assert model.AmbientLoop(8e-8, 40e-12, 0.5e-3).high_pass_hz(20e3) == pytest.approx(2 * loop.high_pass_hz(20e3))
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_source_gate_and_gm_at_the_ambient(reverse):
+    gate = np.linspace(0.0, 1.2, 1201)
+    current = 1e-3 * np.clip(0.9 - gate, 0, None) ** 2
+    if reverse:
+        gate, current = gate[::-1], current[::-1]
+    voltage, g_m = model.source_at(gate, current, 50e-6)
+    expected = 0.9 - math.sqrt(0.05)
+    assert voltage == pytest.approx(expected, abs=1e-3)
+    assert g_m == pytest.approx(2e-3 * math.sqrt(0.05), rel=0.01)
+
+
+def test_source_sweep_that_misses_the_ambient_fails():
+    gate = np.linspace(0.0, 1.2, 121)
+    with pytest.raises(model.ModelError, match="not 50"):
+        model.source_at(gate, 1e-6 * np.clip(0.9 - gate, 0, None), 50e-6)
+    with pytest.raises(model.ModelError, match="monotonic"):
+        model.source_at(gate, 1e-4 * np.sin(gate * 5) + 1e-4, 50e-6)
+
+
+def test_integrator_from_ac_runs():
+    frequency = np.geomspace(1, 100e3, 51)
+    g_int, c_int = model.integrator_from_ac(frequency, np.full(51, -4e-8 + 0j), 2j * math.pi * frequency * 40e-12 + 1e-9)
+    assert g_int == pytest.approx(4e-8)
+    assert c_int == pytest.approx(40e-12, rel=1e-3)
+    with pytest.raises(model.ModelError):
+        model.integrator_from_ac(frequency, np.zeros(51, dtype=complex), 2j * math.pi * frequency * 40e-12)

@@ -19,6 +19,11 @@ POSTAMP = model.Stage(gain=1.98, pole_hz=480e6)
 OUTBUF = model.Stage(gain=0.87, pole_hz=1.5e9)
 NOISE_PLOT = "Noise Spectral Density Curves"
 DC_PLOT = "DC transfer characteristic"
+AMBIENT_LOOPS = {
+    "sens": model.AmbientLoop(g_int=4.3e-8, c_int=39.6e-12, g_src=0.72e-3),
+    "over": model.AmbientLoop(g_int=4.0e-7, c_int=39.6e-12, g_src=0.72e-3),
+}
+ALR_FREQUENCY = np.geomspace(1, 100e3, 51)
 
 
 # KIT AND NETLIST
@@ -188,6 +193,37 @@ def device_op(deck, g_m, i_d):
     return {name: (g_m if name.endswith("[gm]") else i_d) for name in model_bench.probes(CELLS)[deck]}
 
 
+def known_z(name, frequency):
+    return CORES[name].z(frequency) * POSTAMP.h(frequency) * OUTBUF.h(frequency)
+
+
+def write_ambient(work, source_scale=1.0, swap_ranges=False):
+    """ALR block results of a known loop, and the channel's closed-loop AC at the ambient."""
+    gate = np.linspace(0.0, 1.4, 701)
+    # square law whose slope at 50 uA is g_src times source_scale
+    g_src = AMBIENT_LOOPS["sens"].g_src * source_scale
+    overdrive = np.clip(0.9 - gate, 0, None)
+    k = g_src ** 2 / (4 * model.AMBIENT)
+    write_raw(work / "model_alr_source.raw", {"v-sweep": gate, "v(gq)": gate, "i(vinp)": k * overdrive ** 2},
+              plotname=DC_PLOT)
+    drives = ("over", "sens") if swap_ranges else ("sens", "over")
+    for name, source in zip(("sens", "over"), drives):
+        write_raw(work / f"model_alr_drive_{name}.raw", {
+            "frequency": ALR_FREQUENCY.astype(complex),
+            "i(vgp)": np.full(ALR_FREQUENCY.size, AMBIENT_LOOPS[source].g_int, dtype=complex)})
+    write_raw(work / "model_alr_cap_sens.raw", {
+        "frequency": ALR_FREQUENCY.astype(complex),
+        "i(vgp)": 2j * math.pi * ALR_FREQUENCY * AMBIENT_LOOPS["sens"].c_int})
+
+    frequency = np.geomspace(10, 10e6, 121)
+    for name, loop in AMBIENT_LOOPS.items():
+        corner = loop.high_pass_hz(complex(known_z(name, model.HIGH_PASS_Z_HZ)))
+        s_over = 1j * frequency / corner
+        write_raw(work / f"alr_fhp_{name}_50.raw", {"frequency": frequency.astype(complex),
+                                                    "v(outp)": known_z(name, frequency) * s_over / (1 + s_over),
+                                                    "v(outn)": np.zeros(frequency.size, dtype=complex)})
+
+
 def write_blocks(work, channel_scale=1.0, swap_ranges=False):
     """Block results of a known channel, and the channel's AC scaled by channel_scale."""
     work = Path(work)
@@ -249,6 +285,7 @@ def write_blocks(work, channel_scale=1.0, swap_ranges=False):
         write_raw(work / f"ac_{name}.raw", {"frequency": channel_frequency.astype(complex),
                                             "v(outp)": channel_scale * z,
                                             "v(outn)": np.zeros(channel_frequency.size, dtype=complex)})
+    write_ambient(work)
     return work
 
 
@@ -281,6 +318,48 @@ def test_full_scale_stops_before_the_core_folds(tmp_path):
     figures = build(write_blocks(tmp_path), tmp_path)
     assert 150 < figures["full_scale_ua"] < 310
     assert figures["full_scale_sens_ua"] == pytest.approx(figures["full_scale_ua"] / 10, rel=1e-3)
+
+
+def test_known_ambient_loop_has_no_high_pass_error(tmp_path):
+    figures = build(write_blocks(tmp_path), tmp_path)
+    assert abs(figures["fhp_err_pct"]) < 1.0
+    for name, loop in AMBIENT_LOOPS.items():
+        expected = loop.high_pass_hz(complex(known_z(name, model.HIGH_PASS_Z_HZ))) / 1e3
+        assert figures[f"fhp_{name}_khz"] == pytest.approx(expected, rel=0.01)
+    saved = json.loads((tmp_path / "model.json").read_text())
+    assert saved["ambient"]["over"]["g_int"] == pytest.approx(4.0e-7, rel=1e-6)
+    assert saved["ambient"]["sens"]["c_int"] == pytest.approx(39.6e-12, rel=1e-3)
+
+
+def test_source_factor_two_shows_in_the_high_pass(tmp_path):
+    work = write_blocks(tmp_path)
+    write_ambient(work, source_scale=2.0)
+    figures = build(work, tmp_path)
+    assert figures["fhp_err_pct"] == pytest.approx(100.0, rel=0.02)
+    assert figures["fhp_sens_err_pct"] > 0 and figures["fhp_over_err_pct"] > 0
+
+
+def test_swapped_ambient_ranges_show(tmp_path):
+    work = write_blocks(tmp_path)
+    write_ambient(work, swap_ranges=True)
+    figures = build(work, tmp_path)
+    assert figures["fhp_over_err_pct"] < -80 and figures["fhp_sens_err_pct"] > 500
+
+
+def test_missing_ambient_result_fails(tmp_path):
+    work = write_blocks(tmp_path)
+    (work / "model_alr_cap_sens.raw").unlink()
+    with pytest.raises(model_bench.RawFileError):
+        build(work, tmp_path)
+
+
+def test_vdd_of_the_header(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 27\n.param vdd=1.08\n")
+    assert model_bench.vdd_of(header) == 1.08
+    header.write_text(".temp 27\n")
+    with pytest.raises(model_bench.BenchError, match="vdd"):
+        model_bench.vdd_of(header)
 
 
 def test_missing_block_result_fails(tmp_path):
