@@ -5,9 +5,9 @@ The plan was reviewed before design work by reviewers who had no part in it and 
 requirements and the plan. They worked concrete cases by hand and reported faults that they could show.
 A second reading of the plan and the specification added cases R1 and R2. Measurements of the first
 channel gave R3 to R9, and the plan's Revision 1 was read once more by a reviewer given only the
-specification and the plan, which added DR10 to DR12. Revision 2 was read in the same way and gave DR18 to DR22,
-of which the rows below keep those of the ambient-light rejection loop (DR19, DR21 and DR22); DR18 and DR20 go with
-the core's operating point and the input clamp. The table keeps each finding,
+specification and the plan, which added DR10 to DR12. Operating points and runs of the drawn channel over
+the whole supply and temperature range gave R10 to R15, and Revision 2 was read in the same way as Revision 1
+and gave DR18 to DR22. The table keeps each finding,
 what was done about it and the run that covers it. Runs are ``signoff run signoff/metia.toml`` unless
 another command is named, and every figure quoted here comes from the schematic.
 
@@ -38,10 +38,11 @@ another command is named, and every figure quoted here comes from the schematic.
      - Photocurrent drawn from inp lowers the core's input common mode by I R_f / 2, which squeezes the
        tail and the follower sinks at slow.
      - high
-     - Every bench draws current from inp. The CM reference was raised to 0.80 V and the pair runs near
-       weak inversion. At slow the tails keep 0.154 V and the sinks 0.28 V at the pulse extreme
-       (extracted core).
-     - Own rows ``tail_headroom``, ``sink_headroom_p`` and ``sink_headroom_n`` from the pulse bench.
+     - Every bench draws current from inp, and the pair runs near weak inversion. The CM reference was
+       first raised to 0.80 V and later set by the operating range (R10, DR18). The tails keep V_DS at
+       or above V_DSAT at the peaks and the sinks 0.28 V at the pulse extreme at slow (extracted core).
+     - Own rows ``tail_margin`` (headroom bench, in place of the fixed 0.15 V row ``tail_headroom``),
+       ``sink_headroom_p`` and ``sink_headroom_n`` from the pulse bench.
    * - DR4
      - Range switches are weak near 0.7 V. An NMOS switch there measured 1.9 kOhm for 20 um.
      - high
@@ -271,3 +272,56 @@ named below were made on the schematic after the review.
        rail, where a reference read with the loop on also hid it.
      - Fault ``alr_inputs_swapped`` against row ``alr_residual_sens``; the ALR stab bench fails a loop
        without negative feedback at 1 Hz.
+   * - R10
+     - At ss, 1.08 V, 85 C the core's PMOS loads sat at 0.243 V of V_SD against a V_DSAT of 0.250 V with
+       no photocurrent, because the CM reference rose 92 mV from -40 to 85 C. The extracted channel
+       there gave bw_sens 52.5 MHz, a ratio of 1.53 and a step of 20.66 dB.
+     - high
+     - Loads 320 um / 0.8 um and a PMOS replica in the CM reference (0.50 mV/K at ss). The loads keep
+       112 mV over V_DSAT at rest and 47 mV at the peaks there (design notes, operating range).
+     - Rows ``load_rest_margin``, ``load_peak_margin``, ``tail_margin`` at 1.08 and 1.32 V, -40 and
+       85 C at every process corner, and the rows ``*_hot_low``.
+   * - R11
+     - The crossing record ran the schematic netlists, so no AC row had been run at 1.08 V and 85 C with
+       the drawn core, and its figures there (CM loop 7 dB, CM swing 40 mV) were from the schematic.
+     - medium
+     - Own rows at 1.08 V and 85 C at every process corner on the extracted core (zt, bw, bw_ratio at
+       most 1.4, CM swing). ``make crossings`` runs the netlist that signoff simulates and adds ss at
+       1.08 V and 85 C.
+     - Rows ``zt_sens_hot_low``, ``zt_over_hot_low``, ``bw_sens_hot_low``, ``bw_over_hot_low``,
+       ``bw_ratio_hot_low``, ``core_cm_swing_hot_low``; doc/records/crossings.txt.
+   * - R12
+     - The overload output folds above about 300 uA (tt) and 200 uA (slow); at slow a 400 uA pulse
+       reads with the wrong sign.
+     - high
+     - Input clamp, DR20.
+     - See DR20.
+   * - R13
+     - 20 uA of ambient fills the sensitive range, and nothing removed it.
+     - high
+     - Ambient-light rejection loop, metia_alr (DR19, DR21, DR22).
+     - The ALR rows.
+   * - R14
+     - Thin margins: the stretch bandwidth missed in the sensitive range (78.7 and 78.8 MHz), pm_cmfb was
+       55.7 degrees at fast against the plan's 60, and the tails kept 0.154 V at slow against 0.15 V.
+     - low
+     - The fixed tail rule is replaced by V_DS less V_DSAT (row ``tail_margin``, thinnest +2.4 mV at
+       slow). pm_cmfb fell to 47.9 degrees at fast with the wider loads, above the row's 45 degrees
+       and below the plan's 60. The stretch bandwidth is followed in the design notes.
+     - Rows ``tail_margin``, ``pm_cmfb`` and ``bw_sens_stretch``.
+   * - R15
+     - The own window of zt_over_core sat 0.17 dB under the fast corner's value.
+     - low
+     - No change of window. With the new loads the core alone gives 60.51 dBOhm at fast, 0.21 dB inside.
+     - Row ``zt_over_core`` in signoff/metia_tia_core.toml.
+   * - DR18
+     - The core's stack at ss, 1.08 V, 85 C, overload, 100 uA peak does not close with the landed sizes:
+       the loads need vcm at or below about 0.70 V while the tails need 0.74 V or more, so the reference
+       alone cannot close it.
+     - high
+     - Closed on paper first (design notes, operating range), then with wider loads and a reference
+       whose rise with temperature is 0.50 instead of 0.74 mV/K. Wider tails were tried and raised the
+       core's HD2 at slow (0.27 to 0.36 %), so they stayed. ``thd_hot_low`` is 0.15 to 0.27 % and
+       ``main_hot_low`` at most 1.36 dB.
+     - Rows ``tail_margin``, ``load_rest_margin``, ``load_peak_margin``, the ``*_hot_low`` rows,
+       ``thd_hot_low`` and ``main_hot_low``; doc/records/crossings.txt on the extracted core.
