@@ -217,6 +217,48 @@ C {lab_pin.sym} 1980 1200 0 0 {name=l130 lab=alr}
 C {lab_pin.sym} 2020 1170 0 0 {name=l131 lab=vdd}
 C {lab_pin.sym} 2020 1200 0 0 {name=l132 lab=vdd}
 T {alr low: gn to vdd, MSN off} 1960 1250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1440 0 0 {name=MCP l=0.6u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1470 0 0 {name=l161 lab=kick}
+C {lab_pin.sym} -20 1440 0 0 {name=l162 lab=gp}
+C {lab_pin.sym} 20 1410 0 0 {name=l163 lab=vdd}
+C {lab_pin.sym} 20 1440 0 0 {name=l164 lab=vdd}
+T {start clamp: copy of MPR, I_p / 15} -40 1490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1440 0 0 {name=MCN l=0.6u w=1.33u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 1470 0 0 {name=l165 lab=kn}
+C {lab_pin.sym} 380 1440 0 0 {name=l166 lab=gn}
+C {lab_pin.sym} 420 1410 0 0 {name=l167 lab=vdd}
+C {lab_pin.sym} 420 1440 0 0 {name=l168 lab=vdd}
+T {copy of MDN} 360 1490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1440 0 0 {name=MKD l=8u w=12u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 1410 0 0 {name=l169 lab=kn}
+C {lab_pin.sym} 780 1440 0 0 {name=l170 lab=kn}
+C {lab_pin.sym} 820 1470 0 0 {name=l171 lab=vss}
+C {lab_pin.sym} 820 1440 0 0 {name=l172 lab=vss}
+T {diode, 12 fingers, L 8u against DIBL} 760 1490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1440 0 0 {name=MKM l=16u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 1410 0 0 {name=l173 lab=kick}
+C {lab_pin.sym} 1180 1440 0 0 {name=l174 lab=kn}
+C {lab_pin.sym} 1220 1470 0 0 {name=l175 lab=vss}
+C {lab_pin.sym} 1220 1440 0 0 {name=l176 lab=vss}
+T {about 1/24 of MCN: kick falls while I_p is under about I0 / 20} 1160 1490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1440 0 0 {name=MKS l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 1470 0 0 {name=l177 lab=k1}
+C {lab_pin.sym} 1580 1440 0 0 {name=l178 lab=kick}
+C {lab_pin.sym} 1620 1410 0 0 {name=l179 lab=gp}
+C {lab_pin.sym} 1620 1440 0 0 {name=l180 lab=vdd}
+T {pulls gp down while kick is low; off by gp - vdd once it is high} 1560 1490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1440 0 0 {name=MKE l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 1410 0 0 {name=l181 lab=k1}
+C {lab_pin.sym} 1980 1440 0 0 {name=l182 lab=alr}
+C {lab_pin.sym} 2020 1470 0 0 {name=l183 lab=k2}
+C {lab_pin.sym} 2020 1440 0 0 {name=l184 lab=vss}
+T {open with alr low} 1960 1490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1440 0 0 {name=MKL l=8u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 1410 0 0 {name=l185 lab=k2}
+C {lab_pin.sym} 2380 1440 0 0 {name=l186 lab=nt}
+C {lab_pin.sym} 2420 1470 0 0 {name=l187 lab=vss}
+C {lab_pin.sym} 2420 1440 0 0 {name=l188 lab=vss}
+T {two fingers of nt: about 50 nA} 2360 1490 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 0 1680 0 0 {name=Cw_gp model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 0 1650 0 0 {name=l133 lab=gp}
 C {lab_pin.sym} 0 1710 0 0 {name=l134 lab=vss}
@@ -275,3 +317,8 @@ C {lab_pin.sym} 2600 1710 0 0 {name=l160 lab=vss}
 T {wire inn} 2560 1730 0 0 0.2 0.2 {}
 T {The n source carries three times the sink current less three times the p copy, so the two move in opposite senses, the n source is off above 4/3 I0 of net ambient, and negative offsets up to 4 I0 Z are nulled.} 0 -520 0 0 0.2 0.2 {}
 T {gp integrates on CGP. Every leakage into gp needs an error of I_leak / (alpha gm) at the output, so gp carries no thin-oxide capacitor.} 0 -490 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2800 1680 0 0 {name=Cw_kick model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 2800 1650 0 0 {name=l189 lab=kick}
+C {lab_pin.sym} 2800 1710 0 0 {name=l190 lab=vss}
+T {wire kick} 2760 1730 0 0 0.2 0.2 {}
+T {Start clamp. From gp at vdd (alr rising, or power-up with alr high) MSP carries nothing until gp is a threshold below vdd, and the error amplifier sees only the n source's largest current, about 17 mV at the output, so gp would fall at about 20 V/s. While I_p is under about I0 / 20, kick is low and MKS pulls gp down with about 50 nA. It lets go before the standing current is reached, at the cost of about a tenth of the negative offset that the n path nulls.} 0 -460 0 0 0.2 0.2 {}

@@ -11,13 +11,21 @@ from metia.post import alr_fhp, alr_stab, alr_step
 
 # STEP TRANSIENT
 
-EDGES = (0.4e-3, 1.6e-3)
-STOP = 2.6e-3
+SWITCH_ON = 10e-6
+EDGES = (8e-3, 9.2e-3)
+STOP = 10.2e-3
 
-# per range: reference, output right after each step, settle level at 50 and 100 uA, time constant,
-# ALR supply current and bias current
-SENS = dict(reference=1e-3, jump=0.6, level50=3e-3, level100=5e-3, tau=100e-6, supply=-9e-6, bias=20e-6)
-OVER = dict(reference=-2e-3, jump=0.2, level50=0.5e-3, level100=-4e-3, tau=30e-6, supply=-16e-6, bias=20e-6)
+# per range: reference, output offset when alr rises and its time constant, output right after
+# each step, settle level at 50 and 100 uA, time constant, ALR supply current and bias current
+SENS = dict(reference=1e-3, kick=17e-3, rise=1e-3, jump=0.6, level50=3e-3, level100=5e-3, tau=100e-6,
+            supply=-9e-6, bias=20e-6)
+OVER = dict(reference=-2e-3, kick=-25e-3, rise=0.2e-3, jump=0.2, level50=0.5e-3, level100=-4e-3, tau=30e-6,
+            supply=-16e-6, bias=20e-6)
+
+
+def expected_start(case):
+    """Time after alr rises until the output stays within 10 mV of the reference."""
+    return case["rise"] * math.log(abs(case["kick"]) / 10e-3)
 
 
 def expected_settle(case):
@@ -28,17 +36,21 @@ def expected_settle(case):
 
 
 def step_record(case, drift=0.0):
-    time = np.linspace(0, STOP, 52001)
+    # 20 ns steps over the ambient, 200 ns before it
+    time = np.concatenate([np.linspace(0, EDGES[0], 40001)[:-1], np.linspace(EDGES[0], STOP, 110001)])
     current = np.where(time < EDGES[0], 0.0, np.where(time < EDGES[1], 50e-6, 100e-6))
+    enable = np.clip((time - SWITCH_ON) / 100e-9, 0, 1) * 1.2
     output = np.full(time.size, case["reference"])
+    starting = (time >= SWITCH_ON) & (time < EDGES[0])
+    output[starting] += case["kick"] * np.exp(-(time[starting] - SWITCH_ON) / case["rise"])
     first = (time >= EDGES[0]) & (time < EDGES[1])
     output[first] = case["level50"] + (case["jump"] - case["level50"]) * np.exp(-(time[first] - EDGES[0]) / case["tau"])
     second = time >= EDGES[1]
     output[second] = case["level100"] + (case["jump"] - case["level100"]) * np.exp(-(time[second] - EDGES[1]) / case["tau"])
-    output += drift
+    output[time >= SWITCH_ON] += drift
     return {"time": time, "v(outp)": 0.6 + output / 2, "v(outn)": 0.6 - output / 2, "i(vpd)": current,
             "v(vdda)": np.full(time.size, 1.2), "i(valrdd)": np.full(time.size, case["supply"]),
-            "i(vib)": np.full(time.size, case["bias"])}
+            "i(vib)": np.full(time.size, case["bias"]), "v(alr)": enable}
 
 
 def off_record(case):
@@ -57,6 +69,7 @@ def test_step_known_response(tmp_path, capsys):
     code, figures, _ = run_main(alr_step, [step_folder(tmp_path)], capsys)
     assert code == 0
     for label, case in (("sens", SENS), ("over", OVER)):
+        assert figures[f"start_{label}_us"] == pytest.approx(expected_start(case) * 1e6, abs=0.5)
         assert figures[f"settle_{label}_us"] == pytest.approx(expected_settle(case) * 1e6, abs=0.2)
         # the tail of the decay is still about 0.05 mV in the last tenth of each level
         assert figures[f"res50_{label}_mv"] == pytest.approx((case["level50"] - case["reference"]) * 1e3, abs=0.1)
@@ -70,6 +83,7 @@ def test_step_swapped_ranges(tmp_path, capsys):
     code, figures, _ = run_main(alr_step, [step_folder(tmp_path, sens=OVER, over=SENS)], capsys)
     assert code == 0
     assert figures["settle_over_us"] == pytest.approx(expected_settle(SENS) * 1e6, abs=0.2)
+    assert figures["start_sens_us"] == pytest.approx(expected_start(OVER) * 1e6, abs=0.5)
     assert figures["res100_sens_mv"] == pytest.approx(-2.0, abs=0.01)
 
 
@@ -89,6 +103,28 @@ def test_step_latched_loop_reads_far_off(tmp_path, capsys):
     assert code == 0
     assert figures["res100_sens_mv"] == pytest.approx((SENS["level100"] - SENS["reference"] - 0.5) * 1e3, abs=0.1)
     assert figures["settle_sens_us"] > 1000
+    # and it never starts: the whole wait before the ambient reads as its start
+    wait = (EDGES[0] - SWITCH_ON) * (1 - 0.02)
+    assert figures["start_sens_us"] == pytest.approx(wait * 1e6, abs=1)
+
+
+def test_step_slow_start_reads_its_tail(tmp_path, capsys):
+    slow = dict(SENS, rise=2e-3)
+    code, figures, _ = run_main(alr_step, [step_folder(tmp_path, sens=slow)], capsys)
+    assert code == 0
+    assert figures["start_sens_us"] == pytest.approx(expected_start(slow) * 1e6, abs=0.5)
+    assert figures["start_over_us"] == pytest.approx(expected_start(OVER) * 1e6, abs=0.5)
+
+
+@pytest.mark.parametrize("level, message", [(1.2, "starts with alr"), (0.0, "alr never exceeds")])
+def test_step_without_alr_edge_fails(tmp_path, capsys, level, message):
+    step_folder(tmp_path)
+    record = step_record(OVER)
+    record["v(alr)"] = np.full(record["time"].size, level)
+    write_raw(tmp_path / "alr_step_over.raw", record)
+    code, figures, error = run_main(alr_step, [tmp_path], capsys)
+    assert code != 0 and figures == {}
+    assert message in error
 
 
 def test_step_without_ambient_fails(tmp_path, capsys):

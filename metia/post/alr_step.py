@@ -7,18 +7,25 @@ from metia.measure import MeasureError, differential, load, run, strictly_increa
 
 BAND_V = 10e-3
 GUARD = 0.02
-VECTORS = ["v(outp)", "v(outn)", "i(vpd)", "v(vdda)", "i(valrdd)", "i(vib)"]
+VECTORS = ["v(outp)", "v(outn)", "i(vpd)", "v(vdda)", "i(valrdd)", "i(vib)", "v(alr)"]
 
 
-def first_above(time, values, level):
+def first_above(time, values, level, what="the ambient"):
     above = np.nonzero(values > level)[0]
     if above.size == 0:
-        raise MeasureError(f"the ambient never exceeds {level:g} A")
+        raise MeasureError(f"{what} never exceeds {level:g}")
     index = above[0]
     if index == 0:
-        raise MeasureError("the record starts with ambient")
+        raise MeasureError(f"the record starts with {what} above {level:g}")
     fraction = (level - values[index - 1]) / (values[index] - values[index - 1])
     return time[index - 1] + fraction * (time[index] - time[index - 1])
+
+
+def last_outside(time, values, start, stop, level, band):
+    """Time after start of the last sample in (start, stop) that is more than band from level."""
+    inside = (time > start) & (time < stop)
+    outside = np.nonzero(np.abs(values[inside] - level) > band)[0]
+    return time[inside][outside[-1]] - start if outside.size else 0.0
 
 
 def ambient_edges(time, current):
@@ -49,34 +56,37 @@ def reference(directory, label):
 
 
 def step_response(directory, label):
-    """Settling time after the first step, residuals at both levels and the ALR's power.
+    """Start after alr rises, settling after the first step, residuals at both levels and the ALR's power.
 
-    Settling and residuals are read against the output without ambient and with the ALR off.
+    Start, settling and residuals are read against the output without ambient and with the ALR off.
+    A loop that has not started by the first step reads the whole wait as its start.
     """
     baseline = reference(directory, label)
     name = f"alr_step_{label}.raw"
     time, vectors = load(directory, name, VECTORS)
-    time, output, current, supply, supply_current, bias_current = strictly_increasing(
-        time, differential(vectors), vectors["i(vpd)"], vectors["v(vdda)"], vectors["i(valrdd)"], vectors["i(vib)"])
+    time, output, current, supply, supply_current, bias_current, enable = strictly_increasing(
+        time, differential(vectors), vectors["i(vpd)"], vectors["v(vdda)"], vectors["i(valrdd)"], vectors["i(vib)"],
+        vectors["v(alr)"])
     try:
         first, second = ambient_edges(time, current)
-        if not 0 < first < second < time[-1]:
-            raise MeasureError("the ambient steps are out of order")
+        switched_on = first_above(time, enable / supply, 0.5, "alr")
+        if not 0 < switched_on < first < second < time[-1]:
+            raise MeasureError("alr and the ambient steps are out of order")
         # every window stops short of the next edge, whose first nanoseconds already move the output
-        rest = (time[0] + 0.75 * (first - time[0]), first - GUARD * (first - time[0]))
+        rest = (switched_on + 0.75 * (first - switched_on), first - GUARD * (first - switched_on))
         on = window_mean(time, output, *rest)
         power = window_mean(time, supply * (bias_current - supply_current), *rest)
+        start = last_outside(time, output, switched_on, rest[1], baseline, BAND_V)
 
         end = second - GUARD * (second - first)
-        held = (time > first) & (time < end)
-        outside = np.nonzero(np.abs(output[held] - baseline) > BAND_V)[0]
-        settle = time[held][outside[-1]] - first if outside.size else 0.0
+        settle = last_outside(time, output, first, end, baseline, BAND_V)
 
         residual_half = window_mean(time, output, second - 0.1 * (second - first), end) - baseline
         residual_full = window_mean(time, output, time[-1] - 0.1 * (time[-1] - second), time[-1]) - baseline
     except MeasureError as error:
         raise MeasureError(f"{name}: {error}") from error
     return {
+        f"start_{label}_us": start * 1e6,
         f"settle_{label}_us": settle * 1e6,
         f"res50_{label}_mv": residual_half * 1e3,
         f"res100_{label}_mv": residual_full * 1e3,
