@@ -3,6 +3,11 @@ metia alr_fhp: high-pass corner of the closed ALR loop at 10, 50 and 100 uA of a
 
 .param overload=0 ambient=10u
 
+* Give Newton more iterations before gmin stepping. At slow the first operating point otherwise
+* fails, ngspice falls back to a transient that the slow integrator never settles, and the AC then
+* shows no high-pass at all.
+.option itl1=400
+
 * SUPPLY, RANGE AND ALR PINS
 vdd vdd 0 {vdd}
 erange rs 0 vdd 0 {overload}

@@ -149,25 +149,25 @@ C {lab_pin.sym} 1980 720 0 0 {name=l86 lab=e1}
 C {lab_pin.sym} 2020 690 0 0 {name=l87 lab=vdd}
 C {lab_pin.sym} 2020 720 0 0 {name=l88 lab=vdd}
 T {mirror output into gp, V_A 30 to 100 V} 1960 770 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 960 0 0 {name=MSP l=0.6u w=60u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 960 0 0 {name=MSP l=0.6u w=45u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 990 0 0 {name=l89 lab=inp}
 C {lab_pin.sym} -20 960 0 0 {name=l90 lab=gp}
 C {lab_pin.sym} 20 930 0 0 {name=l91 lab=vdd}
 C {lab_pin.sym} 20 960 0 0 {name=l92 lab=vdd}
-T {inp source: V_DSAT 0.2 V at 100 uA, ss, 85 C; short for gate leakage and drain capacitance} -40 1010 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 960 0 0 {name=MSN l=0.6u w=60u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {inp source: V_DSAT 0.215 V at 100 uA, ss, 1.08 V, 85 C. Short for gate leakage and drain capacitance} -40 1010 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 960 0 0 {name=MSN l=0.6u w=45u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 990 0 0 {name=l93 lab=inn}
 C {lab_pin.sym} 380 960 0 0 {name=l94 lab=gn}
 C {lab_pin.sym} 420 930 0 0 {name=l95 lab=vdd}
 C {lab_pin.sym} 420 960 0 0 {name=l96 lab=vdd}
 T {inn source: matches MSP} 360 1010 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 960 0 0 {name=MPR l=0.6u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 960 0 0 {name=MPR l=0.6u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 990 0 0 {name=l97 lab=gn}
 C {lab_pin.sym} 780 960 0 0 {name=l98 lab=gp}
 C {lab_pin.sym} 820 930 0 0 {name=l99 lab=vdd}
 C {lab_pin.sym} 820 960 0 0 {name=l100 lab=vdd}
 T {1/15 copy of MSP} 760 1010 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 960 0 0 {name=MDN l=0.6u w=1.33u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 960 0 0 {name=MDN l=0.6u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 990 0 0 {name=l101 lab=gn}
 C {lab_pin.sym} 1180 960 0 0 {name=l102 lab=gn}
 C {lab_pin.sym} 1220 930 0 0 {name=l103 lab=vdd}
@@ -217,13 +217,13 @@ C {lab_pin.sym} 1980 1200 0 0 {name=l130 lab=alr}
 C {lab_pin.sym} 2020 1170 0 0 {name=l131 lab=vdd}
 C {lab_pin.sym} 2020 1200 0 0 {name=l132 lab=vdd}
 T {alr low: gn to vdd, MSN off} 1960 1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1440 0 0 {name=MCP l=0.6u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1440 0 0 {name=MCP l=0.6u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1470 0 0 {name=l161 lab=kick}
 C {lab_pin.sym} -20 1440 0 0 {name=l162 lab=gp}
 C {lab_pin.sym} 20 1410 0 0 {name=l163 lab=vdd}
 C {lab_pin.sym} 20 1440 0 0 {name=l164 lab=vdd}
 T {start clamp: copy of MPR, I_p / 15} -40 1490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 1440 0 0 {name=MCN l=0.6u w=1.33u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1440 0 0 {name=MCN l=0.6u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 1470 0 0 {name=l165 lab=kn}
 C {lab_pin.sym} 380 1440 0 0 {name=l166 lab=gn}
 C {lab_pin.sym} 420 1410 0 0 {name=l167 lab=vdd}
@@ -246,19 +246,19 @@ C {lab_pin.sym} 1620 1470 0 0 {name=l177 lab=k1}
 C {lab_pin.sym} 1580 1440 0 0 {name=l178 lab=kick}
 C {lab_pin.sym} 1620 1410 0 0 {name=l179 lab=gp}
 C {lab_pin.sym} 1620 1440 0 0 {name=l180 lab=vdd}
-T {pulls gp down while kick is low; off by gp - vdd once it is high} 1560 1490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1440 0 0 {name=MKE l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 1410 0 0 {name=l181 lab=k1}
+T {pulls gp down while kick is low, off by gp - vdd once kick is high} 1560 1490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1440 0 0 {name=MKA l=2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 1470 0 0 {name=l181 lab=kick}
 C {lab_pin.sym} 1980 1440 0 0 {name=l182 lab=alr}
-C {lab_pin.sym} 2020 1470 0 0 {name=l183 lab=k2}
-C {lab_pin.sym} 2020 1440 0 0 {name=l184 lab=vss}
-T {open with alr low} 1960 1490 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2020 1410 0 0 {name=l183 lab=vdd}
+C {lab_pin.sym} 2020 1440 0 0 {name=l184 lab=vdd}
+T {alr low: kick to vdd, MKS off} 1960 1490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1440 0 0 {name=MKL l=8u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2420 1410 0 0 {name=l185 lab=k2}
+C {lab_pin.sym} 2420 1410 0 0 {name=l185 lab=k1}
 C {lab_pin.sym} 2380 1440 0 0 {name=l186 lab=nt}
 C {lab_pin.sym} 2420 1470 0 0 {name=l187 lab=vss}
 C {lab_pin.sym} 2420 1440 0 0 {name=l188 lab=vss}
-T {two fingers of nt: about 50 nA} 2360 1490 0 0 0.2 0.2 {}
+T {two fingers of nt, about 50 nA} 2360 1490 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 0 1680 0 0 {name=Cw_gp model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 0 1650 0 0 {name=l133 lab=gp}
 C {lab_pin.sym} 0 1710 0 0 {name=l134 lab=vss}
@@ -321,4 +321,12 @@ C {sg13g2_pr/cap_cpara.sym} 2800 1680 0 0 {name=Cw_kick model=cparasitic C=2f sp
 C {lab_pin.sym} 2800 1650 0 0 {name=l189 lab=kick}
 C {lab_pin.sym} 2800 1710 0 0 {name=l190 lab=vss}
 T {wire kick} 2760 1730 0 0 0.2 0.2 {}
-T {Start clamp. From gp at vdd (alr rising, or power-up with alr high) MSP carries nothing until gp is a threshold below vdd, and the error amplifier sees only the n source's largest current, about 17 mV at the output, so gp would fall at about 20 V/s. While I_p is under about I0 / 20, kick is low and MKS pulls gp down with about 50 nA. It lets go before the standing current is reached, at the cost of about a tenth of the negative offset that the n path nulls.} 0 -460 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 3000 1680 0 0 {name=Cw_kn model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 3000 1650 0 0 {name=l191 lab=kn}
+C {lab_pin.sym} 3000 1710 0 0 {name=l192 lab=vss}
+T {wire kn} 2960 1730 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 3200 1680 0 0 {name=Cw_k1 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 3200 1650 0 0 {name=l193 lab=k1}
+C {lab_pin.sym} 3200 1710 0 0 {name=l194 lab=vss}
+T {wire k1} 3160 1730 0 0 0.2 0.2 {}
+T {Start clamp. From gp at vdd (alr rising, or power-up with alr high) MSP carries nothing until gp is a threshold below vdd, and the error amplifier sees only the n source's largest current (about 17 mV at the output), so gp falls at only 20 to 200 V/s. While I_p is under about I0 / 20, kick is low and MKS pulls gp down with about 50 nA. It lets go well before the standing current, at the cost of about a tenth of the negative offset that the n path nulls. MKS is a PMOS because an off NMOS at V_GS = 0 leaks nA into gp at ff and 85 C. A limiter under a source follower (an NMOS enable on alr) stalled the transient as MKS let go, so alr low holds kick high instead.} 0 -460 0 0 0.2 0.2 {}

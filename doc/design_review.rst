@@ -248,9 +248,9 @@ named below were made on the schematic after the review.
        the sensitive range settles too slowly in the overload range (over 1 ms for a 0 to 50 uA step).
      - high
      - The error amplifier's tail, and with it g_m,int, is switched by ten with the range pin; C_int is
-       fixed. f_HP at 100 uA is 3.39 and 3.49 kHz at tt in the two ranges, and the overload range settles
-       in 217 to 293 us at the three corners. At ff, 1.32 V, -40 C f_HP reaches 5.2 kHz (listed in
-       signoff/pending).
+       fixed. f_HP at 100 uA is 3.11 and 3.17 kHz at tt in the two ranges, and the overload range settles
+       in 234 to 311 us at the three corners. With 45 um sources f_HP at ff, 1.32 V, -40 C is 4.49 and
+       4.67 kHz, and the sensitive range settles in 984 us at ss, 1.08 V, 85 C.
      - Rows ``alr_settle_sens``, ``alr_settle_over``, ``alr_fhp_sens`` and ``alr_fhp_over`` at every
        corner; ``signoff sim`` of alr_step and alr_fhp at ss, 1.08 V, 85 C and ff, 1.32 V, -40 C.
    * - DR21
@@ -258,8 +258,9 @@ named below were made on the schematic after the review.
        integrator at a rail and moves the output by its offset when ambient arrives.
      - medium
      - Two matched sources, the inn one driven as 0.75 uA less three times the inp one through 1/15 and
-       1/45 copies, with about 0.25 uA each at balance. Negative offsets are nulled down to about -18 mV
-       in the sensitive range; the rest is left until ambient arrives.
+       1/45 copies, with about 0.2 uA each at balance. Negative offsets are nulled down to -12.3 mV
+       (ff, 1.32 V, -40 C) to -22.0 mV (fast) in the sensitive range, a tenth less than before the start
+       clamp; the rest is left until ambient arrives.
      - Rows ``alr_residual_sens``, ``alr_residual_over`` and ``alr_noise``. No mismatch run with the ALR
        on yet.
    * - DR22
@@ -268,6 +269,8 @@ named below were made on the schematic after the review.
      - medium
      - The residual is read at the end of a transient, against the output read with the ALR off in a short
        run before it. With the loop on, the operating point of the faulty copy started latched at a
-       rail, where a reference read with the loop on also hid it.
+       rail, where a reference read with the loop on also hid it. The long run now raises alr from the
+       operating point with alr low, because on the reworked core the operating point with the loop on
+       failed at slow and the transient started from a state of ngspice's own.
      - Fault ``alr_inputs_swapped`` against row ``alr_residual_sens``; the ALR stab bench fails a loop
        without negative feedback at 1 Hz.

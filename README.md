@@ -29,7 +29,7 @@ An ambient-light rejection loop after section 3.2 of the same thesis is switched
 | metia_cmfb | cells/metia_cmfb.sch | replica reference, NMOS error pair, PMOS diode that the core's loads mirror |
 | metia_postamp | cells/metia_postamp.sch | NMOS pair with split tails and rppd degeneration, rppd loads, gain 2, a PMOS bleed into the loads that holds their drop when hot |
 | metia_outbuf | cells/metia_outbuf.sch | NMOS source followers with NMOS sinks |
-| metia_alr | cells/metia_alr.sch | ambient-light rejection: rhigh sense string, NMOS-input OTA integrating on 39.5 pF of MIM, PMOS sources into inp and inn steered in opposite senses, g_m of the OTA switched by ten with the range |
+| metia_alr | cells/metia_alr.sch | ambient-light rejection: rhigh sense string, NMOS-input OTA integrating on 39.5 pF of MIM, PMOS sources into inp and inn steered in opposite senses, g_m of the OTA switched by ten with the range, a start clamp that pulls the source gate out of the dead zone below vdd |
 | metia_channel | spice/metia_channel.spice | the top level that wires the six leaves |
 
 | metia_channel port | function |
@@ -65,25 +65,27 @@ The TIA core is simulated from its capacitance-only extraction (layout/metia_tia
 | bandwidth, both ranges (MHz, stretch) | at least 80 | 78.8 | 80.3 | 78.7 | missed (sensitive, tt and fast) |
 | model against transistors, 1 and 50 MHz, both ranges (dB) | at most 0.5 | 0.09 | 0.11 | 0.07 | met |
 
-The table above predates metia_alr and has not been remade by a whole `signoff run`. With the ALR in place and alr low, `signoff sim` of the ac bench gives 77.7 / 95.4 MHz at tt, 79.3 / 88.5 MHz at slow and 77.5 / 103.4 MHz at fast (sensitive / overload), 1.3 to 2.3 % under the figures above, and the pulse, THD, stab and model figures at tt are unchanged. Every locked row is judged with alr low.
+The table above predates metia_alr and has not been remade by a whole `signoff run`. With the ALR in place and alr low, `signoff sim` of the ac bench on the reworked core gives 79.4 / 94.6 MHz at tt (sensitive / overload), and the pulse error at tt is 0.331 dB. Every locked row is judged with alr low.
 
 The ALR's own rows, from `signoff sim` of each bench with alr high (design notes, "Ambient-light rejection"):
 
 | own row | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
-| settling after 0 to 50 uA of ambient, sensitive (us) | at most 1000 | 638 | 814 | 466 | met |
-| settling after 0 to 50 uA of ambient, overload (us) | at most 1000 | 256 | 285 | 219 | met |
-| output at 100 uA less output without ambient, sensitive (mV) | -10 to 10 | 2.87 | 1.99 | 5.70 | met |
-| output at 100 uA less output without ambient, overload (mV) | -10 to 10 | 1.12 | 0.99 | 1.22 | met |
-| high-pass corner, 10 to 100 uA, sensitive (kHz) | at most 4.8 | 3.39 | 2.99 | 4.43 | met |
-| high-pass corner, 10 to 100 uA, overload (kHz) | at most 4.8 | 3.49 | 3.26 | 3.84 | met |
-| ALR loop phase margin at 100 uA, sensitive (deg) | at least 60 | 88.4 | 88.4 | 88.3 | met |
-| ALR loop phase margin at 100 uA, overload (deg) | at least 60 | 89.7 | 89.5 | 89.9 | met |
-| noise with the ALR on over the ALR off, no ambient | at most 1.05 | 1.037 | 1.038 | 1.044 | met |
-| noise with 50 uA of ambient, 1 kHz to 50 MHz (nA rms) | at most 25 | 36.7 | 34.1 | 40.0 | missed (pending) |
+| start after alr rises, sensitive (us) | at most 5000 | 1847 | 2412 | 1214 | met |
+| start after alr rises, overload (us) | at most 5000 | 418 | 604 | 264 | met |
+| settling after 0 to 50 uA of ambient, sensitive (us) | at most 1000 | 681 | 880 | 489 | met |
+| settling after 0 to 50 uA of ambient, overload (us) | at most 1000 | 276 | 311 | 234 | met |
+| output at 100 uA less output without ambient, sensitive (mV) | -10 to 10 | 3.07 | 2.91 | 5.93 | met |
+| output at 100 uA less output without ambient, overload (mV) | -10 to 10 | 1.41 | 1.28 | 1.59 | met |
+| high-pass corner, 10 to 100 uA, sensitive (kHz) | at most 4.8 | 3.11 | 2.70 | 4.12 | met |
+| high-pass corner, 10 to 100 uA, overload (kHz) | at most 4.8 | 3.17 | 2.92 | 3.53 | met |
+| ALR loop phase margin at 100 uA, sensitive (deg) | at least 60 | 88.5 | 88.6 | 88.4 | met |
+| ALR loop phase margin at 100 uA, overload (deg) | at least 60 | 89.8 | 89.8 | 90.1 | met |
+| noise with the ALR on over the ALR off, no ambient | at most 1.05 | 1.035 | 1.036 | 1.042 | met |
+| noise with 50 uA of ambient, 1 kHz to 50 MHz (nA rms) | at most 25 | 35.4 | 32.8 | 38.5 | missed (pending) |
 | ALR power, no ambient (mW) | at most 0.15 | 0.036 | 0.022 | 0.054 | met |
 
-At ff, 1.32 V, -40 C the high-pass corner reaches 4.99 and 5.23 kHz, and at ss, 1.08 V, 85 C the sensitive settling takes 935 us. Both cases stand in signoff/pending or in the design notes.
+At ff, 1.32 V, -40 C the high-pass corner is 4.49 and 4.67 kHz, and at ss, 1.08 V, 85 C the sensitive settling takes 984 us and the sensitive residual is 8.75 mV, all met with thin margins. The start from alr rising took 20 ms at slow before the start clamp was added (design notes, "Start").
 
 The model (metia/model.py) holds each block as equations: the core as a shunt-feedback stage, Z = (a R_f - R_o) / (1 + a) at low frequency with its input and output capacitances, and the post amplifier and followers as a gain with one pole. The bench `model` takes every parameter from block runs at the corner under test (the core with its photodiode, dummy and post amplifier as load; the post amplifier driven through the core's output impedance; the followers with 0.5 pF), then compares the model with the channel's ac bench at 1 and 50 MHz in both ranges. It also gives offset, noise, full scale and dynamic range, listed in the datasheet.
 
@@ -147,7 +149,7 @@ Each fault is a patch in tests/faults that signoff applies to a copy of the proj
 | the same patch | model_zt_over | caught: the model's overload transimpedance falls to 59.77 to 62.50 dBOhm |
 | CMFB error amplifier inputs swapped | main | caught: 8.4 to 126.1 dB pulse error |
 | one array unit of the drawn core wired to the wrong net (signoff/metia_tia_core.toml) | lvs | caught: outp gains an rppd end and outn loses one |
-| ALR error amplifier inputs swapped | alr_residual_sens | caught in `signoff sim` of alr_step on a patched copy: -536 mV at tt, and -519 and -466 mV at slow and fast on the cell before its last n-path change (not yet in a whole signoff run) |
+| ALR error amplifier inputs swapped | alr_residual_sens | caught in `signoff sim` of alr_step on a patched copy: 657, 540 and 732 mV at tt, slow and fast (not yet in a whole signoff run) |
 
 ## Layout of the repository
 

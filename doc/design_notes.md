@@ -141,59 +141,84 @@ metia_alr (cells/metia_alr.sch) is the ambient-light rejection loop of Phang's t
 The loop works as follows:
 - Each output reaches the error amplifier through nine 200 kOhm rhigh units, and one more unit runs from the tap to vb. The amplifier sees a tenth of outp - outn (alpha = 1/10) at a common mode close to vb, whatever the channel's output common mode.
 - The error amplifier is an NMOS pair in weak inversion with NMOS cascodes and a PMOS mirror. Its output gp integrates on CGP, 39.5 pF of MIM to vdd.
-- MSP, with its gate on gp, sources current into inp. MSN sources current into inn from gn, the diode node of MDN, a 1/45 copy of it. MNS sinks 17 nA from gn, MPR (a 1/15 copy of MSP) supplies part of it, and MDN takes the rest, so I_n = 0.75 uA - 3 I_p until it reaches zero. The two sources carry about 0.25 uA each at balance at tt and move in opposite senses. Above about 0.25 uA of net ambient the inn source is off.
+- MSP, with its gate on gp, sources current into inp. MSN sources current into inn from gn, the diode node of MDN, a 1/45 copy of it. MNS sinks 17 nA from gn, MPR (a 1/15 copy of MSP) supplies part of it, and MDN takes the rest, so I_n = 0.75 uA - 3 I_p until it reaches zero. The two sources carry about 0.2 uA each at balance at tt (I0) and move in opposite senses. Above about 0.25 uA of net ambient the inn source is off.
 - The range pin switches the pair's tail and the n-path sink by ten (MST, MSW). g_m,int therefore follows 1/Z and f_HP stays put, while C_int is not switched. The cascode gate vc sits one V_GS of MK above vb, and MK's current switches with the tail (MSC), so the pair keeps its V_DS in both ranges.
 - MB takes the 20 uA of ib_alr, and every other current is a finger copy of it: 1 uA into MPB, 0.25 uA into MNT, 2 uA into the vb diode, 25 nA for the tail.
+- A start clamp (MCP, MCN, MKD, MKM, MKS, MKL, MKA) pulls gp down while MSP carries less than about I0 / 20, so the loop does not crawl out of gp = vdd (below).
 
 | item | value | reason |
 |---|---|---|
-| MSP, MSN | PMOS 60 um / 0.6 um | V_DSAT 0.198 V at 100 uA at ss, 1.08 V, 85 C, where V_SD is 0.243 V. L as short as the gate leakage and drain capacitance want (below) |
-| MPR, MDN | PMOS 4 um and 1.33 um / 0.6 um | 1/15 and 1/45 copies: the n path carries 17 nA and moves I_n by three times I_p |
+| MSP, MSN | PMOS 45 um / 0.6 um | V_DSAT 0.215 V at 100 uA at ss, 1.08 V, 85 C, where V_SD is 0.304 V. g_m,src at 100 uA low enough for f_HP at ff, 1.32 V, -40 C. L as short as the gate leakage and drain capacitance want (below) |
+| MPR, MDN | PMOS 3 um and 1 um / 0.6 um | 1/15 and 1/45 copies: the n path carries 17 nA and moves I_n by three times I_p |
 | pair M1, M2 | NMOS 20 um / 4 um | weak inversion at 12.5 nA and 125 nA a side, 0.4 mV sigma |
 | cascodes M1C, M2C | NMOS 4 um / 20 um | the lv NMOS alone has a V_A under 2 V in weak inversion |
 | mirror M3, M4 | PMOS 8 um / 16 um | V_A of 30 to 100 V at 13 nA |
 | CGP | MIM, 10 of 51.3 um x 51.3 um | C_int. A thin-oxide MOS capacitor would leak (below) |
 | CGN | MIM, 2 of 40 um x 40 um | filters the n path's mirror noise above about 5 kHz |
 | sense string | rhigh 0.5 um / 67.6 um units, 9 + 1 a side | alpha = 1/10 by unit count, 2 MOhm load on each output |
+| MCP, MCN | PMOS copies of MPR and MDN | the clamp compares I_p / 15 with the n path's own current, so its threshold follows I0 in both ranges |
+| MKD, MKM | NMOS 12 fingers of 1 um / 8 um, and 1 um / 16 um | about 1/24 of MCN's current against MCP: kick falls while I_p is under about I0 / 20. L of 8 um and more, because DIBL at L = 2 um moved the threshold to about I0 / 3 at fast |
+| MKS | PMOS 1 um / 2 um, source on gp | the pull-down switch. Once kick is high its V_SG is gp - vdd, so it stays off by 0.15 to 0.35 V at balance and more with ambient |
+| MKL | NMOS 2 fingers of nt | limits the pull to about 50 nA. With the error amplifier's share, gp is pulled from vdd with 60 to 130 nA over the corners |
+| MKA | PMOS 0.5 um / 2 um | alr low holds kick at vdd, so MKS is off and kick never floats |
 
-The attenuation sets the error amplifier's linear range to about 0.7 V at the output, so a channel held at its 0.65 V limit by a new ambient still drives the integrator at about 3/4 of its slew rate (2 I_D / C_int). f_HP at 100 uA is 3.4 kHz at tt. The spread over corners comes from g_m,src (mobility), the MIM corner and the process dependence of the bias, because Z and g_m,int, which follow R_f and 1/R_B, cancel.
+The attenuation sets the error amplifier's linear range to about 0.7 V at the output, so a channel held at its 0.65 V limit by a new ambient still drives the integrator at about 3/4 of its slew rate (2 I_D / C_int). f_HP at 100 uA is 3.1 kHz at tt. The spread over corners comes from g_m,src (mobility), the MIM corner and the process dependence of the bias, because Z and g_m,int, which follow R_f and 1/R_B, cancel.
 
-The DC residual at 100 uA has two parts, both of the form I / (alpha g_m1) at the output: the gate current of MSP and MPR, which rises with their V_SG, and the error amplifier's finite gain. C_int sets alpha g_m1 for a given f_HP, so only a larger C_int or a smaller gate area helps. At fast they are about 3 mV each.
+The DC residual at 100 uA has two parts, both of the form I / (alpha g_m1) at the output: the gate current of MSP and MPR, which rises with their V_SG, and the error amplifier's finite gain. C_int sets alpha g_m1 for a given f_HP, so only a larger C_int or a smaller gate area helps. The finite gain falls once gp nears the cascode M2C's source. At ss, 1.08 V, 85 C and 100 uA, gp sits at 0.515 V and d2 at 0.481 V, so M2C has 34 mV of V_DS and the residual reaches 8.7 mV. This floor on gp, not MSP's own V_SD, is what limits V_SG and so the source's V_DSAT at 100 uA.
 
-The n path lets the loop null offsets of either sign at zero ambient. A positive output offset is nulled to any size. A negative one is nulled down to about -4 I0 Z: with current drawn from inn, operating points at tt null 0.9 uA (18 mV at 20 kOhm) to -1.6 mV and leave -5.7 mV of 1.2 uA. Beyond that the rest is taken up only once ambient arrives. The ALR's own offset, which becomes the channel's offset with the loop on, is estimated from the kit's Pelgrom figures at about 5 mV sigma at the output (the pair and mirror, 0.5 mV at the pair, over alpha). No mismatch run has been made with the ALR on.
+The n path lets the loop null offsets of either sign at zero ambient. A positive output offset is nulled to any size. A negative one is nulled only as far as the n source's largest current moves the output, less what the start clamp keeps in MSP. DC sweeps of gp with the loop open at gp, no ambient, give these limits on the sensitive range (overload 16.4 to 22.8 mV without the clamp and 14.8 to 20.5 mV with it):
+
+| corner | largest negative offset nulled, no clamp | with the start clamp |
+|---|---|---|
+| tt | 19.0 mV | 16.8 mV |
+| slow | 16.6 mV | 14.7 mV |
+| fast | 25.1 mV | 22.0 mV |
+| ss, 1.08 V, 85 C | 22.6 mV | 20.1 mV |
+| ff, 1.32 V, -40 C | 13.9 mV | 12.3 mV |
+
+Beyond that the rest is taken up only once ambient arrives. The cold fast case is about three times the channel's offset sigma (4.04 mV). The ALR's own offset, which becomes the channel's offset with the loop on, is estimated from the kit's Pelgrom figures at about 5 mV sigma at the output (the pair and mirror, 0.5 mV at the pair, over alpha). No mismatch run has been made with the ALR on.
+
+### Start
+
+The part starts its loop from gp at vdd. MAP holds gp there while alr is low, and at power-up with alr high CGP carries gp up with vdd. From there MSP carries nothing until gp is within about 0.1 V of its balance point, which lies 0.15 to 0.35 V below vdd (most at slow), and the error amplifier sees only the n source's largest current, 14 to 25 mV at the output, or 1.4 to 2.5 mV at its input. It moves gp at about 15 V/s at slow in the sensitive range (0.6 nA into 43 pF) and ten times faster in overload. The loop has one state. Open-loop sweeps of gp with no ambient, with and without the clamp, show a current that pushes gp towards its balance point from every voltage between 0.2 V and vdd, at the five corners of the table above. So the slow start is a crawl through a dead zone, not a second equilibrium.
+
+Without the clamp, a transient from alr rising at slow reaches 10 mV of the output without ambient after 20.1 ms and 5 mV after 22.4 ms (sensitive range, scratch deck on the netlist before the change). The quasi-static estimate from the open-loop sweep, t = C_int dV / I(V) summed from vdd, agrees within 3 % there. On the cell as merged it gives 7.2 ms at tt, 1.2 ms at fast, 6.6 ms at ss, 1.08 V, 85 C and 7.5 ms at ff, 1.32 V, -40 C (0.3 to 2.3 ms in overload).
+
+The clamp compares MCP's copy of I_p / 15 with MCN's copy of the n path's diode current. While I_p is under about I0 / 20, kick is low and MKS pulls gp down with MKL's current. At slow the clamp lets go about 0.4 ms after alr rises. The loop then closes the last 12 to 22 mV at its own pace. The bench alr_step now raises alr 10 us into its run, from the operating point with alr low, and prints the start as the time until the output stays within 10 mV of its value without ambient:
+
+| start after alr rises (us) | tt | slow | fast | ss, 1.08 V, 85 C | ff, 1.32 V, -40 C |
+|---|---|---|---|---|---|
+| sensitive | 1847 | 2412 | 1214 | 3167 | 175 |
+| overload | 418 | 604 | 264 | 584 | 271 |
+
+At ff, 1.32 V, -40 C the clamp lets go only 2.3 mV outside the band, hence the short figure. Rows alr_start_sens and alr_start_over hold the start at 5 ms or less, so that the ambient step 8 ms after alr rises meets a loop that has started. The output before the step is within 1.9 mV of its value without ambient at every corner above.
 
 ### Results
 
 Figures from `signoff sim signoff/metia.toml BENCH --corner C --samples 0` on the netlist that sign-off simulates (extracted core, the other blocks from their schematics). The crossings add `--at vdd=1.08 --at temp=85` at slow and `--at vdd=1.32 --at temp=-40` at fast.
-Settling and residuals are read against the output without ambient and with alr low, taken from a short run before each long one (DR22).
+Start, settling and residuals are read against the output without ambient and with alr low, taken from a short run before each long one (DR22).
 
 | row (limit) | tt | slow | fast | ss, 1.08 V, 85 C | ff, 1.32 V, -40 C |
 |---|---|---|---|---|---|
-| alr_settle_sens, 0 to 50 uA (at most 1000 us) | 638 | 814 | 466 | 935 | 454 |
-| alr_settle_over (at most 1000 us) | 256 | 285 | 219 | 390 | 165 |
-| alr_residual_sens, 100 uA (within 10 mV) | 2.87 | 1.99 | 5.70 | 5.67 | 2.56 |
-| alr_residual_over (within 10 mV) | 1.12 | 0.99 | 1.22 | 3.94 | 0.85 |
-| alr_fhp_sens, largest of 10, 50, 100 uA (at most 4.8 kHz) | 3.39 | 2.99 | 4.43 | 2.10 | 4.99 (missed) |
-| alr_fhp_over (at most 4.8 kHz) | 3.49 | 3.26 | 3.84 | 2.20 | 5.23 (missed) |
-| alr_pm_sens, 100 uA (at least 60 deg) | 88.4 | 88.4 | 88.3 | 89.2 | 87.8 |
-| alr_pm_over (at least 60 deg) | 89.7 | 89.5 | 89.9 | 92.4 | 89.3 |
-| alr_noise, on over off, no ambient (at most 1.05) | 1.037 | 1.038 | 1.044 | 1.033 | 1.039 |
-| alr_noise_ambient, 50 uA (at most 25 nA) | 36.7 (missed) | 34.1 (missed) | 40.0 (missed) | 37.5 | 36.6 |
+| alr_settle_sens, 0 to 50 uA (at most 1000 us) | 681 | 880 | 489 | 984 | 492 |
+| alr_settle_over (at most 1000 us) | 276 | 311 | 234 | 407 | 181 |
+| alr_start_sens (at most 5000 us) | 1847 | 2412 | 1214 | 3167 | 175 |
+| alr_start_over (at most 5000 us) | 418 | 604 | 264 | 584 | 271 |
+| alr_residual_sens, 100 uA (within 10 mV) | 3.07 | 2.91 | 5.93 | 8.75 | 2.71 |
+| alr_residual_over (within 10 mV) | 1.41 | 1.28 | 1.59 | 6.80 | 1.03 |
+| alr_fhp_sens, largest of 10, 50, 100 uA (at most 4.8 kHz) | 3.11 | 2.70 | 4.12 | 2.15 | 4.49 |
+| alr_fhp_over (at most 4.8 kHz) | 3.17 | 2.92 | 3.53 | 2.29 | 4.67 |
+| alr_pm_sens, 100 uA (at least 60 deg) | 88.5 | 88.6 | 88.4 | not run | not run |
+| alr_pm_over (at least 60 deg) | 89.8 | 89.8 | 90.1 | not run | not run |
+| alr_noise, on over off, no ambient (at most 1.05) | 1.035 | 1.036 | 1.042 | not run | not run |
+| alr_noise_ambient, 50 uA (at most 25 nA) | 35.4 (missed) | 32.8 (missed) | 38.5 (missed) | not run | not run |
 | alr_power (at most 0.15 mW) | 0.036 | 0.022 | 0.054 | 0.033 | 0.037 |
 
-The f_HP and phase-margin figures at slow, fast and the two crossings come from an earlier netlist that differs only in the n path (copies at 1/19, sink 25 nA). That changes nothing at 10 uA and above, where the inn source is off, and a rerun of both benches at tt after the n path was changed to 1/15 agreed to the fourth digit.
+The margins at ss, 1.08 V, 85 C are thin: 16 us on the sensitive settling and 1.3 mV on the sensitive residual. Both follow from gp's floor above.
 
-With the ALR in place and alr low, the ac bench gives these bandwidths (MHz), against 78.8 / 97.5, 80.3 / 90.5 and 78.7 / 105.7 before:
+With the ALR in place and alr low, the ac bench at tt gives 79.39 and 94.61 MHz (sensitive, overload) against 79.20 and 94.25 MHz with the cell as merged, because the narrower sources put less drain capacitance on the inputs. Z and the step are unchanged, the pulse error stays at 0.331 dB, and the pulse bench's headroom figures move by under 0.1 mV.
 
-| corner | sensitive | overload |
-|---|---|---|
-| tt | 77.67 | 95.38 |
-| slow | 79.26 | 88.46 |
-| fast | 77.52 | 103.35 |
-
-At tt, alr low, the pulse error is 0.275 dB, THD 0.294 % and the core's CM swing 12.58 mV p-p, as before. The stab margins (78.2, 100.6 and 57.0 degrees) and the model's error (0.095 dB) at tt did not move either.
-
-Headroom of the inp source at 100 uA, 1.08 V and 85 C, from device sweeps at ss: V_SD 0.243 V against a V_DSAT of 0.198 V (45 mV of margin). Its output resistance there is 26 kOhm, twice R_f of the sensitive range (nine times that of the overload range), short of the 10 R_f that the plan asks. At tt it is 57 kOhm. Meeting 10 R_f at 1.08 V and 85 C would need about 100 mV over V_DSAT, so W/L near 200 and about twice the drain capacitance, or a longer device whose gate leakage breaks the residual. The cost at 100 uA of ambient is a transimpedance about 0.3 dB low in the sensitive range at ss, 1.08 V, 85 C, estimated from the core's input resistance over r_o and not simulated.
+Headroom of the inp source at 100 uA, ss, 1.08 V, 85 C, from an operating point of the channel: V_SD 0.304 V against a V_DSAT of 0.215 V (89 mV of margin, 40 mV required). Its output resistance there is 38.7 kOhm, about three times R_f of the sensitive range, short of the 10 R_f that the plan asks. Meeting it would need a longer device, whose gate leakage breaks the residual. The cost at 100 uA of ambient is a transimpedance about 0.2 dB low in the sensitive range there, estimated from the core's input resistance over r_o and not simulated.
 
 ### Failures met on the way
 
@@ -204,25 +229,33 @@ Headroom of the inp source at 100 uA, 1.08 V and 85 C, from device sweeps at ss:
 - With the tail switched by ten and a fixed cascode bias, the cascodes left weak inversion in overload and the pair fell to 20 mV of V_DS (residual 17 mV). Fix: vc from MK stacked on vb, with MK's current switched with the tail.
 - The bias chain's first mirror (L = 2 um) followed the supply through DIBL, so g_m,int was 60 % higher at ff, 1.32 V, -40 C than at slow and f_HP there reached 5.5 kHz. Fix: MB and MN0 at L = 8 um, 4.5 kHz on the scratch deck.
 - With a standing current of 0.6 uA each, the noise with the ALR on and no ambient was 7.9 % over the ALR-off figure at tt. The kit's PSP model gives the sources, besides their shot noise, about 2.2 nA each of gate noise over the band. Fix: the standing current lowered to about 0.2 uA, 3.2 % at tt and 4.0 % at fast. A step back to 0.24 uA had given 4.95 % at fast.
-- The step bench first read the output without ambient with the loop already on. The planted fault (inputs swapped) then started from an operating point latched at -537 mV, the output moved by 1.3 mV with ambient and the residual rows passed. Fix: the reference is a short run with alr low before each long run, and the fault fails both residual rows by 466 to 536 mV at tt, slow and fast.
+- The step bench first read the output without ambient with the loop already on. The planted fault (inputs swapped) then started from an operating point latched at -537 mV, the output moved by 1.3 mV with ambient and the residual rows passed. Fix: the reference is a short run with alr low before each long run.
 - The first n path moved I_n by exactly -I_p, which nulls negative offsets only down to -2 I0 Z, -7.6 mV in the sensitive range, less than twice the channel's offset sigma. Fix: MDN at 1/45 against MPR at 1/15, so I_n moves by -3 I_p. With the sink cut from 25 to 17 nA the standing current stays near its value, and the zero-ambient noise went to 3.7 % at tt and 4.4 % at fast.
 - The step post first let its settling window run to the second ambient edge, whose first nanoseconds already move the output, and read 1200 us. Fix: each window stops 2 % of its length short of the next edge.
+- On the reworked core, alr_settle_sens read 1175.6 us at slow and res50_sens_mv 539 mV. The operating point with the loop on failed gmin and source stepping, and ngspice started the transient from a state of its own, with gp at 1.048 V, MSP off and the output 16.7 mV off. The loop was still crawling through the dead zone when the ambient came 0.4 ms later. From the settled state the same cell settles in 824 us (scratch transient with 24 ms of wait). Fix: the start clamp, and the bench raises alr from the operating point with alr low and brings the ambient 8 ms later. The planted fault now fails alr_residual_sens by 657, 540 and 732 mV at tt, slow and fast (`signoff sim` of alr_step on a patched copy), and every start and settling row with it.
+- The first clamp switched an NMOS on gp. Off at V_GS = 0, it leaked 7 nA into gp at ff and 85 C, and the open-loop sweep there balanced with the output 116 mV off. Fix: MKS is a PMOS with its source on gp.
+- With the comparator mirror at L = 2 um, DIBL at ff and 85 C raised MKM's current fourfold once kick rose, and the clamp let go only at about I0 / 3, which cost 40 % of the negative offset range at fast. Fix: L = 8 um, and MKM at 16 um for a threshold near I0 / 20.
+- An NMOS enable on alr between MKS and MKL ran as a source follower over the limiter. When MKS let go, both transients stopped with a timestep too small (at fast in overload, 32 us after alr rose, and at slow in the sensitive range). A 2 fF wire load on each clamp node moved the failure but did not remove it. Fix: the enable is gone, and alr low holds kick at vdd through MKA instead.
+- On the reworked core, f_HP at ff, 1.32 V, -40 C was 5.02 and 5.25 kHz with 60 um sources, against 4.8 kHz. Cause: g_m,src at 100 uA is highest there (high mobility, cold), and C_int and g_m,int cannot come down without slowing the settling at ss, 1.08 V, 85 C, which had 91 us of margin. Fix: sources of 45 um / 0.6 um (copies at 3 um and 1 um), 11 % less g_m at 100 uA: 4.49 and 4.67 kHz there, at the cost of settling and residual margin at ss, 1.08 V, 85 C (909 to 984 us, 5.7 to 8.7 mV).
+- After the clamp and the 45 um sources, the first operating point of alr_fhp at slow (sensitive, 10 uA) failed, and the AC of the transient state that ngspice fell back to showed no high-pass, so the post script failed the bench. Fix: the deck gives Newton 400 iterations (itl1) before gmin stepping.
 
 ### Noise with 50 uA of ambient
 
-The row alr_noise_ambient is unmet. Three designs were run at tt:
+The row alr_noise_ambient is unmet. Designs run at tt:
 1. C_int switched through a PMOS (above): 47.6 nA. The switch gave 29 nA of it, MSP 30 nA (25 nA white, 13 nA gate noise, 10 nA flicker) and the error amplifier 17 nA.
-2. The design as built: 36.7 nA.
+2. Sources of 60 um / 0.6 um, as merged: 36.7 nA on the previous core. On the reworked core the breakdown is 36.8 nA in all: MSP 30.2 nA (25.2 nA white, 13.5 nA induced gate noise, 9.5 nA flicker), the error amplifier 14.3 nA (M3, M4, M1 and M2, almost all of it below 10 kHz) and the channel 14.5 nA.
 3. Sources of 120 um / 1.2 um, four times the gate area, against flicker and gate noise: 36.1 nA, with the residual at fast rising to 13 mV. Not kept.
+4. Sources of 30 um / 0.6 um, for V_DSAT of about 0.245 V at 100 uA, ss, 1.08 V, 85 C (device sweep) with the 0.30 V of V_SD that the reworked core leaves: 33.5 nA, and f_HP at ff, 1.32 V, -40 C fell to 3.79 and 3.91 kHz. But gp then falls to about 0.48 V at 100 uA, ss, 1.08 V, 85 C, past the cascode's floor, and the residual there reached 18.6 mV (sensitive) and 14.3 mV (overload), with 1138 us of sensitive settling. At slow the settling was 994 us and the residual 6.9 mV. Not kept.
+5. Sources of 45 um / 0.6 um, kept for f_HP: 35.4 nA at tt, 32.8 nA at slow and 38.5 nA at fast.
 
-At 50 uA, MSP runs at V_SD - V_DSAT of about 0.2 V and its white noise is close to full shot noise, about 25 nA over 1 kHz to 50 MHz. With the channel's own 14.5 nA that alone gives 29 nA. A lower noise needs a source with more V_DSAT at the same current, which the 0.24 V of V_SD at 1.08 V and 85 C does not allow. Note also that .noise refers the output noise to the photodiode through the channel's transfer, which the loop lowers below f_HP, so the error amplifier's and the post amplifier's noise between 1 and 10 kHz appear magnified (15 nA of the first design's total fell between 1 and 10 kHz at tt).
+The source's white noise at 50 uA is close to full shot noise, about 25 nA over 1 kHz to 50 MHz, and with the channel's own 14.5 nA that alone gives 29 nA. Meeting 25 nA needs the source's noise under about 15 nA, a g_m at 50 uA three times lower, which neither MSP's V_SD nor gp's floor allows. Resistive degeneration of the sources would lower their noise and the spread of f_HP at once, at about 50 mV of drop at 100 uA, but it moves gp down by the same amount and needs every copy in the n path degenerated in proportion. It was not tried. Note also that .noise refers the output noise to the photodiode through the channel's transfer, which the loop lowers below f_HP, so the error amplifier's and the post amplifier's noise between 1 and 10 kHz appear magnified.
 
 ### Not done
 
 - No mismatch run with the ALR on, so the residual over samples and the ALR's offset are estimates.
 - The model does not yet hold the ALR's high-pass.
-- The loop's start after alr rises was not simulated. From gp at vdd the error amplifier sees only the inn source's full current, about 0.9 uA or 18 mV at the output, and moves gp by about 20 V/s, so the start may take 10 to 20 ms. A bench and, if needed, a faster start are for the next revision.
-- sf and fs corners, and the crossings other than the two above, were not run.
+- alr_stab and alr_noise were not run at the two crossings, and sf and fs corners and the other crossings were not run with the ALR on.
+- No whole `signoff run` has been made since the ALR changes. The ALR benches, ac and pulse were run one by one with `signoff sim`.
 
 ## Crossings
 
