@@ -290,6 +290,15 @@ metia/model.py describes the core as a shunt-feedback two-port and each later st
 - Offset uses the kit's Pelgrom figures for sg13_lv devices (delvto and factuo at 1 um^2) and rppd's sheet resistance figure, assumed to scale with the square root of the area like the MOS figures, with each device's g_m and I_D from the block runs. The model gives 3.41 mV against 4.04 mV from the 30-sample mismatch run; a sigma from 30 samples is itself uncertain by about 13 %. At tt the largest term is the post amplifier's pair (57.6/0.18 um, 3.0 mV at the output), then the core's pair (1.2 mV) and the post amplifier's load resistors (0.7 mV).
 - The compression law is Rapp's, y = g x / (1 + (g x / y_sat)^(2p))^(1/(2p)), fitted to each block's DC transfer from its operating point up to its largest output. It agrees with the record within 2 % at tt and slow and reads 19 % low at fast, where the core's DC transfer first expands by 3 % (1057 to 1092 Ohm at 360 uA) and so offsets part of the post amplifier's compression. A law with an added even-order term (1 + e x^2) brought fast to 322.8 uA but moved tt and slow to 294.9 and 218.4 uA, 4 to 7 % above the record, so the three-parameter law was kept. It errs low where it errs.
 
+### The ALR's high-pass corner in the model
+
+The model holds the ALR as f_HP = Z(0) g_m,int g_m,src / (2 pi C_int) (Phang's thesis, equation 3.9), with Z(0) the model channel's transimpedance at 1 kHz. The block deck benches/model_alr.sp runs metia_alr alone on a copy of its netlist whose integrator node gp and inp source gate are ports (metia/loop_break.py), with its bias block, the outputs held at the channel's output common mode and the inputs at the core's rest level, both from the earlier block runs:
+- a DC sweep of the source's gate gives the gate voltage and g_m,src where the source carries 50 uA;
+- with gp held at that voltage, the current into it per volt of outp - outn at 10 Hz is g_m,int (the sense string's division included), in each range;
+- with the outputs quiet, the current into gp per volt at 1 kHz gives C_int.
+
+The bench runs the channel's alr_fhp deck beside the blocks and compares the model with the transistors' corner at 50 uA in both ranges. In a scratch run of the model bench at tt (the ALR before its sources were narrowed to 45 um) it gave 2.60 and 2.42 kHz against 2.41 and 2.37 kHz, errors of +8.0 and +2.2 %. The own row model_fhp holds the larger error within 20 %.
+
 ### Model faults found on the way
 
 - The first fit of the compression law took every point up to the largest |y|. At slow the core's DC transfer folds through zero and ends at -788 mV, so the fit used the folded branch and gave a full scale of 896 uA. Fix: the fit stops at the largest output in the driven direction, and the direction comes from the first step of the sweep.
