@@ -294,6 +294,8 @@ MODEL_FIGURES = (                           # printed by the model bench, not ju
     ("full_scale_sens_ua", "sensitive range full scale (pulse transimpedance down 1 dB)", "uA"),
     ("full_scale_ua", "overload full scale (pulse transimpedance down 1 dB)", "uA"),
     ("dr_db", "dynamic range, overload full scale over sensitive-range noise", "dB"),
+    ("fhp_sens_khz", "ALR high-pass corner at 50 uA of ambient, sensitive range", "kHz"),
+    ("fhp_over_khz", "ALR high-pass corner at 50 uA of ambient, overload range", "kHz"),
 )
 
 

@@ -7,8 +7,12 @@ The bandwidth holds between ranges by gain-bandwidth independence, after Phang's
 An ambient-light rejection loop after section 3.2 of the same thesis is switched on by the static pin alr. It integrates the output's DC and sources the ambient photocurrent back into inp, which gives the channel a high-pass corner of a few kHz.
 
 ```
-              range (static)
-                 |
+              range (static)                 alr (static)
+                 |                              |
+                 |       +----------------------+--------------------------+
+                 |       | metia_alr: integrates the DC of outp - outn     |<-- outp, outn
+                 |       +-------------------------------------------------+
+                 |           | sources current into inp and inn
   Ipd, 1 pF <-- inp +-----------------+ cop  +-----------+ pop  +-----------+ outp --> 0.5 pF
                     | metia_tia_core  |----->| metia_    |----->| metia_    |
   dummy 1 pF -- inn | Rf/Cf, RL arrays| con  | postamp   | pon  | outbuf    | outn --> 0.5 pF
@@ -26,7 +30,7 @@ An ambient-light rejection loop after section 3.2 of the same thesis is switched
 |---|---|---|
 | metia_bias | cells/metia_bias.sch | beta multiplier (1:4, rppd R_B) with a cascode on the large device, start-up branch, five 20 uA PMOS outputs |
 | metia_tia_core | cells/metia_tia_core.sch, layout/metia_tia_core.tcl | NMOS pair with two matched tails and one rppd unit of degeneration between the sources (shorted in the sensitive range), PMOS loads, switched R_f/Cf and RL arrays of one rppd unit, PMOS range switches with cross-coupled capacitors that cancel their off capacitance, range inverter. Drawn in Magic with the arrays in one common-centroid row |
-| metia_cmfb | cells/metia_cmfb.sch | replica reference, NMOS error pair, PMOS diode that the core's loads mirror |
+| metia_cmfb | cells/metia_cmfb.sch | CM reference from a PMOS replica diode over rppd (0.50 mV/K at ss), NMOS error pair, PMOS diode that the core's loads mirror |
 | metia_postamp | cells/metia_postamp.sch | NMOS pair with split tails and rppd degeneration, rppd loads, gain 2, a PMOS bleed into the loads that holds their drop when hot |
 | metia_outbuf | cells/metia_outbuf.sch | NMOS source followers with NMOS sinks |
 | metia_alr | cells/metia_alr.sch | ambient-light rejection: rhigh sense string, NMOS-input OTA integrating on 39.5 pF of MIM, PMOS sources into inp and inn steered in opposite senses, g_m of the OTA switched by ten with the range, a start clamp that pulls the source gate out of the dead zone below vdd |
@@ -43,71 +47,80 @@ An ambient-light rejection loop after section 3.2 of the same thesis is switched
 
 ## Results
 
-The TIA core is simulated from its capacitance-only extraction (layout/metia_tia_core.tcl, built by `make layout`), and the other four blocks from their schematics with estimated wire loads. Every figure below comes from `signoff run signoff/metia.toml` on that netlist, made on 2026-12-22. signoff labels these rows "on the schematic" because four blocks are not drawn; its notes name the blocks that are simulated from schematics. The step and the offset come from 30 mismatch samples at tt. The datasheet (doc/datasheet.md) lists every figure with its minimum, typical and maximum, its source and its run.
+The TIA core is simulated from its capacitance-only extraction (layout/metia_tia_core.tcl, built by `make layout`), and the other five blocks from their schematics with estimated wire loads. Every figure below comes from one `signoff run signoff/metia.toml` on that netlist, made on 2026-12-22, which ended SIGNOFF OPEN: every row is met except the ALR's noise with 50 uA of ambient, which stands in signoff/pending. signoff labels these rows "on the schematic" because five blocks are not drawn; its notes name the blocks that are simulated from schematics. The step and the offset come from 30 mismatch samples at tt. Every locked row is judged with alr low. The datasheet (doc/datasheet.md) lists every figure with its minimum, typical and maximum, its source and its run.
 
 | figure | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
-| transimpedance, sensitive (dBOhm) | 84.02 to 88.02 | 86.29 | 87.35 | 85.17 | met |
-| transimpedance, overload (dBOhm) | 64.02 to 68.02 | 66.22 | 67.46 | 64.97 | met |
-| bandwidth, sensitive (MHz) | at least 50 | 78.8 | 80.3 | 78.7 | met |
-| bandwidth, overload (MHz) | at least 50 | 97.5 | 90.5 | 105.7 | met |
-| bandwidth ratio | at most 1.5 | 1.24 | 1.13 | 1.34 | met |
-| step between ranges (dB) | 19.6 to 20.4 | 19.94 to 20.20 | | | met |
-| output offset sigma (mV) | at most 15 | 4.04 | | | met |
-| THD, overload, 50 + 50 uA at 1 MHz (%) | at most 1 | 0.29 | 0.77 | 0.27 | met |
+| transimpedance, sensitive (dBOhm) | 84.02 to 88.02 | 86.35 | 87.35 | 85.28 | met |
+| transimpedance, overload (dBOhm) | 64.02 to 68.02 | 66.31 | 67.48 | 65.13 | met |
+| bandwidth, sensitive (MHz) | at least 50 | 79.4 | 79.1 | 80.5 | met |
+| bandwidth, overload (MHz) | at least 50 | 94.6 | 87.3 | 102.8 | met |
+| bandwidth ratio | at most 1.5 | 1.19 | 1.10 | 1.28 | met |
+| step between ranges (dB) | 19.6 to 20.4 | 19.86 to 20.13 | | | met |
+| output offset sigma (mV) | at most 15 | 4.96 | | | met |
+| THD, overload, 50 + 50 uA at 1 MHz (%) | at most 1 | 0.31 | 0.75 | 0.33 | met |
 | power (mW) | at most 5.5 | 3.10 | | | met |
-| pulse transimpedance error (dB) | at most 2 | 0.28 | 1.42 | 1.09 | met |
-| phase margin, sensitive (deg) | at least 45 | 78.2 | 74.2 | 81.0 | met |
-| phase margin, overload (deg) | at least 45 | 100.4 | 98.9 | 101.6 | met |
-| phase margin, CMFB (deg) | at least 45 | 57.1 | 57.5 | 55.7 | met |
-| start-up on a 10 us ramp (us) | at most 20 | 7.04 | 8.88 | 3.83 | met |
-| noise, 1 kHz to 50 MHz, sensitive (nA rms, stretch) | at most 20 | 14.4 | 12.3 | 16.5 | met |
-| bandwidth, both ranges (MHz, stretch) | at least 80 | 78.8 | 80.3 | 78.7 | missed (sensitive, tt and fast) |
-| model against transistors, 1 and 50 MHz, both ranges (dB) | at most 0.5 | 0.09 | 0.11 | 0.07 | met |
+| pulse transimpedance error (dB) | at most 2 | 0.33 | 1.44 | 0.94 | met |
+| phase margin, sensitive (deg) | at least 45 | 75.3 | 71.6 | 77.9 | met |
+| phase margin, overload (deg) | at least 45 | 99.0 | 97.9 | 99.8 | met |
+| phase margin, CMFB (deg) | at least 45 | 51.0 | 53.6 | 47.8 | met |
+| start-up on a 10 us ramp (us) | at most 20 | 7.29 | 9.14 | 3.98 | met |
+| noise, 1 kHz to 50 MHz, sensitive (nA rms, stretch) | at most 20 | 14.8 | 12.6 | 16.9 | met |
+| bandwidth, both ranges (MHz, stretch) | at least 80 | 79.4 | 79.1 | 80.5 | missed (sensitive, tt and slow) |
+| model against transistors, 1 and 50 MHz, both ranges (dB) | at most 0.5 | 0.10 | 0.12 | 0.08 | met |
 
-The table above predates metia_alr and has not been remade by a whole `signoff run`. With the ALR in place and alr low, `signoff sim` of the ac bench on the reworked core gives 79.4 / 94.6 MHz at tt (sensitive / overload), and the pulse error at tt is 0.331 dB. Every locked row is judged with alr low.
+The model (metia/model.py) holds each block as equations: the core as a shunt-feedback stage, Z = (a R_f - R_o) / (1 + a) at low frequency with its input and output capacitances, the post amplifier and followers as a gain with one pole, and the ALR as its high-pass corner f_HP = Z(0) g_m,int g_m,src / (2 pi C_int). The bench `model` takes every parameter from block runs at the corner under test (the core with its photodiode, dummy and post amplifier as load; the post amplifier driven through the core's output impedance; the followers with 0.5 pF; metia_alr alone with its integrator node held), then compares the model with the channel's ac bench at 1 and 50 MHz in both ranges and with the channel's f_HP at 50 uA of ambient. It also gives offset, noise, full scale and dynamic range, listed in the datasheet.
 
-The ALR's own rows, from `signoff sim` of each bench with alr high (design notes, "Ambient-light rejection"):
+The project adds its own rows to the same run. Where a row is run at 1.08 V and 85 C, or at both supply and temperature ends, the columns name the process corner and the cell gives the worst case.
+
+| own row | limit | tt | slow | fast | status |
+|---|---|---|---|---|---|
+| vcm less the CMFB reference, idle (mV) | -60 to 60 | 8.9 | 7.2 | 10.8 | met |
+| core bias diode voltage, idle (mV) | 300 to 700 | 339 | 361 | 327 | met |
+| tail V_DS less V_DSAT, rest and peaks, 1.08 and 1.32 V, -40 and 85 C (mV) | at least 0 | 23.6 | 2.4 | 39.1 | met |
+| load V_SD less V_DSAT at rest, same cases (mV) | at least 50 | 131 | 112 | 155 | met |
+| load V_SD less V_DSAT at the peaks, same cases (mV) | at least 0 | 72.1 | 46.8 | 101 | met |
+| core output CM swing at full scale (mV p-p) | at most 15 | 11.5 | 11.9 | 10.9 | met |
+| follower sink V_DS at the pulse extreme, outn (V) | at least 0.15 | 0.448 | 0.281 | 0.635 | met |
+| start-up on a 1 ms ramp (us) | at most 1000 | 470 | 596 | 374 | met |
+| start-up branch residual (uA) | at most 0.1 | 0.055 | 0.024 | 0.090 | met |
+| model's overload transimpedance (dBOhm) | 64.02 to 68.02 | 66.31 | 67.48 | 65.13 | met |
+| model's ALR high-pass corner against the transistors' (%) | at most 20 | 6.9 | 11.0 | 5.1 | met |
+| transimpedance at 1.08 V, 85 C, sensitive (dBOhm) | 84.02 to 88.02 | 85.85 | 86.81 | 84.93 | met |
+| transimpedance at 1.08 V, 85 C, overload (dBOhm) | 64.02 to 68.02 | 65.64 | 66.62 | 64.70 | met |
+| bandwidth at 1.08 V, 85 C, sensitive (MHz) | at least 50 | 71.0 | 65.9 | 77.1 | met |
+| bandwidth at 1.08 V, 85 C, overload (MHz) | at least 50 | 91.1 | 82.8 | 101.1 | met |
+| bandwidth ratio at 1.08 V, 85 C | at most 1.4 | 1.28 | 1.26 | 1.31 | met |
+| core output CM swing at 1.08 V, 85 C (mV p-p) | at most 15 | 13.1 | 14.7 | 11.6 | met |
+| pulse error at 1.08 V, 85 C (dB) | at most 2 | 0.42 | 0.79 | 1.36 | met |
+| follower sink V_DS at 1.08 V, 85 C (V) | at least 0.15 | 0.352 | 0.285 | 0.417 | met |
+| THD at 1.08 V, 85 C (%) | at most 1 | 0.21 | 0.15 | 0.27 | met |
+
+The ALR's own rows, with alr high (design notes, "Ambient-light rejection"):
 
 | own row | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
 | start after alr rises, sensitive (us) | at most 5000 | 1847 | 2412 | 1214 | met |
-| start after alr rises, overload (us) | at most 5000 | 418 | 604 | 264 | met |
-| settling after 0 to 50 uA of ambient, sensitive (us) | at most 1000 | 681 | 880 | 489 | met |
+| start after alr rises, overload (us) | at most 5000 | 418 | 604 | 265 | met |
+| settling after 0 to 50 uA of ambient, sensitive (us) | at most 1000 | 681 | 880 | 490 | met |
 | settling after 0 to 50 uA of ambient, overload (us) | at most 1000 | 276 | 311 | 234 | met |
 | output at 100 uA less output without ambient, sensitive (mV) | -10 to 10 | 3.07 | 2.91 | 5.93 | met |
 | output at 100 uA less output without ambient, overload (mV) | -10 to 10 | 1.41 | 1.28 | 1.59 | met |
 | high-pass corner, 10 to 100 uA, sensitive (kHz) | at most 4.8 | 3.11 | 2.70 | 4.12 | met |
 | high-pass corner, 10 to 100 uA, overload (kHz) | at most 4.8 | 3.17 | 2.92 | 3.53 | met |
-| ALR loop phase margin at 100 uA, sensitive (deg) | at least 60 | 88.5 | 88.6 | 88.4 | met |
+| ALR loop phase margin at 100 uA, sensitive (deg) | at least 60 | 88.5 | 88.7 | 88.4 | met |
 | ALR loop phase margin at 100 uA, overload (deg) | at least 60 | 89.8 | 89.8 | 90.1 | met |
 | noise with the ALR on over the ALR off, no ambient | at most 1.05 | 1.035 | 1.036 | 1.042 | met |
 | noise with 50 uA of ambient, 1 kHz to 50 MHz (nA rms) | at most 25 | 35.4 | 32.8 | 38.5 | missed (pending) |
 | ALR power, no ambient (mW) | at most 0.15 | 0.036 | 0.022 | 0.054 | met |
 
-At ff, 1.32 V, -40 C the high-pass corner is 4.49 and 4.67 kHz, and at ss, 1.08 V, 85 C the sensitive settling takes 984 us and the sensitive residual is 8.75 mV, all met with thin margins. The start from alr rising took 20 ms at slow before the start clamp was added (design notes, "Start").
+`signoff sim` of the ALR benches at the crossings (design notes) gives at ff, 1.32 V, -40 C high-pass corners of 4.49 and 4.67 kHz, and at ss, 1.08 V, 85 C a sensitive settling of 984 us and a sensitive residual of 8.75 mV, all met with thin margins.
 
-The model (metia/model.py) holds each block as equations: the core as a shunt-feedback stage, Z = (a R_f - R_o) / (1 + a) at low frequency with its input and output capacitances, and the post amplifier and followers as a gain with one pole. The bench `model` takes every parameter from block runs at the corner under test (the core with its photodiode, dummy and post amplifier as load; the post amplifier driven through the core's output impedance; the followers with 0.5 pF), then compares the model with the channel's ac bench at 1 and 50 MHz in both ranges. It also gives offset, noise, full scale and dynamic range, listed in the datasheet.
-
-The project adds its own rows to the same run:
-
-| own row | limit | tt | slow | fast | status |
-|---|---|---|---|---|---|
-| vcm less the CMFB reference, idle (mV) | -60 to 60 | 8.2 | 7.3 | 9.2 | met |
-| core bias diode voltage, idle (mV) | 300 to 700 | 339 | 361 | 327 | met |
-| core tail V_DS at the pulse extreme (V) | at least 0.15 | 0.283 | 0.154 | 0.405 | met |
-| core output CM swing at full scale (mV p-p) | at most 15 | 12.6 | 12.7 | 12.4 | met |
-| follower sink V_DS at the pulse extreme, outn (V) | at least 0.15 | 0.442 | 0.279 | 0.626 | met |
-| start-up on a 1 ms ramp (us) | at most 1000 | 470 | 596 | 374 | met |
-| start-up branch residual (uA) | at most 0.1 | 0.055 | 0.024 | 0.090 | met |
-| model's overload transimpedance (dBOhm) | 64.02 to 68.02 | 66.22 | 67.46 | 64.97 | met |
-| pulse error at 1.08 V, 85 C (dB) | at most 2 | 0.99 | 0.43 | 1.87 | met |
-| follower sink V_DS at 1.08 V, 85 C (V) | at least 0.15 | 0.351 | 0.286 | 0.414 | met |
-| THD at 1.08 V, 85 C (%) | at most 1 | 0.41 | 0.56 | 0.23 | met |
-
-In the last three rows the column names the process corner, run at 1.08 V and 85 C. `signoff run signoff/metia_tia_core.toml` judges the drawn core alone: DRC with no marker, LVS match, and its overload transimpedance on the extracted netlist (61.46, 62.45 and 60.47 dBOhm at tt, slow and fast, window 60.3 to 63.0 dBOhm). The core measures 83.9 um by 118.3 um.
+`signoff run signoff/metia_tia_core.toml` judges the drawn core alone: DRC with no marker, LVS match, and its overload transimpedance on the extracted netlist (61.50, 62.47 and 60.53 dBOhm at tt, slow and fast, window 60.3 to 63.0 dBOhm). The core measures 83.9 um by 128.3 um.
 
 ![drawn core](doc/metia_tia_core_layout.png)
+
+The overload input clamp of the plan's second revision is not built yet, so the output still folds back above the full scale (`make compression`). Its cell and rows stand in signoff/pending.
 
 Longer sweeps are make targets whose records are committed in doc/records, misses included:
 
@@ -115,11 +128,11 @@ Longer sweeps are make targets whose records are committed in doc/records, misse
 |---|---|---|
 | `make stages` | stages.txt | HD2 and HD3 at the core, post amplifier and channel outputs at tt, slow, fast and 1.08 V / 85 C |
 | `make switches` | switches.txt | the core's overload transimpedance with each range switch shorted, at tt and slow |
-| `make crossings` | crossings.txt | the startup, idle, ac, stab, thd and pulse benches at four crossings beyond the sign-off corners |
+| `make crossings` | crossings.txt | the startup, idle, ac, stab, thd and pulse benches at five crossings beyond the sign-off corners |
 | `make postamp-alone` | postamp_alone.txt | the post amplifier alone with the core's full-scale output, at six cases |
-| `make compression` | compression.txt | the overload range's pulse transimpedance against the pulse peak (20 to 500 uA) and the 1 dB full scale, at tt, slow and fast |
+| `make compression` | compression.txt | the pulse transimpedance against the pulse peak up to 2 mA in both ranges and the 1 dB full scale, at tt, slow and fast |
 
-These records run the schematic netlists, except compression, which runs the channel with the extracted core as the sign-off benches do. The design notes explain each miss, and the design review lists how each planned risk is covered.
+Crossings and compression run the channel with the extracted core, as the sign-off benches do. Stages, switches and postamp-alone ran the schematic netlists of the first drawn channel and have not been rerun since the core's loads and CM reference changed. The design notes explain each miss, and the design review lists how each planned risk is covered.
 
 ## Build and test
 
@@ -145,11 +158,11 @@ Each fault is a patch in tests/faults that signoff applies to a copy of the proj
 
 | fault | row it must fail | result in the last run |
 |---|---|---|
-| one unit missing from the overload R_f string (outp side), in the schematic and the layout script alike | step | caught: 25.00 to 25.36 dB over the 30 samples |
-| the same patch | model_zt_over | caught: the model's overload transimpedance falls to 59.77 to 62.50 dBOhm |
-| CMFB error amplifier inputs swapped | main | caught: 8.4 to 126.1 dB pulse error |
+| one unit missing from the overload R_f string (outp side), in the schematic and the layout script alike | step | caught: 24.91 to 25.29 dB over the 30 samples |
+| the same patch | model_zt_over | caught: the model's overload transimpedance falls to 59.95 to 62.55 dBOhm |
+| CMFB error amplifier inputs swapped | main | caught: 112.9 to 126.1 dB pulse error |
 | one array unit of the drawn core wired to the wrong net (signoff/metia_tia_core.toml) | lvs | caught: outp gains an rppd end and outn loses one |
-| ALR error amplifier inputs swapped | alr_residual_sens | caught in `signoff sim` of alr_step on a patched copy: 657, 540 and 732 mV at tt, slow and fast (not yet in a whole signoff run) |
+| ALR error amplifier inputs swapped | alr_residual_sens | caught: 539.5 to 732.2 mV of residual at the three corners |
 
 ## Layout of the repository
 

@@ -1,6 +1,6 @@
 # metia datasheet
 
-metia is a fully differential transimpedance front end for the photodiode of an optical proximity and ranging sensor, built from IHP SG13G2 sg13_lv devices. It gives 20 kOhm (sensitive range) or 2 kOhm (overload range) from photodiode current to a differential output, with at least 50 MHz in both ranges. The shunt load of the TIA core switches together with its feedback resistors, so the loop gain falls with the transimpedance and the bandwidth barely moves between ranges (Phang, "CMOS Optical Preamplifier Design Using Graphical Circuit Analysis", section 3.1). A post amplifier with a gain of 2 and source followers drive the output. The range is a static pin, and there is no logic and no trim.
+metia is a fully differential transimpedance front end for the photodiode of an optical proximity and ranging sensor, built from IHP SG13G2 sg13_lv devices. It gives 20 kOhm (sensitive range) or 2 kOhm (overload range) from photodiode current to a differential output, with at least 50 MHz in both ranges. The shunt load of the TIA core switches together with its feedback resistors, so the loop gain falls with the transimpedance and the bandwidth barely moves between ranges (Phang, "CMOS Optical Preamplifier Design Using Graphical Circuit Analysis", section 3.1). A post amplifier with a gain of 2 and source followers drive the output. An ambient-light rejection loop (section 3.2 of the same thesis), switched on by the alr pin, removes the DC of the photocurrent below a corner of a few kHz. The range and alr pins are static, and there is no logic and no trim.
 
 Every figure below names its source: the model, the schematic, or the extracted layout of the TIA core with the other blocks as schematics. Unless a line says otherwise, figures come from `signoff run signoff/metia.toml` on the extracted core.
 
@@ -14,6 +14,7 @@ Every figure below names its source: the model, the schematic, or the extracted 
 | inn | input | dummy input, to be loaded with a capacitance equal to the photodiode's |
 | outp, outn | output | differential output, common mode near 0.55 V, for a load of up to 0.5 pF each |
 | range | input, static | 0 selects the sensitive range (20 kOhm), vdd selects the overload range (2 kOhm) |
+| alr | input, static | 0 turns the ambient-light rejection off, vdd turns it on |
 
 ## Operating conditions
 
@@ -24,7 +25,7 @@ Every figure below names its source: the model, the schematic, or the extracted 
 | photodiode capacitance, as characterised | | 1 | | pF |
 | dummy capacitance on inn | | equal to the photodiode's | | |
 | load on each output | | 0.5 | | pF |
-| range pin | | static | | |
+| range and alr pins | | static | | |
 
 The corners of every table are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, resistors and capacitors wcs) and fast (ff, 1.32 V, 85 C, resistors and capacitors bcs).
 
@@ -119,7 +120,11 @@ The bandwidth depends on the photodiode's capacitance through the core's input p
 
 Full scale is the peak of a unipolar photocurrent pulse at which the pulse transimpedance has fallen by 1 dB. The sensitive range reaches it at 22 uA (slow) to 28 uA (tt) in the model, and the overload range at 203.5 uA (slow) to 310 uA (fast) on the transistors (`make compression`, extracted core). Against the sensitive range's input noise of 12.3 to 16.5 nA rms (1 kHz to 50 MHz, noise bench), the channel spans 81.8 dB with the worst corner of each, and 85.8 dB at tt. A photocurrent that may exceed about 20 uA belongs in the overload range.
 
-Beyond the overload full scale the output folds back. The core's output peaks and then falls as the photocurrent grows (at about 300 uA at tt and 200 uA at slow), and at slow a 400 uA pulse reads with the wrong sign. A system that can see more than about 200 uA must limit the photocurrent or detect the overload by other means.
+Beyond the full scale the output folds back, because the core's load current is all that can feed the photocurrent through R_f (`make compression`, both ranges up to 2 mA on the extracted core). In the overload range the pulse transimpedance is down 1 dB at 201 uA (slow) to 350 uA (fast), and from 700 uA at tt (400 uA at slow) the output moves the wrong way. In the sensitive range the full scale is 21 to 29 uA, and larger pulses also fold. A system that can see more than about 200 uA in the overload range must limit the photocurrent or detect the overload by other means. The input clamp that would hold the output at its limit is not yet part of the channel.
+
+### Ambient light
+
+With alr high, the ALR senses the output's DC through high-value rhigh strings and sources current back into inp, so ambient light up to at least 100 uA leaves the output's DC within 10 mV of its value in the dark. The channel then has a high-pass corner, f_HP = Z(0) g_m,int g_m,src / (2 pi C_int), of at most 4.8 kHz at 10 to 100 uA of ambient in both ranges, so a 1 us pulse droops by at most 3 %. The integrator's transconductance switches with the range pin, so f_HP is the same in both ranges. After ambient steps from 0 to 50 uA the output's DC is back within 10 mV in at most 1 ms. When alr goes high, the loop takes up to 2.4 ms (slow, sensitive range) to start. The ALR adds the shot noise of its source: with 50 uA of ambient, the circuit's input noise is 33 to 39 nA rms (1 kHz to 50 MHz), over the 25 nA aimed at, on top of the photodiode's own shot noise of about 28 nA. Its figures are the ALR rows of the table above.
 
 ## Model
 
