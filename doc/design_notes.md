@@ -257,6 +257,15 @@ The source's white noise at 50 uA is close to full shot noise, about 25 nA over 
 - alr_stab and alr_noise were not run at the two crossings, and sf and fs corners and the other crossings were not run with the ALR on.
 - No whole `signoff run` has been made since the ALR changes. The ALR benches, ac and pulse were run one by one with `signoff sim`.
 
+### Stretch bandwidth
+
+The sensitive bandwidth stays a stretch miss. The attempts, each on the extracted core with `signoff run`:
+1. The drawn core before this revision: 78.8, 80.3 and 78.7 MHz at tt, slow and fast.
+2. Loads of 320 um / 0.8 um with the new reference: 80.3, 80.0 and 81.4 MHz, met at every corner, because the loads' lower V_DSAT raised the sensitive loop gain more than their capacitance cost.
+3. With metia_alr's sources on both inputs (drain capacitance about 0.1 pF each), 77.7 to 79.3 MHz with 60 um sources, and 79.4, 79.1 and 80.5 MHz with the 45 um sources kept.
+
+The best figure is 79.1 MHz at slow. A smaller source would cost the ALR's residual at ss, 1.08 V, 85 C, and the core has no more loop gain to spend without the CMFB margin (47.8 degrees at fast).
+
 ## Crossings
 
 `make crossings` (doc/records/crossings.txt) runs the startup, idle, ac, stab, thd and pulse benches at four crossings beyond the sign-off corners, on the schematic. Two cases miss an own row and stand in signoff/pending:
