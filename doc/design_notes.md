@@ -268,10 +268,10 @@ The best figure is 79.1 MHz at slow. A smaller source would cost the ALR's resid
 
 ## Crossings
 
-`make crossings` (doc/records/crossings.txt) runs the startup, idle, ac, stab, thd and pulse benches at four crossings beyond the sign-off corners, on the schematic. Two cases miss an own row and stand in signoff/pending:
-- ff, 1.08 V, 85 C with res and cap bcs: the core's output CM swings 40.3 mV p-p at full scale (own row 15 mV at the corners). It grows at 1.08 V and 85 C at every process corner (`make stages`, 36 to 55 mV). An operating point with 50 uA in the overload range puts the core loads at 0.25 V of V_SD against a V_DSAT of 0.26 V at ss, 1.08 V, 85 C (0.27 against 0.26 V at ff), so the CM loop loses its gain there. Wider loads or a CM reference that falls with temperature are the levers. THD (0.24 %), pulse error (1.92 dB) and both Z windows are met. Z over is 64.06 dBOhm, 0.04 dB inside its window, after R_S of the post amplifier was lowered by 1.8 %.
+`make crossings` (doc/records/crossings.txt) runs the startup, idle, ac, stab, thd and pulse benches at five crossings beyond the sign-off corners, on the netlist that signoff simulates (the extracted core). Every row that holds there is met except one, which stands in signoff/pending:
 - ff, 1.32 V, 85 C with res and cap wcs: the core's bias diode reads 299.3 mV against the 300 mV floor of its own window, with the bias running. The window exists to catch a dead bias.
-- At ss, 1.32 V, -40 C the CMFB margin, 44.2 degrees with the 96 um error pair, is 52.9 degrees with the 288 um pair.
+
+The first drawn channel, run on the schematic, also missed the CM swing at ff, 1.08 V, 85 C (40.3 mV). With the reworked core it is 11.6 mV there and 14.7 mV at ss, 1.08 V, 85 C (section "Operating range at 1.08 V and 85 C"). The CMFB margin is at least 49.7 degrees at the crossings, and the step at nominal is 20.19 dB at ss and 20.23 dB at ff at 1.08 V and 85 C.
 
 ## Overload full scale
 
