@@ -114,13 +114,13 @@ The range pin is static. Low selects the sensitive range (20 kOhm), in which the
 
 ### Photodiode capacitance
 
-The bandwidth depends on the photodiode's capacitance through the core's input pole. The model (plot above) gives at least 50 MHz in both ranges at every corner up to 2.38 pF, and 80 MHz up to about 1.0 pF in the sensitive range and 1.3 pF in the overload range. The model's bandwidths read 1 to 4 % above the transistors', which give 78.8 MHz at 1 pF in the sensitive range at tt. The core adds about 0.5 pF of its own in the sensitive range and 0.2 pF in the overload range (model, tt). Every other figure in this datasheet is for 1 pF.
+The bandwidth depends on the photodiode's capacitance through the core's input pole. The model (plot above) gives at least 50 MHz in both ranges at every corner up to 2.38 pF, and 80 MHz up to about 1.0 pF in the sensitive range and 1.3 pF in the overload range. The model's bandwidths read 1 to 4 % above the transistors', which give 79.4 MHz at 1 pF in the sensitive range at tt. The core adds about 0.5 pF of its own in the sensitive range and 0.2 pF in the overload range (model, tt). Every other figure in this datasheet is for 1 pF.
 
 ### Dynamic range
 
-Full scale is the peak of a unipolar photocurrent pulse at which the pulse transimpedance has fallen by 1 dB. The sensitive range reaches it at 22 uA (slow) to 28 uA (tt) in the model, and the overload range at 203.5 uA (slow) to 310 uA (fast) on the transistors (`make compression`, extracted core). Against the sensitive range's input noise of 12.3 to 16.5 nA rms (1 kHz to 50 MHz, noise bench), the channel spans 81.8 dB with the worst corner of each, and 85.8 dB at tt. A photocurrent that may exceed about 20 uA belongs in the overload range.
+Full scale is the peak of a unipolar photocurrent pulse at which the pulse transimpedance has fallen by 1 dB. On the transistors (`make compression`, extracted core) the sensitive range reaches it at 21.4 uA (slow) to 28.6 uA (fast), and the overload range at 201.4 uA (slow) to 350.2 uA (fast). Against the sensitive range's input noise of 12.6 to 16.9 nA rms (1 kHz to 50 MHz, noise bench), the channel spans 81.5 dB with the worst corner of each, and 85.5 dB at tt. A photocurrent that may exceed about 20 uA belongs in the overload range.
 
-Beyond the full scale the output folds back, because the core's load current is all that can feed the photocurrent through R_f (`make compression`, both ranges up to 2 mA on the extracted core). In the overload range the pulse transimpedance is down 1 dB at 201 uA (slow) to 350 uA (fast), and from 700 uA at tt (400 uA at slow) the output moves the wrong way. In the sensitive range the full scale is 21 to 29 uA, and larger pulses also fold. A system that can see more than about 200 uA in the overload range must limit the photocurrent or detect the overload by other means. The input clamp that would hold the output at its limit is not yet part of the channel.
+Beyond the full scale the output folds back, because the core's load current is all that can feed the photocurrent through R_f (`make compression`, both ranges up to 2 mA on the extracted core). In the overload range the pulse transimpedance is down 1 dB at 201 uA (slow) to 350 uA (fast), and from 700 uA at tt (400 uA at slow) the output moves the wrong way. In the sensitive range the full scale is 21 to 29 uA, and from 1 mA at tt (500 uA at slow) the output moves the wrong way. A system that can see more than about 200 uA in the overload range must limit the photocurrent or detect the overload by other means. The input clamp that would hold the output at its limit is not yet part of the channel.
 
 ### Ambient light
 
@@ -142,4 +142,4 @@ metia/model.py describes each block by its small-signal parameters and composes 
 | post amplifier gain, pole | 1.98, 508 MHz | | |
 | follower gain, pole | 0.873, 1.54 GHz | | |
 
-The model's transimpedance agrees with the transistors within 0.07 to 0.11 dB at 1 and 50 MHz in both ranges at every corner. Its bandwidths read 1 to 4 % above the ac bench's, its offset sigma is 3.41 mV against 4.04 mV from the 30-sample mismatch run, and its noise is within 1 % of the noise bench. Its overload full scale, from a compression law fitted to the blocks' DC transfers, is 277, 207 and 252 uA at tt, slow and fast, against 282.4, 203.5 and 310 uA on the transistors.
+The model's transimpedance agrees with the transistors within 0.08 to 0.12 dB at 1 and 50 MHz in both ranges at every corner. Its bandwidths read 1 to 4 % above the ac bench's, its offset sigma is 3.42 mV against 4.96 mV from the 30-sample mismatch run, and its noise is within 1 % of the noise bench. Its overload full scale, from a compression law fitted to the blocks' DC transfers, is 283, 200 and 297 uA at tt, slow and fast, against 277.4, 201.4 and 350.2 uA on the transistors. Its ALR high-pass corner at 50 uA of ambient is 2.32 and 2.16 kHz at tt (sensitive and overload), within 11 % of the transistors' at every corner.

@@ -275,9 +275,9 @@ The first drawn channel, run on the schematic, also missed the CM swing at ff, 1
 
 ## Overload full scale
 
-`make compression` (doc/records/compression.txt) sweeps the peak of a unipolar pulse in the overload range on the channel with the extracted core, at tt, slow and fast. Each run compares the swept pulse with a 10 uA reference pulse of the same run. The pulse transimpedance has compressed by 1 dB at 282.4 uA at tt, 203.5 uA at slow and 310.0 uA at fast, so the slow corner sets the overload full scale at about 200 uA.
+`make compression` (doc/records/compression.txt) sweeps the peak of a unipolar pulse in both ranges up to 2 mA on the channel with the extracted core, at tt, slow and fast. Each run compares the swept pulse with a reference pulse of the same run (10 uA in the overload range, 1 uA in the sensitive range). The pulse transimpedance has compressed by 1 dB at 277.4, 201.4 and 350.2 uA in the overload range and at 27.2, 21.4 and 28.6 uA in the sensitive range (tt, slow, fast), so the slow corner sets the full scales at about 200 uA and 21 uA. The record ran after the core's rework and before the ALR's sources were narrowed from 60 to 45 um; with alr low the sources are off, and their drain capacitance does not enter a settled pulse step.
 
-Above the full scale the output folds back. The settled output step (the record's Z_T times the peak) is largest at 300 uA at tt, at 200 uA at slow and at 400 uA at fast, and falls beyond. At slow, the 400 and 500 uA pulses drive outp - outn to the opposite sign of the reference pulse, so the record lists both runs as failed. The model's block runs show that the core folds: its DC transfer in the overload range (benches/model_core.sp) peaks at 355 mV near 300 uA at tt, 266 mV near 200 uA at slow and 429 mV near 430 uA at fast, and then falls through zero. The photocurrent reaches inp through R_f from outp, and outp has only its PMOS load (0.33 mA at tt) as a source. Once the photocurrent and the shunt load's current take the whole load current, M1 turns off, the loop opens and the output collapses. A DC sweep of a scratch copy of the bench's core deck at tt, with the pair's fingers probed, shows it: M1's current falls from 329 uA at no photocurrent to 23 uA at 300 uA and 0.4 uA at 350 uA, while inp falls from 0.81 V to 0.12 V and then below ground. A larger core current would move the fold up. The datasheet states the limit instead, because the specification sets no full scale.
+Above the full scale the output folds back. In the overload range the swept pulse drives outp - outn to the opposite sign of the reference from 700 uA at tt, 400 uA at slow and 1 mA at fast, and in the sensitive range from 1 mA at tt, 500 uA at slow and 2 mA at fast, so the record lists those runs as failed. The model's block runs show that the core folds: its DC transfer in the overload range (benches/model_core.sp) peaks and then falls through zero. The photocurrent reaches inp through R_f from outp, and outp has only its PMOS load (0.33 mA at tt) as a source. Once the photocurrent and the shunt load's current take the whole load current, M1 turns off, the loop opens and the output collapses. A DC sweep of a scratch copy of the bench's core deck at tt on the first drawn core, with the pair's fingers probed, showed it: M1's current fell from 329 uA at no photocurrent to 23 uA at 300 uA and 0.4 uA at 350 uA, while inp fell from 0.81 V to 0.12 V and then below ground. The input clamp of the plan's second revision (metia_clamp) is meant to hold the output at its limit instead, and is not built yet (signoff/pending).
 
 ## Model
 
