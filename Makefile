@@ -3,7 +3,7 @@ export PDK_ROOT
 export PDK := ihp-sg13g2
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS := metia_bias metia_tia_core metia_cmfb metia_postamp metia_outbuf
+CELLS := metia_bias metia_tia_core metia_cmfb metia_postamp metia_outbuf metia_clamp
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
