@@ -1,4 +1,4 @@
-metia model: TIA core block with its photodiode, dummy, bias, CMFB and the post amplifier as load
+metia model: TIA core block with its photodiode, dummy, clamp, bias, CMFB and the post amplifier as load
 * The model bench puts the corner header and the cells in front and fills in {probes}, the op-point
 * vectors of the core's pair and loads.
 
@@ -25,6 +25,7 @@ xbias vdd 0 ib_core ib_cmfb ib_pa ib_buf metia_bias
 xcore vddc 0 inp inn cop con vcm vcmfb range ib_core metia_tia_core
 xcmfb vdd 0 vcm vcmfb ib_cmfb metia_cmfb
 xpa vdd 0 cop con pop pon ib_pa metia_postamp
+xclamp vdd 0 inp inn vcm ib_core metia_clamp
 
 .control
 set num_threads=1

@@ -18,6 +18,7 @@ xcore vdd 0 inp inn cop con vcm vcmfb_core range ib_core gp gn metia_tia_core_lo
 xcmfb vdd 0 vcm vcmfb_amp ib_cmfb metia_cmfb
 xpa vdd 0 cop con pop pon ib_pa metia_postamp
 xbuf vdd 0 pop pon outp outn ib_buf metia_outbuf
+xclamp vdd 0 inp inn vcm ib_core metia_clamp
 cloadp outp 0 0.5p
 cloadn outn 0 0.5p
 
