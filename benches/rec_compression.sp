@@ -1,11 +1,11 @@
-metia rec_compression: a 10 uA reference pulse, then one pulse of peak ipeak, overload range
+metia rec_compression: a reference pulse of iref, then one pulse of peak ipeak, in the range set by overload
 .include ../spice/metia_channel.spice
 
-.param iref=10u ipeak=100u
+.param overload=1 iref=10u ipeak=100u
 
 * SUPPLY RAMP AND RANGE PIN
 vdd vdd 0 pwl(0 0 1u {vdd})
-erange rs 0 vdd 0 1
+erange rs 0 vdd 0 {overload}
 rrange rs range 1k
 
 * PHOTODIODE, DRAWN FROM INP, 10 NS EDGES

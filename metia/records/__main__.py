@@ -11,6 +11,7 @@ TARGETS = {
     "switches": switches.record,
     "crossings": crossings.record,
     "compression": compression.record,
+    "compression_sens": lambda work: compression.record(work, "compression_sens"),
 }
 
 
