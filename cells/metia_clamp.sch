@@ -10,12 +10,12 @@ C {iopin.sym} -400 -360 0 0 {name=p3 lab=inp}
 C {iopin.sym} -400 -340 0 0 {name=p4 lab=inn}
 C {iopin.sym} -400 -320 0 0 {name=p5 lab=vcm}
 C {iopin.sym} -400 -300 0 0 {name=p6 lab=ib}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MS1 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MS1 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=sense}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=vcm}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=inp}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-T {sense on vcm: 2 uA one V_GS below vcm, sets the trip when hot} -40 50 0 0 0.2 0.2 {}
+T {sense on vcm: 2 uA one V_GS below vcm, sets the trip at fast; W/L of 1/4 keeps it at 26 nA at the 100 uA peak} -40 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=MS2 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 0 {name=l5 lab=sense}
 C {lab_pin.sym} 280 0 0 0 {name=l6 lab=floor}
@@ -80,17 +80,17 @@ C {lab_pin.sym} 880 240 0 0 {name=l44 lab=floor}
 C {lab_pin.sym} 920 270 0 0 {name=l45 lab=level}
 C {lab_pin.sym} 920 240 0 0 {name=l46 lab=vss}
 T {replica of MS2 at the chain current: floor is one V_GS of MS2 above level} 860 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 240 0 0 {name=ML l=1.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 240 0 0 {name=ML l=1.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 210 0 0 {name=l47 lab=level}
 C {lab_pin.sym} 1180 240 0 0 {name=l48 lab=level}
 C {lab_pin.sym} 1220 270 0 0 {name=l49 lab=vss}
 C {lab_pin.sym} 1220 240 0 0 {name=l50 lab=vss}
-T {level 0.40 V at ss, -40 C and 0.35 V at ff, 85 C: the lowest trip, clear of the 0.1 V floor of inp} 1160 290 0 0 0.2 0.2 {}
+T {level 0.31 to 0.38 V over the corners: the lowest trip, high enough that inp stays above 0.1 V on a 10 ns edge} 1160 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1500 240 0 0 {name=CF model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1500 210 0 0 {name=l51 lab=floor}
 C {lab_pin.sym} 1500 270 0 0 {name=l52 lab=vss}
 T {216 fF holds floor against the gate charge of MS2 and MH} 1460 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 480 0 0 {name=MS1D l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 480 0 0 {name=MS1D l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 450 0 0 {name=l53 lab=inn}
 C {lab_pin.sym} -20 480 0 0 {name=l54 lab=vcm}
 C {lab_pin.sym} 20 510 0 0 {name=l55 lab=inn}
