@@ -32,7 +32,7 @@ save v(outp) v(outn) v(inp) i(vpd)
 tran 1n 10.5u
 write clamp_sens.raw v(outp) v(outn) v(inp) i(vpd)
 alterparam overload=1
-alterparam full=170u
+alterparam full=190u
 alterparam middle=600u
 reset
 tran 1n 10.5u

@@ -6,7 +6,7 @@ import pytest
 from helpers import corrupt, run_main, write_raw
 from metia.post import clamp
 
-FULL = {"sens": 21e-6, "over": 170e-6}
+FULL = {"sens": 21e-6, "over": 190e-6}
 MIDDLE = {"sens": 200e-6, "over": 600e-6}
 GAIN = {"sens": 20e3, "over": 2e3}
 STARTS = [(3.0e-6, 20e-9), (3.5e-6, 20e-9), (4.0e-6, 20e-9), (4.5e-6, 1e-6), (6.5e-6, 1e-6), (8.5e-6, 1e-6)]
@@ -122,7 +122,7 @@ def test_swapped_ranges(tmp_path, capsys):
     assert first["recovery_sens_ns"] == pytest.approx(30 * math.log(50), abs=0.3)
     assert second["recovery_over_ns"] == pytest.approx(30 * math.log(50), abs=0.3)
     # the full-scale output in mV names the range whose file it came from
-    assert second["full_sens_short_mv"] == pytest.approx(340, rel=1e-6)
+    assert second["full_sens_short_mv"] == pytest.approx(380, rel=1e-6)
 
 
 def test_output_not_settled(tmp_path, capsys):
