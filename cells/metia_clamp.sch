@@ -15,13 +15,13 @@ C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=sense}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=vcm}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=inp}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-T {sense on vcm: 2 uA one V_GS below vcm, sets the trip at fast; W/L of 1/4 keeps it at 26 nA at the 100 uA peak} -40 50 0 0 0.2 0.2 {}
+T {sense on vcm: MK/8, 1.6 uA at tt, one V_GS below vcm sets the trip at tt and when hot; W/L of 1/4 keeps it at 25 nA at the 100 uA peak at fast} -40 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=MS2 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 0 {name=l5 lab=sense}
 C {lab_pin.sym} 280 0 0 0 {name=l6 lab=floor}
 C {lab_pin.sym} 320 30 0 0 {name=l7 lab=inp}
 C {lab_pin.sym} 320 0 0 0 {name=l8 lab=vss}
-T {sense on floor: conducts once inp falls to level, sets the trip when cold} 260 50 0 0 0.2 0.2 {}
+T {sense on floor: trips once inp falls to level, which sets the trip when cold} 260 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MD l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 30 0 0 {name=l9 lab=sense}
 C {lab_pin.sym} 580 0 0 0 {name=l10 lab=sense}
@@ -33,35 +33,35 @@ C {lab_pin.sym} 920 30 0 0 {name=l13 lab=drive}
 C {lab_pin.sym} 880 0 0 0 {name=l14 lab=sense}
 C {lab_pin.sym} 920 -30 0 0 {name=l15 lab=vdd}
 C {lab_pin.sym} 920 0 0 0 {name=l16 lab=vdd}
-T {8 times MD: 2 uA of sense current outweighs MK} 860 50 0 0 0.2 0.2 {}
+T {8 times MD, so a sense current of MK/8 turns drive around} 860 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MK l=4u w=12.8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 0 {name=l17 lab=drive}
 C {lab_pin.sym} 1180 0 0 0 {name=l18 lab=ib}
 C {lab_pin.sym} 1220 30 0 0 {name=l19 lab=vss}
 C {lab_pin.sym} 1220 0 0 0 {name=l20 lab=vss}
-T {16 uA from ib_core, discharges drive after a pulse} 1160 50 0 0 0.2 0.2 {}
+T {8 to 19 uA from ib_core over the corners, 13 uA at tt: the trip current, and it discharges drive after a pulse} 1160 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=MH l=0.5u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 -30 0 0 {name=l21 lab=vdd}
 C {lab_pin.sym} 1480 0 0 0 {name=l22 lab=floor}
 C {lab_pin.sym} 1520 30 0 0 {name=l23 lab=drive}
 C {lab_pin.sym} 1520 0 0 0 {name=l24 lab=vss}
-T {holds drive at floor less one V_GS at rest, 0.45 V, so MC starts near conduction} 1460 50 0 0 0.2 0.2 {}
+T {holds drive at floor less one V_GS at rest, 0.40 to 0.49 V, so MC starts near conduction} 1460 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=MC l=0.13u w=88u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 -30 0 0 {name=l25 lab=vdd}
 C {lab_pin.sym} 1780 0 0 0 {name=l26 lab=drive}
 C {lab_pin.sym} 1820 30 0 0 {name=l27 lab=inp}
 C {lab_pin.sym} 1820 0 0 0 {name=l28 lab=vss}
-T {clamp: 2 mA at V_GS of 0.6 V with inp at 0.35 V, 58 fF on inp when off} 1760 50 0 0 0.2 0.2 {}
+T {clamp: 2 mA at V_GS of 0.51 to 0.68 V with inp at 0.35 to 0.44 V; 88 um keeps the cell at 73 fF on inp} 1760 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2100 0 0 0 {name=CK model=cap_cmim w=5.2e-6 l=5.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2100 -30 0 0 {name=l29 lab=inp}
 C {lab_pin.sym} 2100 30 0 0 {name=l30 lab=sense}
-T {40 fF: a fast fall of inp pulls sense down before MS1 and MS2 conduct} 2060 50 0 0 0.2 0.2 {}
+T {41 fF: a fast fall of inp pulls sense down before MS1 and MS2 conduct} 2060 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 240 0 0 {name=MN l=4u w=3.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 210 0 0 {name=l31 lab=pgate}
 C {lab_pin.sym} -20 240 0 0 {name=l32 lab=ib}
 C {lab_pin.sym} 20 270 0 0 {name=l33 lab=vss}
 C {lab_pin.sym} 20 240 0 0 {name=l34 lab=vss}
-T {about 3 uA for the floor chain} -40 290 0 0 0.2 0.2 {}
+T {1.6 to 4.5 uA for the floor chain} -40 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 240 0 0 {name=MP1 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 270 0 0 {name=l35 lab=pgate}
 C {lab_pin.sym} 280 240 0 0 {name=l36 lab=pgate}
@@ -73,7 +73,7 @@ C {lab_pin.sym} 620 270 0 0 {name=l39 lab=floor}
 C {lab_pin.sym} 580 240 0 0 {name=l40 lab=pgate}
 C {lab_pin.sym} 620 210 0 0 {name=l41 lab=vdd}
 C {lab_pin.sym} 620 240 0 0 {name=l42 lab=vdd}
-T {feeds MR and ML, 0.26 V of V_SD at 1.08 V, -40 C} 560 290 0 0 0.2 0.2 {}
+T {feeds MR and ML, 0.29 V of V_SD at 1.08 V, -40 C} 560 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 240 0 0 {name=MR l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 210 0 0 {name=l43 lab=floor}
 C {lab_pin.sym} 880 240 0 0 {name=l44 lab=floor}
@@ -89,7 +89,7 @@ T {level 0.31 to 0.38 V over the corners: the lowest trip, high enough that inp 
 C {sg13g2_pr/cap_cmim.sym} 1500 240 0 0 {name=CF model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1500 210 0 0 {name=l51 lab=floor}
 C {lab_pin.sym} 1500 270 0 0 {name=l52 lab=vss}
-T {216 fF holds floor against the gate charge of MS2 and MH} 1460 290 0 0 0.2 0.2 {}
+T {218 fF holds floor against the gate charge of MS2 and MH} 1460 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 480 0 0 {name=MS1D l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 450 0 0 {name=l53 lab=inn}
 C {lab_pin.sym} -20 480 0 0 {name=l54 lab=vcm}
@@ -107,7 +107,7 @@ C {lab_pin.sym} 620 450 0 0 {name=l61 lab=vdd}
 C {lab_pin.sym} 580 480 0 0 {name=l62 lab=level}
 C {lab_pin.sym} 620 510 0 0 {name=l63 lab=inn}
 C {lab_pin.sym} 620 480 0 0 {name=l64 lab=vss}
-T {dummy of MC, gate 0.3 V under inn as drive is under inp at rest} 560 530 0 0 0.2 0.2 {}
+T {dummy of MC, off: its gate sits under inn as drive sits under inp at rest} 560 530 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 900 480 0 0 {name=CKD model=cap_cmim w=5.2e-6 l=5.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 900 450 0 0 {name=l65 lab=inn}
 C {lab_pin.sym} 900 510 0 0 {name=l66 lab=sense_dummy}
