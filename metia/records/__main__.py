@@ -4,7 +4,7 @@ import time
 from pathlib import Path
 
 from metia.measure import MeasureError
-from metia.records import compression, crossings, netlist, sim, stages, switches
+from metia.records import clamp_edges, compression, crossings, netlist, sim, stages, switches
 
 TARGETS = {
     "stages": stages.record,
@@ -12,6 +12,7 @@ TARGETS = {
     "crossings": crossings.record,
     "compression": compression.record,
     "compression_sens": lambda work: compression.record(work, "compression_sens"),
+    "clamp_edges": clamp_edges.record,
 }
 
 
