@@ -241,3 +241,31 @@ named below were made on the schematic after the review.
      - low
      - Text corrected. The post amplifier alone gives 0.36 % HD2 at slow.
      - ``make postamp-alone`` at slow; row ``thd`` at slow.
+
+Review of revision 2: the input clamp
+-------------------------------------
+
+Revision 2 of the plan was read by one more reviewer given the specification, the plan and the landed
+schematics. Of its findings, DR20 concerns the input clamp and is kept here. The others concern the
+core's operating range and the ambient-light loop.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - DR20
+     - A clamp small enough for the input's capacitance (30 fF) cannot go from 1 uA at the 100 uA peak
+       to about 5 mA within the 0.25 V that the core leaves at slow before it folds, and at ss,
+       1.08 V, 85 C a 5 mA pulse takes inp below 0.1 V. Carrying 5 mA needs about 180 fF per input.
+     - high
+     - Pulses are limited to 2 mA and the clamp to 80 fF per input. The clamp is an NMOS follower
+       driven by an integrating loop, so its own slope no longer has to span the window: it carries
+       at most 25 nA at the 100 uA peak and holds inp at 0.35 to 0.44 V with 2 mA, with 73.5 fF per
+       input at worst. Edges faster than 10 ns still take inp below 0.1 V at slow.
+     - Rows ``clamp_hold_sens`` to ``clamp_capacitance`` at every corner; ``make compression`` and
+       ``make compression-sens`` to 2 mA; ``make clamp-edges``.

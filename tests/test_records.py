@@ -342,7 +342,7 @@ def test_stages_record(project, monkeypatch):
 
 def test_switches_record(project, monkeypatch, capsys):
     (project / "build/netlist/metia_tia_core.spice").write_text(CORE)
-    for cell in ["metia_bias", "metia_cmfb", "metia_postamp", "metia_outbuf"]:
+    for cell in ["metia_bias", "metia_cmfb", "metia_postamp", "metia_outbuf", "metia_clamp"]:
         (project / "build/netlist" / f"{cell}.spice").write_text(f".subckt {cell} a\n.ends\n")
     levels = {"none": 66.0, "all": 66.0 - 20 * math.log10(2), "xmsfp": 66.0 + 20 * math.log10(1.5), "xmsl": 66.0}
 

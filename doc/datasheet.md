@@ -113,13 +113,13 @@ The range pin is static. Low selects the sensitive range (20 kOhm), in which the
 
 ### Photodiode capacitance
 
-The bandwidth depends on the photodiode's capacitance through the core's input pole. The model (plot above) gives at least 50 MHz in both ranges at every corner up to 2.38 pF, and 80 MHz up to about 1.0 pF in the sensitive range and 1.3 pF in the overload range. The model's bandwidths read 1 to 4 % above the transistors', which give 78.8 MHz at 1 pF in the sensitive range at tt. The core adds about 0.5 pF of its own in the sensitive range and 0.2 pF in the overload range (model, tt). Every other figure in this datasheet is for 1 pF.
+The bandwidth depends on the photodiode's capacitance through the core's input pole. The model (plot above) gives at least 50 MHz in both ranges at every corner up to 2.38 pF, and 80 MHz up to about 1.0 pF in the sensitive range and 1.3 pF in the overload range. The model's bandwidths read 1 to 4 % above the transistors', which give 76.6 MHz at 1 pF in the sensitive range at tt with the input clamp (78.8 MHz before it). The model's curve predates the clamp, whose 70 fF on each input it leaves out. The core adds about 0.5 pF of its own in the sensitive range and 0.2 pF in the overload range (model, tt). Every other figure in this datasheet is for 1 pF.
 
 ### Dynamic range
 
-Full scale is the peak of a unipolar photocurrent pulse at which the pulse transimpedance has fallen by 1 dB. The sensitive range reaches it at 22 uA (slow) to 28 uA (tt) in the model, and the overload range at 203.5 uA (slow) to 310 uA (fast) on the transistors (`make compression`, extracted core). Against the sensitive range's input noise of 12.3 to 16.5 nA rms (1 kHz to 50 MHz, noise bench), the channel spans 81.8 dB with the worst corner of each, and 85.8 dB at tt. A photocurrent that may exceed about 20 uA belongs in the overload range.
+Full scale is the peak of a unipolar photocurrent pulse at which the pulse transimpedance has fallen by 1 dB. On the transistors with the extracted core, the sensitive range reaches it at 21.4 uA (slow) to 27.9 uA (fast) (`make compression-sens`), and the overload range at 194.6 uA (slow) to 260.2 uA (fast) (`make compression`). Against the sensitive range's input noise of 12.3 to 16.5 nA rms (1 kHz to 50 MHz, noise bench, before the clamp), the channel spans 81.4 dB with the worst corner of each, and 84.1 dB at tt. A photocurrent that may exceed about 20 uA belongs in the overload range.
 
-Beyond the overload full scale the output folds back. The core's output peaks and then falls as the photocurrent grows (at about 300 uA at tt and 200 uA at slow), and at slow a 400 uA pulse reads with the wrong sign. A system that can see more than about 200 uA must limit the photocurrent or detect the overload by other means.
+Beyond full scale an input clamp holds the output. It sources current into inp once inp falls to its trip level, about 0.35 to 0.45 V, so the core never carries much more than its full scale. Up to 2 mA, pulses of 20 ns and 1 us keep the output's sign and at least 0.98 times its full-scale level in the overload range (1.2 times in the sensitive range, where the output saturates), inp stays above 0.13 V, and the output is back within 10 mV of its baseline within 22 ns after a 2 mA, 20 ns pulse, for photocurrent edges of 10 ns. Faster edges take inp lower at slow: 0.10 V at 5 ns and 0.03 V at 2 ns in the sensitive range (`make clamp-edges`). At the 100 uA peak of the THD measurement the clamp carries at most 25 nA, and it leaks under 0.2 nA at 85 C.
 
 ## Model
 
@@ -137,4 +137,4 @@ metia/model.py describes each block by its small-signal parameters and composes 
 | post amplifier gain, pole | 1.98, 508 MHz | | |
 | follower gain, pole | 0.873, 1.54 GHz | | |
 
-The model's transimpedance agrees with the transistors within 0.07 to 0.11 dB at 1 and 50 MHz in both ranges at every corner. Its bandwidths read 1 to 4 % above the ac bench's, its offset sigma is 3.41 mV against 4.04 mV from the 30-sample mismatch run, and its noise is within 1 % of the noise bench. Its overload full scale, from a compression law fitted to the blocks' DC transfers, is 277, 207 and 252 uA at tt, slow and fast, against 282.4, 203.5 and 310 uA on the transistors.
+The model's transimpedance agrees with the transistors within 0.07 to 0.11 dB at 1 and 50 MHz in both ranges at every corner. Its bandwidths read 1 to 4 % above the ac bench's, its offset sigma is 3.41 mV against 4.04 mV from the 30-sample mismatch run, and its noise is within 1 % of the noise bench. Its overload full scale, from a compression law fitted to the blocks' DC transfers, was 277, 207 and 252 uA at tt, slow and fast before the clamp, against 282.4, 203.5 and 310 uA on the transistors. With the clamp in the core's block run it is 242.5 uA at tt, against 231.0 uA on the transistors; slow and fast have not been run again.

@@ -100,9 +100,123 @@ Both ranges keep at least 0.56 dB inside their windows at every corner with the 
 
 ## Overload full scale
 
-`make compression` (doc/records/compression.txt) sweeps the peak of a unipolar pulse in the overload range on the channel with the extracted core, at tt, slow and fast. Each run compares the swept pulse with a 10 uA reference pulse of the same run. The pulse transimpedance has compressed by 1 dB at 282.4 uA at tt, 203.5 uA at slow and 310.0 uA at fast, so the slow corner sets the overload full scale at about 200 uA.
+Without a clamp the overload output folds back above its full scale. In the first compression record (channel with the extracted core, before the clamp) the pulse transimpedance had compressed by 1 dB at 282.4 uA at tt, 203.5 uA at slow and 310.0 uA at fast, and the settled output step was largest at 300 uA at tt, 200 uA at slow and 400 uA at fast and fell beyond. At slow, 400 and 500 uA pulses drove outp - outn to the opposite sign. The core's DC transfer in the overload range (benches/model_core.sp) peaked at 355 mV near 300 uA at tt, 266 mV near 200 uA at slow and 429 mV near 430 uA at fast, and then fell through zero. The photocurrent reaches inp through R_f from outp, and outp has only its PMOS load (0.33 mA at tt) as a source. Once the photocurrent and the shunt load's current take the whole load current, M1 turns off, the loop opens and the output collapses. A DC sweep of a scratch copy of the bench's core deck at tt, with the pair's fingers probed, showed M1's current falling from 329 uA at no photocurrent to 23 uA at 300 uA and 0.4 uA at 350 uA, while inp fell from 0.81 V to 0.12 V and then below ground.
 
-Above the full scale the output folds back. The settled output step (the record's Z_T times the peak) is largest at 300 uA at tt, at 200 uA at slow and at 400 uA at fast, and falls beyond. At slow, the 400 and 500 uA pulses drive outp - outn to the opposite sign of the reference pulse, so the record lists both runs as failed. The model's block runs show that the core folds: its DC transfer in the overload range (benches/model_core.sp) peaks at 355 mV near 300 uA at tt, 266 mV near 200 uA at slow and 429 mV near 430 uA at fast, and then falls through zero. The photocurrent reaches inp through R_f from outp, and outp has only its PMOS load (0.33 mA at tt) as a source. Once the photocurrent and the shunt load's current take the whole load current, M1 turns off, the loop opens and the output collapses. A DC sweep of a scratch copy of the bench's core deck at tt, with the pair's fingers probed, shows it: M1's current falls from 329 uA at no photocurrent to 23 uA at 300 uA and 0.4 uA at 350 uA, while inp falls from 0.81 V to 0.12 V and then below ground. A larger core current would move the fold up. The datasheet states the limit instead, because the specification sets no full scale.
+The input clamp below removes the fold. With it, `make compression` and `make compression-sens` sweep the peak to 2 mA in each range, at tt, slow and fast, each against a reference pulse of the same run (10 uA in the overload range, 1 uA in the sensitive range). No run reverses the output.
+
+| range | tt | slow | fast | full scale used by the clamp bench |
+|---|---|---|---|---|
+| sensitive, 1 dB point (uA) | 27.0 | 21.4 | 27.9 | 21 uA |
+| overload, 1 dB point (uA) | 231.0 | 194.6 | 260.2 | 190 uA |
+
+The full scale of a range is the lowest of its three 1 dB points, rounded down to two digits. In the sensitive range the output saturates first and the clamp trips at about twice the full scale, so the clamp does not set it. In the overload range the clamp sets it, and it lowered the full scale from 282.4 to 231.0 uA at tt and from 310.0 to 260.2 uA at fast, while slow, which sets the range's full scale, went from 203.5 to 194.6 uA. The sensitive record was made with the clamp's first sizing (a wider MS1 and a narrower ML, below). Its points up to 30 uA do not involve the clamp; its 200 uA and 2 mA points predate the resizing.
+
+## Overload clamp
+
+metia_clamp (cells/metia_clamp.sch) sits on inp and inn beside the core. It sources current from vdd into inp through an NMOS follower, MC, once inp falls to a trip level, and an integrating loop holds inp at that level, so the core never carries much more than its full scale and the output saturates instead of folding.
+
+| cell port | connection |
+|---|---|
+| vdd, vss | supply |
+| inp | core input and photodiode; the clamp sources current into it |
+| inn | dummy input; the matched dummy devices present the same capacitance |
+| vcm | the core's shunt-load centre node, gates only |
+| ib | ib_core, the gate of the core's tail diode |
+
+### Operation
+
+- Two sense devices have their sources on inp and their drains on the node sense. MS1 has its gate on vcm and trips when inp has fallen one V_GS below vcm. MS2 has its gate on floor, one V_GS of its replica MR above the diode ML, and trips when inp reaches level, the drain of ML. The clamp trips at the higher of the two levels.
+- MD and MM mirror the sense current eight times into drive, against MK to vss (13 uA at tt). Below the trip MK holds drive at rest. Above it drive rises until MC carries the photocurrent that the core cannot. drive integrates the difference, so in a steady overload inp sits at the trip within a few millivolts.
+- MH, a follower from floor, holds drive at 0.40 to 0.49 V at rest, so MC needs about 0.5 V of swing to conduct instead of 0.9 V.
+- CK couples a fast fall of inp into sense and starts the mirror before the senses conduct. A 100 uA pulse moves sense by less than MD's threshold, so it adds no current to the benches' in-range signals.
+- MC is a follower, so it stops conducting once the photocurrent ends and inp rises above drive less one threshold. drive then falls back through MK, and the output's recovery does not wait for it.
+- The dummies on inn (MS1D and MS2D wired as capacitors, MCD held off from level, CKD into a copy of the sense node) match the capacitance at inp within 1.5 fF and never conduct.
+
+Each trip level follows a different reference, on purpose. The 100 uA peak of the thd and pulse benches sits 0.16 to 0.19 V below vcm at every corner, so the clamp's current there depends on the trip relative to vcm. The room below the trip for a fast edge, before inp reaches 0.1 V, is absolute, and vcm less one V_GS is lowest at ss and -40 C, where it was 0.34 V. MS1 alone either leaked at the peak at fast or let inp fall below 0.1 V at slow. MS2 puts an absolute floor under the trip, so the cold corners trip at level and the hot corners follow vcm.
+
+The clamp draws ib from ib_core rather than a new output of metia_bias. It needs only two sinks, MK and MN, whose currents set the trip current and the level chain, not a voltage, and both copy the core's tail diode at its length of 4 um. A new 20 uA bias output would cost more current than the whole clamp. ib_core already carries the gates of the core's 480 um tails, so the clamp's gates add a few per cent to it, and MK's drain, which swings by 0.6 V in an overload, reaches it through about 4 fF of overlap, a fraction of a millivolt.
+
+| device | size | reason |
+|---|---|---|
+| MS1 | 1 um / 4 um | trips at MK/8 (1.6 uA at tt) one V_GS below vcm; W/L of 1/4 keeps it at 25 nA at the 100 uA peak at fast |
+| MS2, MR | 2 um / 1 um | MR replicates MS2 at the chain current, so MS2 trips at level |
+| ML | 2 um / 1.5 um | level of 0.31 to 0.38 V over the corners, the lowest trip |
+| MD, MM | 1 um and 8 um / 0.13 um | mirror of 8; short L keeps the sense node small |
+| MK | 12.8 um / 4 um | 8 to 19 uA over the corners: the trip current, and the discharge of drive |
+| MH | 40 um / 0.5 um | holds drive at rest one V_GS under floor |
+| MC | 88 um / 0.13 um | 2 mA at V_GS of 0.51 to 0.68 V with inp at 0.35 to 0.44 V |
+| CK | cap_cmim 5.2 um x 5.2 um, 41 fF | edge kick into sense |
+| MN, MP1, MP2 | 3.2 um / 4 um; 4 um / 2 um | 1.6 to 4.5 uA for the level chain, 0.29 V of V_SD for MP2 at 1.08 V, -40 C |
+| CF | cap_cmim 12 um x 12 um, 218 fF | holds floor against the gate charge of MS2 and MH |
+
+DC operating points of the clamp alone (bias block, a copy of the core's tail diode, vcm held at each corner's rest level), with inp swept:
+
+| corner | vcm (V) | level (V) | inp at 100 uA of clamp current (V) | inp at 2 mA (V) | drive at 2 mA (V) |
+|---|---|---|---|---|---|
+| ss, 1.08 V, -40 C | 0.738 | 0.376 | 0.365 | 0.348 | 1.03 |
+| tt, 1.2 V, 27 C | 0.808 | 0.337 | 0.395 | 0.385 | 0.98 |
+| ff, 1.32 V, 85 C | 0.878 | 0.308 | 0.450 | 0.437 | 0.94 |
+| ss, 1.08 V, 85 C | 0.835 | 0.370 | 0.400 | 0.374 | 1.00 |
+| ff, 1.32 V, -40 C | 0.727 | 0.309 | 0.370 | 0.363 | 0.93 |
+
+### Benches
+
+`clamp` (benches/clamp.sp) draws, from a supply ramp and in each range, pulses of 20 ns and of 1 us at full scale, at a middle peak (200 uA sensitive, 600 uA overload) and at 2 mA, all with 10 ns edges, the edges of the project's other pulse benches, and widths taken at half height. The post script metia/post/clamp.py prints, for each range:
+- ratio, the lowest output over the second half of each larger pulse divided by the mean output of the full-scale pulse of the same width over the same window. A reversed output reads negative, so the row at 0.8 also checks the sign.
+- inp_min, the lowest voltage of inp from the first pulse on.
+- recovery, the time from the falling half-height point of the 2 mA, 20 ns pulse until the output stays within 10 mV of its level before the pulse. If the output has not settled when the next pulse begins, the script fails.
+
+One run covers both ranges and costs 74 to 100 CPU-seconds a corner on one thread. `clamp_probe` (benches/clamp_probe.sp) wires the blocks as metia_channel does, but reaches the clamp's inputs through zero-volt sources. Its operating points give the clamp's current at rest and at 100 uA in the overload range, and its AC run the clamp's capacitance on each input at 50 MHz. It costs about 5 CPU-seconds a corner.
+
+### Results
+
+Rows from `signoff sim` on the extracted core. The crossings were run with `--at`: ss at 1.08 V, 85 C with the slow corner's passives, and ff at 1.32 V, -40 C with the fast corner's.
+
+| row | limit | tt | slow | fast | ss, 1.08 V, 85 C | ff, 1.32 V, -40 C |
+|---|---|---|---|---|---|---|
+| clamp_hold_sens | at least 0.8 | 1.57 | 1.22 | 1.83 | 1.42 | 1.51 |
+| clamp_hold_over | at least 0.8 | 1.26 * | 0.99 | 1.39 * | 1.09 * | 1.22 * |
+| clamp_inp_sens (V) | at least 0.1 | 0.155 | 0.138 | 0.206 | 0.140 | 0.153 |
+| clamp_inp_over (V) | at least 0.1 | 0.188 | 0.163 | 0.241 | 0.174 | 0.182 |
+| clamp_recovery_sens (ns) | at most 150 | 18.7 | 16.6 | 17.3 | 21.8 | 16.1 |
+| clamp_recovery_over (ns) | at most 150 | 11.4 | 11.8 | 11.0 | 12.1 | 10.4 |
+| clamp_peak_current (uA) | at most 1 | 0.003 | 0.002 | 0.025 | 0.018 | 0.001 |
+| clamp_leakage at 85 C (nA) | at most 10 | 0.049 | 0.016 | 0.16 | 0.016 | (0.006 at -40 C) |
+| clamp_capacitance (fF) | at most 80 | 71.2 | 73.5 | 69.1 | 72.9 | 70.3 |
+
+Figures marked * were run with an overload full-scale pulse of 170 uA, the full scale of the record made before the last resizing; only the slow corner was rerun at 190 uA. The ratio's denominator grows with the full-scale pulse, so these figures will read lower at 190 uA (slow went from 1.05 to 0.99). The other figures do not depend on the full-scale pulse. The capacitances on inp and inn differ by 0.6 to 1.4 fF.
+
+The existing rows with the clamp in place, against the last `signoff run` before it:
+
+| figure | tt | slow | fast | before: tt, slow, fast |
+|---|---|---|---|---|
+| zt_sens (dBOhm) | 86.29 | 87.35 | 85.17 | 86.29, 87.35, 85.17 |
+| zt_over (dBOhm) | 66.22 | 67.46 | 64.97 | 66.22, 67.46, 64.97 |
+| bw_sens (MHz) | 76.6 | 78.1 | 76.5 | 78.8, 80.3, 78.7 |
+| bw_over (MHz) | 93.3 | 86.5 | 101.2 | 97.5, 90.5, 105.7 |
+| bw_ratio | 1.22 | 1.11 | 1.32 | 1.24, 1.13, 1.34 |
+| thd (%) | 0.29 | 0.77 | 0.28 | 0.29, 0.77, 0.27 |
+| thd_hot_low, 1.08 V, 85 C (%) | 0.41 | 0.55 | 0.23 | 0.41, 0.56, 0.23 |
+| main, pulse error (dB) | 0.28 | 1.42 | 1.09 | 0.28, 1.42, 1.09 |
+| main_hot_low, 1.08 V, 85 C (dB) | 0.99 | 0.43 | 1.87 | 0.99, 0.43, 1.87 |
+
+In the last two THD columns the process corner is run at 1.08 V and 85 C. A scratch run of the thd deck at ff without the clamp gave 0.274 % against 0.282 % with it. The clamp's 70 fF per input costs 2.2 MHz in the sensitive range and 4 MHz in the overload range, so the stretch row bw_sens_stretch (80 MHz) is now missed at slow as well as at tt and fast. At tt the stab bench gives 78.4, 100.8 and 57.0 degrees (78.2, 100.4 and 57.1 before), and the model bench 0.096 dB with the clamp in the core's block run.
+
+### Failures met on the way
+
+- A follower on inp with a fixed gate cannot do the job alone. From 0.1 uA at the 100 uA peak to 2 mA before the fold at slow, the gate of an 80 um device had a window of 55 mV, and its place moved with V_T by 0.25 V between slow and fast. An integrating loop around the follower removes the need for its own slope.
+- The first integrating clamp tripped on vcm alone and started drive from 0 V. It held a 1 us, 2 mA pulse at 435 mV at slow, but a 2 mA pulse with 2 ns edges took inp to -0.48 V there: the trip sat 0.40 V below vcm (inp at 0.34 V) and the loop needed about 1 ns while inp fell at 0.9 V/ns. MH (drive held near MC's threshold), CK and MS2's floor are the fix.
+- A standing current in MD, meant to pre-bias the sense node, pulled that node below inp at 1.08 V and 85 C, where vcm is 0.835 V, so MS1 conducted backwards and drew current out of inp at rest: 6 nA with 1 uA in MD and 90 nA with 4 uA. The sense node now rests near vdd, and CK moves it on a fast edge.
+- A replica of the loop that held drive at an armed level, with MC already conducting a little at the trip, failed over corners. To hold inp above 0.15 V on the edge, slow needed at least 40 uA of armed current at the trip, while fast could take at most 1.2 uA before MC leaked 0.1 uA at the 100 uA peak.
+- With MS1 at 2 um / 2 um and ML at 1 um / 1.5 um, the clamp carried 80 nA at the 100 uA peak at fast and 97 nA at ss, 1.08 V, 85 C. THD at fast rose from 0.274 to 0.305 %, and at ss, 1.08 V, 85 C with typical passives it fell from 0.842 to 0.807 % (scratch runs with and without the clamp). MS1 at 1 um / 4 um and ML at 2 um / 1.5 um bring both currents to 25 nA and 18 nA and THD within 0.01 % of its value without the clamp. The cost is a lower trip at slow, and inp_min at slow fell from 0.179 to 0.138 V in the sensitive range.
+- MC at 100 um with CK put 79 fF on inp at slow, against 80 fF. At 88 um the cell has 73.5 fF.
+- The post script first took the pulses' edges from find_pulses, which places the half-height points of a 20 ns pulse with 10 ns edges about 1 ns outside, because it takes the median of the pulse as its plateau. The judged window then reached into the falling edge. The script now finds each edge against the pulse's own peak.
+
+### Limits
+
+- Edges faster than 10 ns take inp lower than the loop can follow at slow. `make clamp-edges` (doc/records/clamp_edges.txt) gives 0.033 V (sensitive) and 0.053 V (overload) at 2 ns edges and 0.096 and 0.119 V at 5 ns edges, with hold and recovery still met. A faster path would need a static clamp whose gate tracks V_T within about 20 mV, which we did not find with the kit's devices and no reference voltage.
+- The leakage row was run at 85 C at tt, slow and fast. The sf and fs corners, mismatch and the crossings of `make crossings` have not been run with the clamp.
+- If the core's operating point lowers vcm at cold corners by more than about 70 mV, level would come within 0.1 V of the 100 uA peak there and should move with it.
 
 ## Model
 
