@@ -1,5 +1,3 @@
-import pytest
-
 from metia.records import __main__ as target
 from metia.records import clamp_edges, sim
 
