@@ -21,6 +21,7 @@ xcmfb vdd 0 vcm vcmfb_amp ib_cmfb metia_cmfb
 xpa vdd 0 cop con pop pon ib_pa metia_postamp
 xbuf vdd 0 pop pon outp outn ib_buf metia_outbuf
 xalr vdd 0 outp outn inp inn alr range ib_alr metia_alr
+xclamp vdd 0 inp inn vcm ib_core metia_clamp
 cloadp outp 0 0.5p
 cloadn outn 0 0.5p
 

@@ -4,13 +4,14 @@ import time
 from pathlib import Path
 
 from metia.measure import MeasureError
-from metia.records import compression, crossings, netlist, sim, stages, switches
+from metia.records import clamp_edges, compression, crossings, netlist, sim, stages, switches
 
 TARGETS = {
     "stages": stages.record,
     "switches": switches.record,
     "crossings": crossings.record,
     "compression": compression.record,
+    "clamp_edges": clamp_edges.record,
 }
 
 
