@@ -14,6 +14,11 @@ cpd inp 0 1p
 cdummy inn 0 1p
 
 xdut vdd 0 inp inn outp outn range alr metia_channel
+
+* Start the integrator node inside the loop's range. Without it the operating point at slow fails
+* its stepping and ngspice's transient fallback leaves gp near vdd with both sources off, so the
+* noise with the ALR on equals the noise with it off.
+.nodeset v(xdut.xalr.gp)=0.65
 cloadp outp 0 0.5p
 cloadn outn 0 0.5p
 

@@ -297,8 +297,8 @@ named below were made on the schematic after the review.
      - The overload output folds above about 300 uA (tt) and 200 uA (slow); at slow a 400 uA pulse
        reads with the wrong sign.
      - high
-     - Input clamp, DR20.
-     - See DR20.
+     - Input clamp metia_clamp, DR20.
+     - The clamp rows and ``make compression``.
    * - R13
      - 20 uA of ambient fills the sensitive range, and nothing removed it.
      - high
@@ -354,5 +354,5 @@ core's operating range and the ambient-light loop.
        driven by an integrating loop, so its own slope no longer has to span the window: it carries
        at most 25 nA at the 100 uA peak and holds inp at 0.35 to 0.44 V with 2 mA, with 73.5 fF per
        input at worst. Edges faster than 10 ns still take inp below 0.1 V at slow.
-     - Rows ``clamp_hold_sens`` to ``clamp_capacitance`` at every corner; ``make compression`` and
-       ``make compression-sens`` to 2 mA; ``make clamp-edges``.
+     - Rows ``clamp_hold_sens`` to ``clamp_capacitance`` at every corner; ``make compression`` to
+       2 mA in both ranges; ``make clamp-edges``.

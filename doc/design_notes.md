@@ -239,6 +239,10 @@ Headroom of the inp source at 100 uA, ss, 1.08 V, 85 C, from an operating point 
 - On the reworked core, f_HP at ff, 1.32 V, -40 C was 5.02 and 5.25 kHz with 60 um sources, against 4.8 kHz. Cause: g_m,src at 100 uA is highest there (high mobility, cold), and C_int and g_m,int cannot come down without slowing the settling at ss, 1.08 V, 85 C, which had 91 us of margin. Fix: sources of 45 um / 0.6 um (copies at 3 um and 1 um), 11 % less g_m at 100 uA: 4.49 and 4.67 kHz there, at the cost of settling and residual margin at ss, 1.08 V, 85 C (909 to 984 us, 5.7 to 8.7 mV).
 - After the clamp and the 45 um sources, the first operating point of alr_fhp at slow (sensitive, 10 uA) failed, and the AC of the transient state that ngspice fell back to showed no high-pass, so the post script failed the bench. Fix: the deck gives Newton 400 iterations (itl1) before gmin stepping.
 
+### Operating point of the noise bench
+
+- With the clamp merged, the ALR-on operating point of the noise bench at slow failed gmin and source stepping, and ngspice's transient fallback left gp at 1.05 V with both sources off. The ratio of noise with the ALR on to noise with it off then read 1.000 and passed without judging the ALR. Fix: a .nodeset of gp at 0.65 V inside the loop's range. The operating point now converges directly at gp = 0.73 V with both sources carrying their standing current, and the ratio reads 1.035 at slow (1.034 at tt, 1.041 at fast). No other bench of the run fell back to a transient operating point.
+
 ### Noise with 50 uA of ambient
 
 The row alr_noise_ambient is unmet. Designs run at tt:
@@ -348,37 +352,21 @@ One run covers both ranges and costs 74 to 100 CPU-seconds a corner on one threa
 
 ### Results
 
-Rows from `signoff sim` on the extracted core. The crossings were run with `--at`: ss at 1.08 V, 85 C with the slow corner's passives, and ff at 1.32 V, -40 C with the fast corner's.
+Rows from `signoff run signoff/metia.toml` on the channel with the reworked core, the ALR and the clamp (extracted core), with the full-scale pulses at 21 uA (sensitive) and 190 uA (overload). The leakage row is run at 85 C.
 
-| row | limit | tt | slow | fast | ss, 1.08 V, 85 C | ff, 1.32 V, -40 C |
-|---|---|---|---|---|---|---|
-| clamp_hold_sens | at least 0.8 | 1.57 | 1.22 | 1.83 | 1.42 | 1.51 |
-| clamp_hold_over | at least 0.8 | 1.26 * | 0.99 | 1.39 * | 1.09 * | 1.22 * |
-| clamp_inp_sens (V) | at least 0.1 | 0.155 | 0.138 | 0.206 | 0.140 | 0.153 |
-| clamp_inp_over (V) | at least 0.1 | 0.188 | 0.163 | 0.241 | 0.174 | 0.182 |
-| clamp_recovery_sens (ns) | at most 150 | 18.7 | 16.6 | 17.3 | 21.8 | 16.1 |
-| clamp_recovery_over (ns) | at most 150 | 11.4 | 11.8 | 11.0 | 12.1 | 10.4 |
-| clamp_peak_current (uA) | at most 1 | 0.003 | 0.002 | 0.025 | 0.018 | 0.001 |
-| clamp_leakage at 85 C (nA) | at most 10 | 0.049 | 0.016 | 0.16 | 0.016 | (0.006 at -40 C) |
-| clamp_capacitance (fF) | at most 80 | 71.2 | 73.5 | 69.1 | 72.9 | 70.3 |
-
-Figures marked * were run with an overload full-scale pulse of 170 uA, the full scale of the record made before the last resizing; only the slow corner was rerun at 190 uA. The ratio's denominator grows with the full-scale pulse, so these figures will read lower at 190 uA (slow went from 1.05 to 0.99). The other figures do not depend on the full-scale pulse. The capacitances on inp and inn differ by 0.6 to 1.4 fF.
-
-The existing rows with the clamp in place, against the last `signoff run` before it:
-
-| figure | tt | slow | fast | before: tt, slow, fast |
+| row | limit | tt | slow | fast |
 |---|---|---|---|---|
-| zt_sens (dBOhm) | 86.29 | 87.35 | 85.17 | 86.29, 87.35, 85.17 |
-| zt_over (dBOhm) | 66.22 | 67.46 | 64.97 | 66.22, 67.46, 64.97 |
-| bw_sens (MHz) | 76.6 | 78.1 | 76.5 | 78.8, 80.3, 78.7 |
-| bw_over (MHz) | 93.3 | 86.5 | 101.2 | 97.5, 90.5, 105.7 |
-| bw_ratio | 1.22 | 1.11 | 1.32 | 1.24, 1.13, 1.34 |
-| thd (%) | 0.29 | 0.77 | 0.28 | 0.29, 0.77, 0.27 |
-| thd_hot_low, 1.08 V, 85 C (%) | 0.41 | 0.55 | 0.23 | 0.41, 0.56, 0.23 |
-| main, pulse error (dB) | 0.28 | 1.42 | 1.09 | 0.28, 1.42, 1.09 |
-| main_hot_low, 1.08 V, 85 C (dB) | 0.99 | 0.43 | 1.87 | 0.99, 0.43, 1.87 |
+| clamp_hold_sens | at least 0.8 | 1.57 | 1.22 | 1.88 |
+| clamp_hold_over | at least 0.8 | 1.05 | 0.97 | 1.13 |
+| clamp_inp_sens (V) | at least 0.1 | 0.146 | 0.139 | 0.183 |
+| clamp_inp_over (V) | at least 0.1 | 0.180 | 0.165 | 0.218 |
+| clamp_recovery_sens (ns) | at most 150 | 17.5 | 15.1 | 16.4 |
+| clamp_recovery_over (ns) | at most 150 | 11.2 | 11.4 | 10.5 |
+| clamp_peak_current (uA) | at most 1 | 0.007 | 0.005 | 0.040 |
+| clamp_leakage at 85 C (nA) | at most 10 | 0.093 | 0.043 | 0.29 |
+| clamp_capacitance (fF) | at most 80 | 71.8 | 73.7 | 70.2 |
 
-In the last two THD columns the process corner is run at 1.08 V and 85 C. A scratch run of the thd deck at ff without the clamp gave 0.274 % against 0.282 % with it. The clamp's 70 fF per input costs 2.2 MHz in the sensitive range and 4 MHz in the overload range, so the stretch row bw_sens_stretch (80 MHz) is now missed at slow as well as at tt and fast. At tt the stab bench gives 78.4, 100.8 and 57.0 degrees (78.2, 100.4 and 57.1 before), and the model bench 0.096 dB with the clamp in the core's block run.
+The first cut was run with `signoff sim` on the channel before the core's rework and the ALR, and also at ss, 1.08 V, 85 C (hold 1.42 and 1.09, inp 0.140 and 0.174 V, recovery 21.8 and 12.1 ns) and at ff, 1.32 V, -40 C (1.51 and 1.22, 0.153 and 0.182 V, 16.1 and 10.4 ns); those crossings have not been rerun on the merged channel. With the clamp in place the locked rows hold (README). It costs the sensitive bandwidth about 2.2 MHz (79.4 to 77.2 MHz at tt), THD moves by at most 0.013 % and the pulse error by at most 0.004 dB.
 
 ### Failures met on the way
 
