@@ -41,71 +41,80 @@ Values of `signoff run` of 2026-12-22 on signoff/metia.toml and signoff/metia_ti
 |---|---|---|---|---|---|---|---|
 | transimpedance at 1 MHz, sensitive range: 20 kOhm within 2 dB | tt, slow, fast | 85.28 | 86.35 | 87.35 | 84.0206 to 88.0206 | dBohm | extracted core, ac bench |
 | transimpedance at 1 MHz, overload range: 2 kOhm within 2 dB | tt, slow, fast | 65.13 | 66.31 | 67.48 | 64.0206 to 68.0206 | dBohm | extracted core, ac bench |
-| -3 dB bandwidth of the transimpedance, sensitive range | tt, slow, fast | 79.14 | 79.39 | 80.48 | at least 50 | MHz | extracted core, ac bench |
-| -3 dB bandwidth of the transimpedance, overload range | tt, slow, fast | 87.34 | 94.61 | 102.8 | at least 50 | MHz | extracted core, ac bench |
-| larger over smaller of the two ranges' bandwidths | tt, slow, fast | 1.104 | 1.192 | 1.278 | at most 1.5 |  | extracted core, ac bench |
+| -3 dB bandwidth of the transimpedance, sensitive range | tt, slow, fast | 77.02 | 77.21 | 78.29 | at least 50 | MHz | extracted core, ac bench |
+| -3 dB bandwidth of the transimpedance, overload range | tt, slow, fast | 83.73 | 90.67 | 98.62 | at least 50 | MHz | extracted core, ac bench |
+| larger over smaller of the two ranges' bandwidths | tt, slow, fast | 1.087 | 1.174 | 1.26 | at most 1.5 |  | extracted core, ac bench |
 | transimpedance step between ranges at 1 MHz, every mismatch sample | tt only | 19.86 | 20.03 | 20.13 | 19.6 to 20.4 | dB | extracted core, ac bench |
 | differential output offset, sensitive range, no photocurrent: sigma over mismatch | tt only | 4.963 | 4.963 | 4.963 | at most 15 | mV | extracted core, idle bench |
-| THD of the differential output, overload range, photocurrent drawn from inp of 50 uA plus 50 uA peak at 1 MHz (100 uA peak-to-peak; -40 dB = 1 %) | tt, slow, fast | 0.3073 | 0.3073 | 0.7484 | at most 1 | % | extracted core, thd bench |
-| supply power of the whole channel, idle, from a transient | tt only | 3.095 | 3.095 | 3.095 | at most 5.5 | mW | extracted core, idle bench |
+| THD of the differential output, overload range, photocurrent drawn from inp of 50 uA plus 50 uA peak at 1 MHz (100 uA peak-to-peak; -40 dB = 1 %) | tt, slow, fast | 0.3097 | 0.3097 | 0.7502 | at most 1 | % | extracted core, thd bench |
+| supply power of the whole channel, idle, from a transient | tt only | 3.117 | 3.117 | 3.117 | at most 5.5 | mW | extracted core, idle bench |
 | whole channel from a supply ramp: largest error of pulse height over current against 20 kOhm and 2 kOhm, unipolar pulses drawn from inp | tt only | 0.3308 | 0.3308 | 0.3308 | at most 2 | dB | extracted core, pulse bench |
 | whole channel from a supply ramp: largest error of pulse height over current against 20 kOhm and 2 kOhm, unipolar pulses drawn from inp | tt, slow, fast | 0.3308 | 0.3308 | 1.44 | at most 2 | dB | extracted core, pulse bench |
-| phase margin of the TIA core's differential loop, sensitive range; a loop without negative feedback at low frequency fails the run | tt, slow, fast | 71.56 | 75.28 | 77.9 | at least 45 | deg | extracted core, stab bench |
-| phase margin of the TIA core's differential loop, overload range; a loop without negative feedback at low frequency fails the run | tt, slow, fast | 97.87 | 98.98 | 99.83 | at least 45 | deg | extracted core, stab bench |
-| phase margin of the common-mode feedback loop, worse of the two ranges; a loop without negative feedback at low frequency fails the run | tt, slow, fast | 47.84 | 51.01 | 53.58 | at least 45 | deg | extracted core, stab bench |
+| phase margin of the TIA core's differential loop, sensitive range; a loop without negative feedback at low frequency fails the run | tt, slow, fast | 71.73 | 75.45 | 78.07 | at least 45 | deg | extracted core, stab bench |
+| phase margin of the TIA core's differential loop, overload range; a loop without negative feedback at low frequency fails the run | tt, slow, fast | 98.26 | 99.36 | 100.2 | at least 45 | deg | extracted core, stab bench |
+| phase margin of the common-mode feedback loop, worse of the two ranges; a loop without negative feedback at low frequency fails the run | tt, slow, fast | 47.69 | 50.88 | 53.47 | at least 45 | deg | extracted core, stab bench |
 | from the start of a 10 us supply ramp until the bias reference current first exceeds half its typical value; a bias that never starts fails the run | tt, slow, fast | 3.975 | 7.293 | 9.142 | at most 20 | us | schematic, startup bench |
-| largest error of the model's transimpedance against the transistors', both ranges, at 1 MHz and 50 MHz | tt, slow, fast | 0.0781 | 0.09982 | 0.1221 | at most 0.5 | dB | model, model bench |
-| -3 dB bandwidth, sensitive range | tt, slow, fast | 79.14 | 79.39 | 80.48 | at least 80 (stretch) | MHz | extracted core, ac bench |
-| -3 dB bandwidth, overload range | tt, slow, fast | 87.34 | 94.61 | 102.8 | at least 80 (stretch) | MHz | extracted core, ac bench |
-| input-referred noise current integrated from 1 kHz to 50 MHz, sensitive range, estimated from .noise | tt, slow, fast | 12.61 | 14.8 | 16.85 | at most 20 (stretch) | nA rms | extracted core, noise bench |
+| largest error of the model's transimpedance against the transistors', both ranges, at 1 MHz and 50 MHz | tt, slow, fast | 0.08154 | 0.1049 | 0.1299 | at most 0.5 | dB | model, model bench |
+| -3 dB bandwidth, sensitive range | tt, slow, fast | 77.02 | 77.21 | 78.29 | at least 80 (stretch) | MHz | extracted core, ac bench |
+| -3 dB bandwidth, overload range | tt, slow, fast | 83.73 | 90.67 | 98.62 | at least 80 (stretch) | MHz | extracted core, ac bench |
+| input-referred noise current integrated from 1 kHz to 50 MHz, sensitive range, estimated from .noise | tt, slow, fast | 12.8 | 15 | 17.06 | at most 20 (stretch) | nA rms | extracted core, noise bench |
 | output common mode less the CMFB reference; a latched or wrong-way CM loop lands far outside | tt, slow, fast | 7.215 | 8.875 | 10.79 | -60 to 60 | mV | extracted core, idle bench |
 | gate voltage of the core's bias diode, which stands for the bias current: near 0 when the bias is dead | tt, slow, fast | 326.9 | 338.6 | 361.3 | 300 to 700 | mV | extracted core, idle bench |
-| smallest V_DS less V_DSAT of the core's tails, at rest and at the peaks, both ranges | 1.08 and 1.32 V, -40 and 85 C | 2.421 | 37.73 | 80.75 | at least 0 | mV | extracted core, headroom bench |
+| smallest V_DS less V_DSAT of the core's tails, at rest and at the peaks, both ranges | 1.08 and 1.32 V, -40 and 85 C | 2.428 | 37.75 | 80.8 | at least 0 | mV | extracted core, headroom bench |
 | smallest V_SD less V_DSAT of the core's PMOS loads at rest, both ranges | 1.08 and 1.32 V, -40 and 85 C | 111.7 | 292.4 | 499.2 | at least 50 | mV | extracted core, headroom bench |
 | smallest V_SD less V_DSAT of the core's PMOS loads at the peaks, both ranges | 1.08 and 1.32 V, -40 and 85 C | 46.85 | 232.5 | 444.7 | at least 0 | mV | extracted core, headroom bench |
-| peak-to-peak swing of the core's output common mode at the overload full scale of the thd bench | tt, slow, fast | 10.89 | 11.46 | 11.87 | at most 15 | mV | extracted core, thd bench |
-| lowest V_DS of the outp follower's sink during the pulses | tt, slow, fast | 0.398 | 0.5532 | 0.7294 | at least 0.15 | V | extracted core, pulse bench |
-| lowest V_DS of the outn follower's sink during the pulses | tt, slow, fast | 0.2812 | 0.451 | 0.6408 | at least 0.15 | V | extracted core, pulse bench |
+| peak-to-peak swing of the core's output common mode at the overload full scale of the thd bench | tt, slow, fast | 10.88 | 11.45 | 11.86 | at most 15 | mV | extracted core, thd bench |
+| lowest V_DS of the outp follower's sink during the pulses | tt, slow, fast | 0.3979 | 0.5533 | 0.7294 | at least 0.15 | V | extracted core, pulse bench |
+| lowest V_DS of the outn follower's sink during the pulses | tt, slow, fast | 0.2812 | 0.4511 | 0.6408 | at least 0.15 | V | extracted core, pulse bench |
 | start-up on a 1 ms supply ramp: time until the reference current first exceeds half its typical value | tt, slow, fast | 373.8 | 469.8 | 596 | at most 1000 | us | schematic, startup bench |
 | current of the start-up branch once running, under 1 % of the 10 uA reference branch | tt, slow, fast | 0.0236 | 0.05542 | 0.0899 | at most 0.1 | uA | schematic, startup bench |
 | the model's transimpedance at 1 MHz in the overload range, built from block runs alone | tt, slow, fast | 65.13 | 66.31 | 67.48 | 64.0206 to 68.0206 | dBOhm | model, model bench |
-| largest error of the model's ALR high-pass corner at 50 uA of ambient against the channel's, both ranges | tt, slow, fast | 5.06 | 6.879 | 11.03 | at most 20 | % | model, model bench |
-| pulse transimpedance error at 1.08 V and 85 C, each process corner | 1.08 V, 85 C | 0.4173 | 0.4173 | 1.362 | at most 2 | dB | extracted core, pulse bench |
-| lowest follower sink V_DS at 1.08 V and 85 C, each process corner | 1.08 V, 85 C | 0.2853 | 0.3551 | 0.4229 | at least 0.15 | V | extracted core, pulse bench |
-| THD in the overload range at 1.08 V and 85 C, each process corner | 1.08 V, 85 C | 0.1528 | 0.2123 | 0.266 | at most 1 | % | extracted core, thd bench |
+| largest error of the model's ALR high-pass corner at 50 uA of ambient against the channel's, both ranges | tt, slow, fast | 5.051 | 6.865 | 11 | at most 20 | % | model, model bench |
+| pulse transimpedance error at 1.08 V and 85 C, each process corner | 1.08 V, 85 C | 0.42 | 0.42 | 1.367 | at most 2 | dB | extracted core, pulse bench |
+| lowest follower sink V_DS at 1.08 V and 85 C, each process corner | 1.08 V, 85 C | 0.2854 | 0.3551 | 0.4229 | at least 0.15 | V | extracted core, pulse bench |
+| THD in the overload range at 1.08 V and 85 C, each process corner | 1.08 V, 85 C | 0.1606 | 0.223 | 0.2831 | at most 1 | % | extracted core, thd bench |
 | transimpedance at 1 MHz, sensitive range, at 1.08 V and 85 C, each process corner | 1.08 V, 85 C | 84.93 | 85.85 | 86.81 | 84.0206 to 88.0206 | dBOhm | extracted core, ac bench |
 | transimpedance at 1 MHz, overload range, at 1.08 V and 85 C, each process corner | 1.08 V, 85 C | 64.7 | 65.64 | 66.62 | 64.0206 to 68.0206 | dBOhm | extracted core, ac bench |
-| -3 dB bandwidth, sensitive range, at 1.08 V and 85 C, each process corner | 1.08 V, 85 C | 65.9 | 70.95 | 77.05 | at least 50 | MHz | extracted core, ac bench |
-| -3 dB bandwidth, overload range, at 1.08 V and 85 C, each process corner | 1.08 V, 85 C | 82.81 | 91.11 | 101.1 | at least 50 | MHz | extracted core, ac bench |
-| larger over smaller of the two ranges' bandwidths at 1.08 V and 85 C, each process corner | 1.08 V, 85 C | 1.257 | 1.284 | 1.312 | at most 1.4 |  | extracted core, ac bench |
-| peak-to-peak swing of the core's output common mode at the overload full scale, at 1.08 V and 85 C | 1.08 V, 85 C | 11.58 | 13.09 | 14.67 | at most 15 | mV | extracted core, thd bench |
+| -3 dB bandwidth, sensitive range, at 1.08 V and 85 C, each process corner | 1.08 V, 85 C | 63.97 | 68.86 | 74.92 | at least 50 | MHz | extracted core, ac bench |
+| -3 dB bandwidth, overload range, at 1.08 V and 85 C, each process corner | 1.08 V, 85 C | 79.37 | 87.3 | 96.87 | at least 50 | MHz | extracted core, ac bench |
+| larger over smaller of the two ranges' bandwidths at 1.08 V and 85 C, each process corner | 1.08 V, 85 C | 1.241 | 1.268 | 1.293 | at most 1.4 |  | extracted core, ac bench |
+| peak-to-peak swing of the core's output common mode at the overload full scale, at 1.08 V and 85 C | 1.08 V, 85 C | 11.56 | 13.08 | 14.66 | at most 15 | mV | extracted core, thd bench |
 | sensitive range, ambient step from 0 to 50 uA: time until the output stays within 10 mV of its value without ambient | tt, slow, fast | 489.5 | 680.8 | 880.1 | at most 1000 | us | extracted core, alr_step bench |
 | overload range, ambient step from 0 to 50 uA: time until the output stays within 10 mV of its value without ambient | tt, slow, fast | 233.5 | 276.3 | 311.3 | at most 1000 | us | extracted core, alr_step bench |
 | sensitive range, alr raised from the operating point with alr low: time until the output stays within 10 mV of its value without ambient, which the ambient step 8 ms later needs | tt, slow, fast | 1214 | 1847 | 2412 | at most 5000 | us | extracted core, alr_step bench |
 | overload range, alr raised from the operating point with alr low: time until the output stays within 10 mV of its value without ambient, which the ambient step 8 ms later needs | tt, slow, fast | 264.5 | 417.5 | 604 | at most 5000 | us | extracted core, alr_step bench |
 | sensitive range: output at the end of the transient with 100 uA of ambient, less its value without ambient | tt, slow, fast | 2.912 | 3.072 | 5.925 | -10 to 10 | mV | extracted core, alr_step bench |
 | overload range: output at the end of the transient with 100 uA of ambient, less its value without ambient | tt, slow, fast | 1.275 | 1.405 | 1.594 | -10 to 10 | mV | extracted core, alr_step bench |
-| sensitive range: largest high-pass corner of the closed loop at 10, 50 and 100 uA of ambient | tt, slow, fast | 2.704 | 3.109 | 4.12 | at most 4.8 | kHz | extracted core, alr_fhp bench |
+| sensitive range: largest high-pass corner of the closed loop at 10, 50 and 100 uA of ambient | tt, slow, fast | 2.705 | 3.11 | 4.12 | at most 4.8 | kHz | extracted core, alr_fhp bench |
 | overload range: largest high-pass corner of the closed loop at 10, 50 and 100 uA of ambient | tt, slow, fast | 2.92 | 3.166 | 3.534 | at most 4.8 | kHz | extracted core, alr_fhp bench |
 | ALR loop at 100 uA of ambient, sensitive range; the bench fails a loop without negative feedback at 1 Hz | tt, slow, fast | 88.4 | 88.51 | 88.65 | at least 60 | deg | extracted core, alr_stab bench |
 | ALR loop at 100 uA of ambient, overload range; the bench fails a loop without negative feedback at 1 Hz | tt, slow, fast | 89.8 | 89.82 | 90.08 | at least 60 | deg | extracted core, alr_stab bench |
-| input-referred noise, 1 kHz to 50 MHz, sensitive range, ALR on without ambient over ALR off | tt, slow, fast | 1.035 | 1.035 | 1.042 | at most 1.05 |  | extracted core, alr_noise bench |
-| input-referred noise, 1 kHz to 50 MHz, sensitive range, ALR on with 50 uA of ambient, photodiode shot noise excluded | tt, slow, fast | 32.76 | 35.36 | 38.52 | at most 25 | nA | extracted core, alr_noise bench |
+| input-referred noise, 1 kHz to 50 MHz, sensitive range, ALR on without ambient over ALR off | tt, slow, fast | 1 | 1.034 | 1.041 | at most 1.05 |  | extracted core, alr_noise bench |
+| input-referred noise, 1 kHz to 50 MHz, sensitive range, ALR on with 50 uA of ambient, photodiode shot noise excluded | tt, slow, fast | 32.84 | 35.45 | 38.61 | at most 25 | nA | extracted core, alr_noise bench |
 | supply power of metia_alr with its 20 uA bias current, no ambient, larger of the two ranges | tt, slow, fast | 0.02186 | 0.03591 | 0.05447 | at most 0.15 | mW | extracted core, alr_step bench |
+| sensitive range, pulses of 200 uA and 2 mA, 20 ns and 1 us wide: lowest output over the second half of each pulse, over the full-scale pulse's level; a reversed output reads negative | tt, slow, fast | 1.221 | 1.571 | 1.877 | at least 0.8 |  | extracted core, clamp bench |
+| overload range, pulses of 600 uA and 2 mA, 20 ns and 1 us wide: lowest output over the second half of each pulse, over the full-scale pulse's level; a reversed output reads negative | tt, slow, fast | 0.9712 | 1.054 | 1.133 | at least 0.8 |  | extracted core, clamp bench |
+| lowest voltage of inp during the clamp bench's pulses, sensitive range | tt, slow, fast | 0.1385 | 0.1462 | 0.1825 | at least 0.1 | V | extracted core, clamp bench |
+| lowest voltage of inp during the clamp bench's pulses, overload range | tt, slow, fast | 0.1648 | 0.1802 | 0.2181 | at least 0.1 | V | extracted core, clamp bench |
+| after a 2 mA, 20 ns pulse, time from its falling edge until the output stays within 10 mV of its baseline, sensitive range | tt, slow, fast | 15.12 | 17.45 | 17.45 | at most 150 | ns | extracted core, clamp bench |
+| after a 2 mA, 20 ns pulse, time from its falling edge until the output stays within 10 mV of its baseline, overload range | tt, slow, fast | 10.45 | 11.23 | 11.39 | at most 150 | ns | extracted core, clamp bench |
+| current of the clamp into inp at a 100 uA photocurrent in the overload range, the peak of the thd and pulse benches (operating point) | tt, slow, fast | 0.004588 | 0.006815 | 0.04003 | at most 1 | uA | extracted core, clamp_probe bench |
+| larger current of the clamp into inp or inn with no photocurrent, at 85 C for each process corner | 85 C | 0.0434 | 0.09346 | 0.2935 | at most 10 | nA | extracted core, clamp_probe bench |
+| larger capacitance of the clamp at inp or inn, off, at 50 MHz; it is part of C_in | tt, slow, fast | 70.18 | 71.8 | 73.74 | at most 80 | fF | extracted core, clamp_probe bench |
 | core alone in the overload range: differential core output over photodiode current at 1 MHz, with its bias, its CMFB and the post amplifier as load | tt, slow, fast | 60.53 | 61.5 | 62.47 | 60.3 to 63 | dBOhm | extracted core alone, core bench |
-| -3 dB bandwidth, sensitive range | tt, slow, fast | 79.9 | 80.34 | 81.55 | none | MHz | model, model bench |
-| -3 dB bandwidth, overload range | tt, slow, fast | 91.13 | 98.44 | 106.7 | none | MHz | model, model bench |
+| -3 dB bandwidth, sensitive range | tt, slow, fast | 77.97 | 78.36 | 79.53 | none | MHz | model, model bench |
+| -3 dB bandwidth, overload range | tt, slow, fast | 87.47 | 94.52 | 102.5 | none | MHz | model, model bench |
 | differential output offset sigma, sensitive range | tt, slow, fast | 3.364 | 3.423 | 3.466 | none | mV | model, model bench |
 | differential output offset sigma, overload range | tt, slow, fast | 3.381 | 3.441 | 3.485 | none | mV | model, model bench |
-| input noise current, 1 kHz to 50 MHz, sensitive range | tt, slow, fast | 12.53 | 14.7 | 16.73 | none | nA rms | model, model bench |
-| input noise current, 1 kHz to 50 MHz, overload range | tt, slow, fast | 73.42 | 90.09 | 105.7 | none | nA rms | model, model bench |
-| sensitive range full scale (pulse transimpedance down 1 dB) | tt, slow, fast | 21.38 | 29.44 | 30.58 | none | uA | model, model bench |
-| overload full scale (pulse transimpedance down 1 dB) | tt, slow, fast | 199.7 | 282.7 | 297.1 | none | uA | model, model bench |
-| dynamic range, overload full scale over sensitive-range noise | tt, slow, fast | 84.05 | 85.68 | 85.68 | none | dB | model, model bench |
+| input noise current, 1 kHz to 50 MHz, sensitive range | tt, slow, fast | 12.71 | 14.89 | 16.92 | none | nA rms | model, model bench |
+| input noise current, 1 kHz to 50 MHz, overload range | tt, slow, fast | 74.15 | 90.83 | 106.4 | none | nA rms | model, model bench |
+| sensitive range full scale (pulse transimpedance down 1 dB) | tt, slow, fast | 21.42 | 29.56 | 30.77 | none | uA | model, model bench |
+| overload full scale (pulse transimpedance down 1 dB) | tt, slow, fast | 192.1 | 230 | 240.2 | none | uA | model, model bench |
+| dynamic range, overload full scale over sensitive-range noise | tt, slow, fast | 83.04 | 83.78 | 83.78 | none | dB | model, model bench |
 | ALR high-pass corner at 50 uA of ambient, sensitive range | tt, slow, fast | 2.165 | 2.323 | 2.946 | none | kHz | model, model bench |
 | ALR high-pass corner at 50 uA of ambient, overload range | tt, slow, fast | 2.064 | 2.162 | 2.351 | none | kHz | model, model bench |
-| overload full scale (pulse transimpedance down 1 dB) | tt, slow, fast | 201.4 | 277.4 | 350.2 | none | uA | extracted core, make compression |
-| sensitive range full scale (pulse transimpedance down 1 dB) | tt, slow, fast | 21.4 | 27.2 | 28.6 | none | uA | extracted core, make compression |
+| overload full scale (pulse transimpedance down 1 dB) | tt, slow, fast | 185.7 | 222.4 | 226.9 | none | uA | extracted core, make compression |
+| sensitive range full scale (pulse transimpedance down 1 dB) | tt, slow, fast | 21.4 | 27.2 | 28.4 | none | uA | extracted core, make compression |
 
 <!-- end of the generated table -->
 
@@ -139,13 +148,13 @@ The range pin is static. Low selects the sensitive range (20 kOhm), in which the
 
 ### Photodiode capacitance
 
-The bandwidth depends on the photodiode's capacitance through the core's input pole. The model (plot above) gives at least 50 MHz in both ranges at every corner up to 2.38 pF, and 80 MHz up to about 1.0 pF in the sensitive range and 1.3 pF in the overload range. The model's bandwidths read 1 to 4 % above the transistors', which give 79.4 MHz at 1 pF in the sensitive range at tt. The core adds about 0.5 pF of its own in the sensitive range and 0.2 pF in the overload range (model, tt). Every other figure in this datasheet is for 1 pF.
+The bandwidth depends on the photodiode's capacitance through the core's input pole. The model (plot above) gives at least 50 MHz in both ranges at every corner up to 2.38 pF, and 80 MHz up to about 1.0 pF in the sensitive range and 1.3 pF in the overload range. The model's bandwidths read 1 to 4 % above the transistors', which give 77.2 MHz at 1 pF in the sensitive range at tt. The core adds about 0.5 pF of its own in the sensitive range and 0.2 pF in the overload range (model, tt). Every other figure in this datasheet is for 1 pF.
 
 ### Dynamic range
 
-Full scale is the peak of a unipolar photocurrent pulse at which the pulse transimpedance has fallen by 1 dB. On the transistors (`make compression`, extracted core) the sensitive range reaches it at 21.4 uA (slow) to 28.6 uA (fast), and the overload range at 201.4 uA (slow) to 350.2 uA (fast). Against the sensitive range's input noise of 12.6 to 16.9 nA rms (1 kHz to 50 MHz, noise bench), the channel spans 81.5 dB with the worst corner of each, and 85.5 dB at tt. A photocurrent that may exceed about 20 uA belongs in the overload range.
+Full scale is the peak of a unipolar photocurrent pulse at which the pulse transimpedance has fallen by 1 dB. On the transistors (`make compression`, extracted core) the sensitive range reaches it at 21.4 uA (slow) to 28.4 uA (fast), and the overload range at 185.7 uA (slow) to 226.9 uA (fast). Against the sensitive range's input noise of 12.8 to 17.1 nA rms (1 kHz to 50 MHz, noise bench), the channel spans 80.7 dB with the worst corner of each, and 83.4 dB at tt. A photocurrent that may exceed about 20 uA belongs in the overload range.
 
-Beyond the full scale the output folds back, because the core's load current is all that can feed the photocurrent through R_f (`make compression`, both ranges up to 2 mA on the extracted core). In the overload range the pulse transimpedance is down 1 dB at 201 uA (slow) to 350 uA (fast), and from 700 uA at tt (400 uA at slow) the output moves the wrong way. In the sensitive range the full scale is 21 to 29 uA, and from 1 mA at tt (500 uA at slow) the output moves the wrong way. A system that can see more than about 200 uA in the overload range must limit the photocurrent or detect the overload by other means. The input clamp that would hold the output at its limit is not yet part of the channel.
+Beyond the full scale the output saturates. An input clamp sources current into inp once inp falls one V_GS below the core's output common mode, or to an absolute floor when cold, so the core never carries much more than its full scale. Up to 2 mA, in pulses of 20 ns or 1 us with 10 ns edges, the output keeps its sign and stays at or above 80 % of its full-scale value, inp stays above 0.1 V, and after a 2 mA, 20 ns pulse the output is back within 10 mV of its baseline in at most 17.5 ns (clamp rows of the table above). Edges faster than 10 ns can take inp below 0.1 V at slow. The clamp adds 70 to 74 fF to each input and leaks under 0.3 nA at 85 C.
 
 ### Ambient light
 
@@ -170,4 +179,4 @@ metia/model.py describes each block by its small-signal parameters and composes 
 | ALR integrator capacitance C_int | 39.6 | 39.6 | pF |
 | ALR inp source g_m at 50 uA of ambient | 0.647 | 0.647 | mS |
 
-The model's transimpedance agrees with the transistors within 0.08 to 0.12 dB at 1 and 50 MHz in both ranges at every corner. Its bandwidths read 1 to 4 % above the ac bench's, its offset sigma is 3.42 mV against 4.96 mV from the 30-sample mismatch run, and its noise is within 1 % of the noise bench. Its overload full scale, from a compression law fitted to the blocks' DC transfers, is 283, 200 and 297 uA at tt, slow and fast, against 277.4, 201.4 and 350.2 uA on the transistors. Its ALR high-pass corner at 50 uA of ambient is 2.32 and 2.16 kHz at tt (sensitive and overload), within 11 % of the transistors' at every corner.
+The model's transimpedance agrees with the transistors within 0.08 to 0.13 dB at 1 and 50 MHz in both ranges at every corner. Its bandwidths read 1 to 4 % above the ac bench's, its offset sigma is 3.42 mV against 4.96 mV from the 30-sample mismatch run, and its noise is within 1 % of the noise bench. Its overload full scale, from compression laws fitted to the blocks' DC transfers (the core's with the clamp on its input), is 230, 192 and 240 uA at tt, slow and fast, against 222.4, 185.7 and 226.9 uA on the transistors. Its ALR high-pass corner at 50 uA of ambient is 2.32 and 2.16 kHz at tt (sensitive and overload), within 11 % of the transistors' at every corner.

@@ -279,19 +279,18 @@ The first drawn channel, run on the schematic, also missed the CM swing at ff, 1
 
 ## Overload full scale
 
-`make compression` (doc/records/compression.txt) sweeps the peak of a unipolar pulse in both ranges up to 2 mA on the channel with the extracted core, at tt, slow and fast. Each run compares the swept pulse with a reference pulse of the same run (10 uA in the overload range, 1 uA in the sensitive range). The pulse transimpedance has compressed by 1 dB at 277.4, 201.4 and 350.2 uA in the overload range and at 27.2, 21.4 and 28.6 uA in the sensitive range (tt, slow, fast), so the slow corner sets the full scales at about 200 uA and 21 uA. The record ran after the core's rework and before the ALR's sources were narrowed from 60 to 45 um; with alr low the sources are off, and their drain capacitance does not enter a settled pulse step.
+`make compression` (doc/records/compression.txt) sweeps the peak of a unipolar pulse in both ranges up to 2 mA on the channel with the extracted core, the ALR (off) and the clamp, at tt, slow and fast. Each run compares the swept pulse with a reference pulse of the same run (10 uA in the overload range, 1 uA in the sensitive range). No run reverses the output up to 2 mA.
 
-Above the full scale the output folds back. In the overload range the swept pulse drives outp - outn to the opposite sign of the reference from 700 uA at tt, 400 uA at slow and 1 mA at fast, and in the sensitive range from 1 mA at tt, 500 uA at slow and 2 mA at fast, so the record lists those runs as failed. The model's block runs show that the core folds: its DC transfer in the overload range (benches/model_core.sp) peaks and then falls through zero. The photocurrent reaches inp through R_f from outp, and outp has only its PMOS load (0.33 mA at tt) as a source. Once the photocurrent and the shunt load's current take the whole load current, M1 turns off, the loop opens and the output collapses. A DC sweep of a scratch copy of the bench's core deck at tt on the first drawn core, with the pair's fingers probed, showed it: M1's current fell from 329 uA at no photocurrent to 23 uA at 300 uA and 0.4 uA at 350 uA, while inp fell from 0.81 V to 0.12 V and then below ground. The input clamp of the plan's second revision (metia_clamp) is meant to hold the output at its limit instead, and is not built yet (signoff/pending).
-Without a clamp the overload output folds back above its full scale. In the first compression record (channel with the extracted core, before the clamp) the pulse transimpedance had compressed by 1 dB at 282.4 uA at tt, 203.5 uA at slow and 310.0 uA at fast, and the settled output step was largest at 300 uA at tt, 200 uA at slow and 400 uA at fast and fell beyond. At slow, 400 and 500 uA pulses drove outp - outn to the opposite sign. The core's DC transfer in the overload range (benches/model_core.sp) peaked at 355 mV near 300 uA at tt, 266 mV near 200 uA at slow and 429 mV near 430 uA at fast, and then fell through zero. The photocurrent reaches inp through R_f from outp, and outp has only its PMOS load (0.33 mA at tt) as a source. Once the photocurrent and the shunt load's current take the whole load current, M1 turns off, the loop opens and the output collapses. A DC sweep of a scratch copy of the bench's core deck at tt, with the pair's fingers probed, showed M1's current falling from 329 uA at no photocurrent to 23 uA at 300 uA and 0.4 uA at 350 uA, while inp fell from 0.81 V to 0.12 V and then below ground.
+| range | tt | slow | fast |
+|---|---|---|---|
+| sensitive, 1 dB point (uA) | 27.2 | 21.4 | 28.4 |
+| overload, 1 dB point (uA) | 222.4 | 185.7 | 226.9 |
+| overload, compression at 2 mA (dB) | 19.7 | 21.0 | 19.2 |
+| sensitive, compression at 2 mA (dB) | 36.1 | 38.7 | |
 
-The input clamp below removes the fold. With it, `make compression` and `make compression-sens` sweep the peak to 2 mA in each range, at tt, slow and fast, each against a reference pulse of the same run (10 uA in the overload range, 1 uA in the sensitive range). No run reverses the output.
+In the sensitive range the output saturates first and the clamp trips at about twice the full scale, so the clamp does not set it. In the overload range the clamp sets it: a record of the reworked core without the clamp gave 277.4, 201.4 and 350.2 uA. The clamp bench takes its full-scale pulses at 21 and 190 uA, the lowest 1 dB points of the clamp's first records. The slow overload point has since moved to 185.7 uA, so the 190 uA pulse is a little beyond it, which makes the hold ratio's denominator larger and the row stricter.
 
-| range | tt | slow | fast | full scale used by the clamp bench |
-|---|---|---|---|---|
-| sensitive, 1 dB point (uA) | 27.0 | 21.4 | 27.9 | 21 uA |
-| overload, 1 dB point (uA) | 231.0 | 194.6 | 260.2 | 190 uA |
-
-The full scale of a range is the lowest of its three 1 dB points, rounded down to two digits. In the sensitive range the output saturates first and the clamp trips at about twice the full scale, so the clamp does not set it. In the overload range the clamp sets it, and it lowered the full scale from 282.4 to 231.0 uA at tt and from 310.0 to 260.2 uA at fast, while slow, which sets the range's full scale, went from 203.5 to 194.6 uA. The sensitive record was made with the clamp's first sizing (a wider MS1 and a narrower ML, below). Its points up to 30 uA do not involve the clamp; its 200 uA and 2 mA points predate the resizing.
+Without the clamp the output folds back above the full scale. In the record without it, the swept pulse drove outp - outn to the opposite sign of the reference from 700 uA at tt, 400 uA at slow and 1 mA at fast in the overload range, and from 1 mA at tt and 500 uA at slow in the sensitive range. The photocurrent reaches inp through R_f from outp, and outp has only its PMOS load (0.33 mA at tt) as a source. Once the photocurrent and the shunt load's current take the whole load current, M1 turns off, the loop opens and the output collapses. A DC sweep of a scratch copy of the core deck at tt on the first drawn core, with the pair's fingers probed, showed M1's current falling from 329 uA at no photocurrent to 23 uA at 300 uA and 0.4 uA at 350 uA, while inp fell from 0.81 V to 0.12 V and then below ground.
 
 ## Overload clamp
 
