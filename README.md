@@ -148,7 +148,7 @@ Longer sweeps are make targets whose records are committed in doc/records, misse
 | `make compression` | compression.txt | the pulse transimpedance against the pulse peak up to 2 mA in both ranges and the 1 dB full scale, at tt, slow and fast |
 | `make clamp-edges` | clamp_edges.txt | the clamp bench at slow with 2 and 5 ns edges |
 
-Crossings, compression and clamp-edges run the channel with the extracted core, as the sign-off benches do. The crossing record was made before the clamp joined the channel. Stages, switches and postamp-alone ran the schematic netlists of the first drawn channel and have not been rerun since the core's loads and CM reference changed. The design notes explain each miss, and the design review lists how each planned risk is covered.
+Crossings, compression and clamp-edges run the channel with the extracted core, as the sign-off benches do. Stages, switches and postamp-alone ran the schematic netlists of the first drawn channel and have not been rerun since the core's loads and CM reference changed. The design notes explain each miss, and the design review lists how each planned risk is covered.
 
 ## Build and test
 

@@ -275,7 +275,7 @@ The best figure is 79.1 MHz at slow. A smaller source would cost the ALR's resid
 `make crossings` (doc/records/crossings.txt) runs the startup, idle, ac, stab, thd and pulse benches at five crossings beyond the sign-off corners, on the netlist that signoff simulates (the extracted core). Every row that holds there is met except one, which stands in signoff/pending:
 - ff, 1.32 V, 85 C with res and cap wcs: the core's bias diode reads 299.3 mV against the 300 mV floor of its own window, with the bias running. The window exists to catch a dead bias.
 
-The first drawn channel, run on the schematic, also missed the CM swing at ff, 1.08 V, 85 C (40.3 mV). With the reworked core it is 11.6 mV there and 14.7 mV at ss, 1.08 V, 85 C (section "Operating range at 1.08 V and 85 C"). The CMFB margin is at least 49.7 degrees at the crossings, and the step at nominal is 20.19 dB at ss and 20.23 dB at ff at 1.08 V and 85 C.
+The first drawn channel, run on the schematic, also missed the CM swing at ff, 1.08 V, 85 C (40.3 mV). With the reworked core it is 11.6 mV there and 14.7 mV at ss, 1.08 V, 85 C (section "Operating range at 1.08 V and 85 C"). The CMFB margin is at least 49.5 degrees at the crossings, and the step at nominal is 20.19 dB at ss and 20.23 dB at ff at 1.08 V and 85 C.
 
 ## Overload full scale
 
