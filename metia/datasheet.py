@@ -28,6 +28,7 @@ from metia import model  # noqa: E402
 from metia.measure import (MeasureError, decibel, differential, harmonic_amplitudes,  # noqa: E402
                            last_cycles, load)
 from metia.post import ac, thd  # noqa: E402
+from metia.post.alr_fhp import AMBIENTS_UA, corner as high_pass_corner  # noqa: E402
 from metia.rawfile import RawFileError  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -51,6 +52,7 @@ THD_FLOOR_DBC = -120
 NOISE_BAND_HZ = (1e3, 50e6)
 STEP_ROW = "step"
 PHOTODIODE_PF = np.geomspace(0.25, 4.0, 25)
+AMBIENT_UA = np.geomspace(5, 120, 25)        # model's f_HP against ambient
 VALUES_COLUMNS = ("row", "where", "value", "unit", "netlist")
 
 WIDTH_IN, HEIGHT_IN, DPI = 6.4, 4.0, 100
@@ -278,6 +280,40 @@ def photodiode_bandwidth(channels, capacitances=PHOTODIODE_PF):
                 for corner, channel in channels.items()}
     except model.ModelError as error:
         raise DatasheetError(f"model bandwidth: {error}") from error
+
+
+def model_high_pass(folder, ambients_ua=AMBIENT_UA):
+    """The model's f_HP in Hz against ambient in one model bench folder: {range: array}.
+
+    The ALR's integrator (g_m,int, C_int) comes from model.json, and the inp source's g_m at
+    each ambient from the block run's sweep of its gate (model_alr_source.raw).
+    """
+    path = Path(folder) / "model.json"
+    try:
+        saved = json.loads(path.read_text())
+        channel = model.channel_from_saved(saved)
+        loops = {label: model.AmbientLoop(**saved["ambient"][label]) for label in RANGES}
+    except (OSError, json.JSONDecodeError, KeyError, TypeError, model.ModelError) as error:
+        raise DatasheetError(f"{path}: {error}") from error
+    _, vectors = load(folder, "model_alr_source.raw", ["v(gq)", "i(vinp)"])
+    curves = {}
+    for label in RANGES:
+        z0 = complex(channel.z(label, model.HIGH_PASS_Z_HZ))
+        values = []
+        for ambient in ambients_ua:
+            try:
+                _, g_src = model.source_at(vectors["v(gq)"], vectors["i(vinp)"], ambient * 1e-6)
+            except model.ModelError as error:
+                raise DatasheetError(f"{folder}: source at {ambient:g} uA: {error}") from error
+            values.append(model.AmbientLoop(loops[label].g_int, loops[label].c_int, g_src).high_pass_hz(z0))
+        curves[label] = np.array(values)
+    return curves
+
+
+def ambient_record(folder, name):
+    """Time, differential output and ambient current of one ALR step run."""
+    time, vectors = load(folder, name, ["v(outp)", "v(outn)", "i(vpd)"])
+    return time, differential(vectors), vectors["i(vpd)"]
 
 
 # ELECTRICAL CHARACTERISTICS
@@ -627,7 +663,62 @@ def plot_photodiode(curves, path, caption):
     return save(fig, path, caption)
 
 
+def plot_high_pass(curves, path, caption):
+    """curves: {corner: {"model": {range: f_HP in Hz on AMBIENT_UA}, "transistors": {range: {ambient_ua: Hz}}}}."""
+    fig, axes = figure()
+    for corner in corner_order(curves):
+        colour = COLOURS.get(corner)
+        for label, style, marker in (("sens", "-", "o"), ("over", "--", "s")):
+            axes.plot(AMBIENT_UA, curves[corner]["model"][label] / 1e3, style, color=colour, linewidth=1.0,
+                      label=f"{corner} {RANGES[label]}, model")
+            points = sorted(curves[corner]["transistors"][label].items())
+            axes.plot([ambient for ambient, _ in points], [value / 1e3 for _, value in points], marker,
+                      color=colour, markersize=4, fillstyle="none")
+    axes.set_xscale("log")
+    axes.set_xlabel("ambient photocurrent (uA)")
+    axes.set_ylabel("high-pass corner f_HP (kHz)")
+    axes.set_title("ALR high-pass corner: model (lines) and transistors (markers)", fontsize=10)
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(fontsize=6, loc="upper left", ncol=2)
+    return save(fig, path, caption)
+
+
+def plot_ambient_step(records, path, caption):
+    """records: {range: (time, differential output, ambient current)}."""
+    fig, (output_axes, current_axes) = plt.subplots(2, 1, sharex=True, figsize=(WIDTH_IN, HEIGHT_IN), dpi=DPI,
+                                                    gridspec_kw={"height_ratios": (2, 1)})
+    for label, colour in zip(RANGES, ("tab:blue", "tab:red")):
+        time, output, current = records[label]
+        output_axes.plot(time * 1e3, output * 1e3, color=colour, linewidth=1.0, label=RANGES[label])
+        current_axes.plot(time * 1e3, current * 1e6, color=colour, linewidth=1.0, label=RANGES[label])
+    output_axes.set_ylabel("v(outp) - v(outn) (mV)")
+    output_axes.set_title("Ambient steps with the ALR on, tt", fontsize=10)
+    output_axes.legend(fontsize=7, loc="upper right")
+    current_axes.set_ylabel("ambient (uA)")
+    current_axes.set_xlabel("time (ms)")
+    for axes in (output_axes, current_axes):
+        axes.grid(True, linewidth=0.3)
+    return save(fig, path, caption)
+
+
 # DATASHEET
+
+def high_pass_data(sources):
+    folders, netlist = bench_folders(sources, "alr_fhp")
+    model_folders, _ = bench_folders(sources, "model")
+    curves = {}
+    for corner, folder in folders.items():
+        transistors = {label: {ambient: high_pass_corner(folder, f"alr_fhp_{label}_{ambient}.raw")
+                               for ambient in AMBIENTS_UA} for label in RANGES}
+        curves[corner] = {"model": model_high_pass(model_folders[corner]), "transistors": transistors}
+    return curves, source_line(sources, netlist, "alr_fhp", CORNERS) + " (markers) and model bench (lines)"
+
+
+def ambient_step_data(sources):
+    folders, netlist = bench_folders(sources, "alr_step", ["tt"])
+    records = {label: ambient_record(folders["tt"], f"alr_step_{label}.raw") for label in RANGES}
+    return records, source_line(sources, netlist, "alr_step", ["tt"]) + ", alr raised at 10 us"
+
 
 def transimpedance_data(sources):
     folders, netlist = bench_folders(sources, "ac")
@@ -686,6 +777,8 @@ PLOTS = (
     ("noise.png", noise_data, plot_noise),
     ("step.png", step_data, plot_step),
     ("photodiode.png", photodiode_data, plot_photodiode),
+    ("alr_high_pass.png", high_pass_data, plot_high_pass),
+    ("alr_step.png", ambient_step_data, plot_ambient_step),
 )
 
 

@@ -13,6 +13,7 @@ from helpers import DECKS, copy_case, corrupt, rc_bandwidth, write_raw
 from metia import datasheet, model
 from metia.datasheet import DatasheetError
 from metia.measure import MeasureError
+from metia.post.alr_fhp import AMBIENTS_UA
 from metia.rawfile import RawFileError
 
 EXTRACTED = "* The cells of bench ac\n* metia_tia_core, extracted by Magic\n.subckt metia_tia_core vdd vss inp\n.ends\n"
@@ -70,7 +71,46 @@ def saved_model(corner):
                         "postamp": {"gain": 2.0, "pole_hz": 1e15}, "outbuf": {"gain": 0.9, "pole_hz": 1e15},
                         "postamp_noise": {"flicker": 0.0, "white": 0.0},
                         "outbuf_noise": {"flicker": 0.0, "white": 0.0}, "celsius": 27.0},
-            "figures": {key: {"tt": 2.0, "slow": 1.0, "fast": 3.0}[corner] for key, _, _ in datasheet.MODEL_FIGURES}}
+            "figures": {key: {"tt": 2.0, "slow": 1.0, "fast": 3.0}[corner] for key, _, _ in datasheet.MODEL_FIGURES},
+            "ambient": {label: {"g_int": ALR_G_INT[label], "c_int": ALR_C_INT, "g_src": 0.0} for label in ALR_G_INT}}
+
+
+# A made-up ALR: an integrator switched by ten with the range, and an inp source of square law
+# I = K (V_ON - V_G)^2, whose g_m at a current I is 2 sqrt(K I).
+ALR_G_INT = {"sens": 1e-9, "over": 1e-8}
+ALR_C_INT = 40e-12
+SOURCE_K, SOURCE_ON_V = 1e-3, 1.0
+
+
+def source_sweep(path):
+    gate = np.arange(0.0, 1.4 + 1e-9, 2e-3)
+    current = SOURCE_K * np.clip(SOURCE_ON_V - gate, 0.0, None) ** 2
+    write_raw(path, {"v(v-sweep)": gate, "v(gq)": gate, "i(vinp)": current}, plotname="DC transfer characteristic")
+
+
+def source_gm(ambient_ua):
+    return 2 * math.sqrt(SOURCE_K * ambient_ua * 1e-6)
+
+
+def high_pass_record(path, corner_hz, level=20e3):
+    """One-pole high-pass of the given corner as a differential AC output."""
+    frequency = np.logspace(1, 7, 241)
+    ratio = 1j * frequency / corner_hz
+    output = level * ratio / (1 + ratio)
+    write_raw(path, {"frequency": frequency, "v(outp)": output / 2, "v(outn)": -output / 2})
+
+
+def fhp_hz(corner, label, ambient_ua):
+    """The high-pass corner that the made-up transistor runs give: 1 kHz per 10 uA, higher at fast."""
+    return (1.2 if corner == "fast" else 1.0) * 100.0 * ambient_ua * (1.1 if label == "over" else 1.0)
+
+
+def ambient_step_record(path, label):
+    time = np.linspace(0, 10e-3, 1001)
+    after = time >= 8e-3 - 1e-9
+    ambient = np.where(after, 50e-6, 0.0)
+    output = np.where(after, (0.6 if label == "sens" else 0.1) * np.exp(-np.clip(time - 8e-3, 0, None) / 2e-4), 0.0)
+    write_raw(path, {"time": time, "v(outp)": 0.6 + output / 2, "v(outn)": 0.6 - output / 2, "i(vpd)": ambient})
 
 
 @pytest.fixture
@@ -100,6 +140,16 @@ def run(tmp_path, cases):
 
         model_folder = bench_folder(folder, "model", corner)
         (model_folder / "model.json").write_text(json.dumps(saved_model(corner)))
+        source_sweep(model_folder / "model_alr_source.raw")
+
+        fhp = bench_folder(folder, "alr_fhp", corner)
+        for label in datasheet.RANGES:
+            for ambient in AMBIENTS_UA:
+                high_pass_record(fhp / f"alr_fhp_{label}_{ambient}.raw", fhp_hz(corner, label, ambient))
+
+    step = bench_folder(folder, "alr_step", "tt")
+    for label in datasheet.RANGES:
+        ambient_step_record(step / f"alr_step_{label}.raw", label)
 
     pulse = bench_folder(folder, "pulse", "tt")
     copy_case(cases / "pulse_a.raw", pulse, "pulse_sens.raw")
@@ -401,6 +451,68 @@ def test_missing_model_fails(run, sources):
         datasheet.model_channels(sources)
 
 
+# AMBIENT-LIGHT REJECTION
+
+def test_model_high_pass_is_the_loop_equation(run):
+    """f_HP = Z(0) g_m,int g_m,src / (2 pi C_int), with g_m,src read off the square-law sweep."""
+    folder = run / "spec" / "model" / "tt"
+    channel = model.channel_from_saved(json.loads((folder / "model.json").read_text()))
+    curves = datasheet.model_high_pass(folder, ambients_ua=[5, 50, 120])
+    for label in datasheet.RANGES:
+        z0 = abs(complex(channel.z(label, model.HIGH_PASS_Z_HZ)))
+        wanted = [z0 * ALR_G_INT[label] * source_gm(ambient) / (2 * math.pi * ALR_C_INT) for ambient in (5, 50, 120)]
+        assert curves[label] == pytest.approx(wanted, rel=0.02)
+
+
+def test_model_high_pass_needs_the_loop(run):
+    folder = run / "spec" / "model" / "slow"
+    saved = json.loads((folder / "model.json").read_text())
+    del saved["ambient"]["over"]
+    (folder / "model.json").write_text(json.dumps(saved))
+    with pytest.raises(DatasheetError, match="model.json"):
+        datasheet.model_high_pass(folder)
+
+
+def test_model_high_pass_outside_the_sweep(run):
+    with pytest.raises(DatasheetError, match="source at 2000 uA"):
+        datasheet.model_high_pass(run / "spec" / "model" / "tt", ambients_ua=[50, 2000])
+
+
+def test_model_high_pass_without_the_sweep(run):
+    (run / "spec" / "model" / "fast" / "model_alr_source.raw").unlink()
+    with pytest.raises(RawFileError, match="model_alr_source.raw"):
+        datasheet.model_high_pass(run / "spec" / "model" / "fast")
+
+
+def test_high_pass_data_by_corner_range_and_ambient(sources):
+    curves, caption = datasheet.high_pass_data(sources)
+    assert sorted(curves) == sorted(datasheet.CORNERS)
+    for corner, curve in curves.items():
+        for label in datasheet.RANGES:
+            measured = curve["transistors"][label]
+            assert sorted(measured) == sorted(AMBIENTS_UA)
+            for ambient, value in measured.items():
+                assert value == pytest.approx(fhp_hz(corner, label, ambient), rel=0.01)
+            assert curve["model"][label].shape == datasheet.AMBIENT_UA.shape
+    assert "alr_fhp bench at tt, slow and fast" in caption and "extracted TIA core" in caption
+
+
+def test_ambient_step_record_sign_and_units(sources):
+    records, caption = datasheet.ambient_step_data(sources)
+    for label, peak in (("sens", 0.6), ("over", 0.1)):
+        time, output, ambient = records[label]
+        assert output.max() == pytest.approx(peak, rel=0.02)
+        assert ambient.max() == pytest.approx(50e-6)
+        assert time[np.argmax(output)] == pytest.approx(8e-3, abs=2e-5)
+    assert "alr_step bench at tt" in caption
+
+
+def test_high_pass_plot_written(sources, tmp_path):
+    curves, caption = datasheet.high_pass_data(sources)
+    path = datasheet.plot_high_pass(curves, tmp_path / "alr_high_pass.png", caption)
+    assert "alr_fhp" in png_description(path)
+
+
 # ELECTRICAL CHARACTERISTICS
 
 @pytest.fixture(autouse=True)
@@ -545,6 +657,9 @@ def test_datasheet_fails_without_compression(run, tmp_path, monkeypatch, capsys)
     "spec/pulse/tt/pulse_sens.raw",
     "spec/thd/slow/thd.raw",
     "spec/noise/tt/noise.raw",
+    "spec/alr_fhp/fast/alr_fhp_over_50.raw",
+    "spec/alr_step/tt/alr_step_sens.raw",
+    "spec/model/slow/model_alr_source.raw",
 ])
 def test_datasheet_fails_on_bad_raw(run, tmp_path, compression_module, capsys, path):
     record = tmp_path / "compression.txt"

@@ -257,9 +257,7 @@ The source's white noise at 50 uA is close to full shot noise, about 25 nA over 
 ### Not done
 
 - No mismatch run with the ALR on, so the residual over samples and the ALR's offset are estimates.
-- The model does not yet hold the ALR's high-pass.
 - alr_stab and alr_noise were not run at the two crossings, and sf and fs corners and the other crossings were not run with the ALR on.
-- No whole `signoff run` has been made since the ALR changes. The ALR benches, ac and pulse were run one by one with `signoff sim`.
 
 ### Stretch bandwidth
 
@@ -267,8 +265,9 @@ The sensitive bandwidth stays a stretch miss. The attempts, each on the extracte
 1. The drawn core before this revision: 78.8, 80.3 and 78.7 MHz at tt, slow and fast.
 2. Loads of 320 um / 0.8 um with the new reference: 80.3, 80.0 and 81.4 MHz, met at every corner, because the loads' lower V_DSAT raised the sensitive loop gain more than their capacitance cost.
 3. With metia_alr's sources on both inputs (drain capacitance about 0.1 pF each), 77.7 to 79.3 MHz with 60 um sources, and 79.4, 79.1 and 80.5 MHz with the 45 um sources kept.
+4. With metia_clamp's 70 to 74 fF on each input as well (signoff run of 2026-12-22): 77.2, 77.0 and 78.3 MHz.
 
-The best figure is 79.1 MHz at slow. A smaller source would cost the ALR's residual at ss, 1.08 V, 85 C, and the core has no more loop gain to spend without the CMFB margin (47.8 degrees at fast).
+The figure as built is 77.0 MHz at slow; the best reached with every block in the channel was 79.1 MHz at slow, before the clamp. A smaller source would cost the ALR's residual at ss, 1.08 V, 85 C, and the core has no more loop gain to spend without the CMFB margin (47.8 degrees at fast).
 
 ## Crossings
 
@@ -411,6 +410,8 @@ The model holds the ALR as f_HP = Z(0) g_m,int g_m,src / (2 pi C_int) (Phang's t
 - with the outputs quiet, the current into gp per volt at 1 kHz gives C_int.
 
 The bench runs the channel's alr_fhp deck beside the blocks and compares the model with the transistors' corner at 50 uA in both ranges. In a scratch run of the model bench at tt (the ALR before its sources were narrowed to 45 um) it gave 2.60 and 2.42 kHz against 2.41 and 2.37 kHz, errors of +8.0 and +2.2 %. The own row model_fhp holds the larger error within 20 %.
+
+The datasheet's plot of f_HP against ambient (make datasheet, signoff run of 2026-12-22) puts the model's corner, with g_m,src read off the same sweep at each ambient, over the alr_fhp bench's corners at 10, 50 and 100 uA. At 10 and 50 uA the two agree within 7 % in both ranges at every corner. At 100 uA the model reads high in the sensitive range, by 13.7 % at tt, 18.8 % at slow and 9.9 % at fast, and by at most 5.0 % in the overload range. A scratch copy of benches/model_alr.sp at tt with gp held at the gate levels of 10, 50 and 100 uA (0.821, 0.727 and 0.665 V) gave g_m,int of 43.01, 43.04 and 43.05 nS in the sensitive range, so the integrator does not explain it; whether the source's g_m in the channel or the channel's Z(0) at that ambient does was not run. The own row model_fhp is read at 50 uA and does not cover 100 uA.
 
 ### Model faults found on the way
 
