@@ -143,7 +143,7 @@ def transimpedance(folder, name):
 
 
 def pulse_record(folder, name):
-    """Time, differential output and photocurrent of one pulse run."""
+    """Time, differential output and photocurrent of one pulse or ambient step run."""
     time, vectors = load(folder, name, ["v(outp)", "v(outn)", "i(vpd)"])
     return time, differential(vectors), vectors["i(vpd)"]
 
@@ -308,12 +308,6 @@ def model_high_pass(folder, ambients_ua=AMBIENT_UA):
             values.append(model.AmbientLoop(loops[label].g_int, loops[label].c_int, g_src).high_pass_hz(z0))
         curves[label] = np.array(values)
     return curves
-
-
-def ambient_record(folder, name):
-    """Time, differential output and ambient current of one ALR step run."""
-    time, vectors = load(folder, name, ["v(outp)", "v(outn)", "i(vpd)"])
-    return time, differential(vectors), vectors["i(vpd)"]
 
 
 # ELECTRICAL CHARACTERISTICS
@@ -536,22 +530,28 @@ def plot_transimpedance(curves, path, caption):
     return save(fig, path, caption)
 
 
-def plot_pulse(records, path, caption):
+def plot_output_and_current(records, path, caption, title, time_scale=(1e6, "us"), current_name="photocurrent",
+                            legend="upper left"):
     """records: {range: (time, differential output, photocurrent)}."""
+    scale, unit = time_scale
     fig, (output_axes, current_axes) = plt.subplots(2, 1, sharex=True, figsize=(WIDTH_IN, HEIGHT_IN), dpi=DPI,
                                                     gridspec_kw={"height_ratios": (2, 1)})
     for label, colour in zip(RANGES, ("tab:blue", "tab:red")):
         time, output, current = records[label]
-        output_axes.plot(time * 1e6, output * 1e3, color=colour, linewidth=1.0, label=RANGES[label])
-        current_axes.plot(time * 1e6, current * 1e6, color=colour, linewidth=1.0, label=RANGES[label])
+        output_axes.plot(time * scale, output * 1e3, color=colour, linewidth=1.0, label=RANGES[label])
+        current_axes.plot(time * scale, current * 1e6, color=colour, linewidth=1.0, label=RANGES[label])
     output_axes.set_ylabel("v(outp) - v(outn) (mV)")
-    output_axes.set_title("Pulse response at tt", fontsize=10)
-    output_axes.legend(fontsize=7, loc="upper left")
-    current_axes.set_ylabel("photocurrent (uA)")
-    current_axes.set_xlabel("time (us)")
+    output_axes.set_title(title, fontsize=10)
+    output_axes.legend(fontsize=7, loc=legend)
+    current_axes.set_ylabel(f"{current_name} (uA)")
+    current_axes.set_xlabel(f"time ({unit})")
     for axes in (output_axes, current_axes):
         axes.grid(True, linewidth=0.3)
     return save(fig, path, caption)
+
+
+def plot_pulse(records, path, caption):
+    return plot_output_and_current(records, path, caption, "Pulse response at tt")
 
 
 def plot_harmonics(spectra, path, caption):
@@ -684,21 +684,8 @@ def plot_high_pass(curves, path, caption):
 
 
 def plot_ambient_step(records, path, caption):
-    """records: {range: (time, differential output, ambient current)}."""
-    fig, (output_axes, current_axes) = plt.subplots(2, 1, sharex=True, figsize=(WIDTH_IN, HEIGHT_IN), dpi=DPI,
-                                                    gridspec_kw={"height_ratios": (2, 1)})
-    for label, colour in zip(RANGES, ("tab:blue", "tab:red")):
-        time, output, current = records[label]
-        output_axes.plot(time * 1e3, output * 1e3, color=colour, linewidth=1.0, label=RANGES[label])
-        current_axes.plot(time * 1e3, current * 1e6, color=colour, linewidth=1.0, label=RANGES[label])
-    output_axes.set_ylabel("v(outp) - v(outn) (mV)")
-    output_axes.set_title("Ambient steps with the ALR on, tt", fontsize=10)
-    output_axes.legend(fontsize=7, loc="upper right")
-    current_axes.set_ylabel("ambient (uA)")
-    current_axes.set_xlabel("time (ms)")
-    for axes in (output_axes, current_axes):
-        axes.grid(True, linewidth=0.3)
-    return save(fig, path, caption)
+    return plot_output_and_current(records, path, caption, "Ambient steps with the ALR on, tt", time_scale=(1e3, "ms"),
+                                   current_name="ambient", legend="upper right")
 
 
 # DATASHEET
@@ -716,7 +703,7 @@ def high_pass_data(sources):
 
 def ambient_step_data(sources):
     folders, netlist = bench_folders(sources, "alr_step", ["tt"])
-    records = {label: ambient_record(folders["tt"], f"alr_step_{label}.raw") for label in RANGES}
+    records = {label: pulse_record(folders["tt"], f"alr_step_{label}.raw") for label in RANGES}
     return records, source_line(sources, netlist, "alr_step", ["tt"]) + ", alr raised at 10 us"
 
 
