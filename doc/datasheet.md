@@ -164,7 +164,7 @@ Beyond the full scale the output saturates. An input clamp sources current into 
 
 With alr high, the ALR senses the output's DC through high-value rhigh strings and sources current back into inp, so ambient light up to at least 100 uA leaves the output's DC within 10 mV of its value in the dark. The channel then has a high-pass corner, f_HP = Z(0) g_m,int g_m,src / (2 pi C_int), of at most 4.8 kHz at 10 to 100 uA of ambient in both ranges, so a 1 us pulse droops by at most 3 %. The integrator's transconductance switches with the range pin, so f_HP is the same in both ranges. After ambient steps from 0 to 50 uA the output's DC is back within 10 mV in at most 1 ms. When alr goes high, the loop takes up to 2.4 ms (slow, sensitive range) to start. The ALR adds the shot noise of its source: with 50 uA of ambient, the circuit's input noise is 33 to 39 nA rms (1 kHz to 50 MHz), over the 25 nA aimed at, on top of the photodiode's own shot noise of about 28 nA. Its figures are the ALR rows of the table above.
 
-The plot of f_HP against ambient draws the model's corner from 5 to 120 uA (lines, model bench at each corner) over the transistors' at 10, 50 and 100 uA (markers, alr_fhp bench). The two agree within 7 % at 10 and 50 uA in both ranges. At 100 uA the model reads high in the sensitive range, by 14 % at tt, 19 % at slow and 10 % at fast, and by at most 5 % in the overload range, which the model's own row (at 50 uA) does not cover. The cause is not established: a scratch run of the ALR block with its integrator node held at the 10, 50 and 100 uA gate levels at tt gave the same g_m,int within 0.1 %, so the difference lies in the source's g_m or the channel's Z(0) at that ambient. The plot of the ambient step is the alr_step bench at tt: alr rises 10 us in, with no ambient, and the output's start-up offset decays over about 6 ms; then 50 uA arrives at 8 ms and another 50 uA at 9.2 ms, each in 100 ns. In the sensitive range each step drives the output to its limit of about 0.65 V for some 100 us before the loop pulls it back, and in the overload range it peaks near 0.10 V. A pulse measurement during the first millisecond after a change of ambient is not valid.
+The plot of f_HP against ambient draws the model's corner from 5 to 120 uA (lines, model bench at each corner) over the transistors' at 10, 50 and 100 uA (markers, alr_fhp bench). The two agree within 11 % at 10 and 50 uA in both ranges (the largest, +10.8 %, at slow, 50 uA, sensitive range). At 100 uA the model reads high in the sensitive range, by 14 % at tt, 19 % at slow and 10 % at fast, and by at most 5 % in the overload range, which the model's own row (at 50 uA) does not cover. The cause is not established: a scratch run of the ALR block with its integrator node held at the 10, 50 and 100 uA gate levels at tt gave the same g_m,int within 0.1 %, so the difference lies in the source's g_m or the channel's Z(0) at that ambient. The plot of the ambient step is the alr_step bench at tt: alr rises 10 us in, with no ambient, and the output settles within 1 mV of its final value after 5.9 ms in the sensitive range and 0.9 ms in the overload range. Then 50 uA arrives at 8 ms and another 50 uA at 9.2 ms, each in 100 ns. In the sensitive range the steps drive the output to its limit of about 0.65 V, where it stays above 90 % of that for 293 us after the first step and 39 us after the second, and the loop brings it back within 10 mV of its final value 665 us and 271 us after the steps. In the overload range it peaks near 0.10 V and is back within 10 mV after 272 us and 132 us. The alr_settle rows read the first step against the output without ambient instead, 681 us and 276 us at tt. A pulse measurement during the first millisecond after a change of ambient is not valid.
 
 ## Model
 

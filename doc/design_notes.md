@@ -411,7 +411,7 @@ The model holds the ALR as f_HP = Z(0) g_m,int g_m,src / (2 pi C_int) (Phang's t
 
 The bench runs the channel's alr_fhp deck beside the blocks and compares the model with the transistors' corner at 50 uA in both ranges. In a scratch run of the model bench at tt (the ALR before its sources were narrowed to 45 um) it gave 2.60 and 2.42 kHz against 2.41 and 2.37 kHz, errors of +8.0 and +2.2 %. The own row model_fhp holds the larger error within 20 %.
 
-The datasheet's plot of f_HP against ambient (make datasheet, signoff run of 2026-12-22) puts the model's corner, with g_m,src read off the same sweep at each ambient, over the alr_fhp bench's corners at 10, 50 and 100 uA. At 10 and 50 uA the two agree within 7 % in both ranges at every corner. At 100 uA the model reads high in the sensitive range, by 13.7 % at tt, 18.8 % at slow and 9.9 % at fast, and by at most 5.0 % in the overload range. A scratch copy of benches/model_alr.sp at tt with gp held at the gate levels of 10, 50 and 100 uA (0.821, 0.727 and 0.665 V) gave g_m,int of 43.01, 43.04 and 43.05 nS in the sensitive range, so the integrator does not explain it; whether the source's g_m in the channel or the channel's Z(0) at that ambient does was not run. The own row model_fhp is read at 50 uA and does not cover 100 uA.
+The datasheet's plot of f_HP against ambient (make datasheet, signoff run of 2026-12-22) puts the model's corner, with g_m,src read off the same sweep at each ambient, over the alr_fhp bench's corners at 10, 50 and 100 uA. At 10 and 50 uA the two agree within 11 % in both ranges at every corner (the largest, +10.8 %, at slow, 50 uA, sensitive range, as the model_fhp row reads). At 100 uA the model reads high in the sensitive range, by 13.7 % at tt, 18.8 % at slow and 9.9 % at fast, and by at most 5.0 % in the overload range. A scratch copy of benches/model_alr.sp at tt with gp held at the gate levels of 10, 50 and 100 uA (0.821, 0.727 and 0.665 V) gave g_m,int of 43.01, 43.04 and 43.05 nS in the sensitive range, so the integrator does not explain it; whether the source's g_m in the channel or the channel's Z(0) at that ambient does was not run. The own row model_fhp is read at 50 uA and does not cover 100 uA.
 
 ### Model faults found on the way
 
