@@ -1,7 +1,7 @@
-metia alr_fhp: high-pass corner of the closed ALR loop at 10, 50 and 100 uA of ambient, both ranges
+metia alr_fhp: high-pass corner and transimpedance of the closed ALR loop at 10, 50 and 100 uA of ambient, both ranges
 .include ../spice/metia_channel.spice
 
-.param overload=0 ambient=10u
+.param overload=0 ambient=10u alron=1
 
 * Give Newton more iterations before gmin stepping. At slow the first operating point otherwise
 * fails, ngspice falls back to a transient that the slow integrator never settles, and the AC then
@@ -12,7 +12,7 @@ metia alr_fhp: high-pass corner of the closed ALR loop at 10, 50 and 100 uA of a
 vdd vdd 0 {vdd}
 erange rs 0 vdd 0 {overload}
 rrange rs range 1k
-valr as 0 {vdd}
+valr as 0 {alron*vdd}
 ralr as alr 1k
 
 * AMBIENT AND SIGNAL, DRAWN FROM INP
@@ -50,5 +50,16 @@ alterparam ambient=100u
 reset
 ac dec 20 10 10meg
 write alr_fhp_over_100.raw v(outp) v(outn)
+
+* REFERENCE WITH ALR LOW AND NO AMBIENT
+alterparam alron=0
+alterparam ambient=0
+reset
+ac dec 20 10 10meg
+write alr_fhp_over_off.raw v(outp) v(outn)
+alterparam overload=0
+reset
+ac dec 20 10 10meg
+write alr_fhp_sens_off.raw v(outp) v(outn)
 .endc
 .end

@@ -178,13 +178,31 @@ def expected_corner(corner, bandwidth=80e6):
     return frequency[np.nonzero(level < reference - 3)[0][-1]]
 
 
-def fhp_folder(directory, corners=CORNERS):
+def flat(transimpedance, bandwidth=80e6):
+    frequency = np.logspace(1, 7, 121)
+    return frequency, transimpedance / (1 + 1j * frequency / bandwidth)
+
+
+def write_response(path, frequency, response):
+    write_raw(path, {"frequency": frequency.astype(complex), "v(outp)": response / 2, "v(outn)": -response / 2})
+
+
+def fhp_folder(directory, corners=CORNERS, gains=None):
     for label, table in corners.items():
+        nominal = 20e3 if label == "sens" else 2e3
+        write_response(directory / f"alr_fhp_{label}_off.raw", *flat(nominal))
         for ambient, corner in table.items():
-            frequency, response = high_pass(corner, 20e3 if label == "sens" else 2e3)
-            write_raw(directory / f"alr_fhp_{label}_{ambient}.raw",
-                      {"frequency": frequency.astype(complex), "v(outp)": response / 2, "v(outn)": -response / 2})
+            gain = nominal * (gains or {}).get((label, ambient), 1.0)
+            write_response(directory / f"alr_fhp_{label}_{ambient}.raw", *high_pass(corner, gain))
     return directory
+
+
+def level_at_reference(transimpedance, corner=None, bandwidth=80e6):
+    s = 1e6j
+    response = transimpedance / (1 + s / bandwidth)
+    if corner is not None:
+        response *= (s / corner) / (1 + s / corner)
+    return 20 * np.log10(abs(response))
 
 
 def test_fhp_known_corners(tmp_path, capsys):
@@ -195,6 +213,41 @@ def test_fhp_known_corners(tmp_path, capsys):
             assert figures[f"fhp_{label}_{ambient}_khz"] == pytest.approx(expected_corner(corner) / 1e3, rel=2e-3)
     assert figures["fhp_sens_max_khz"] == pytest.approx(expected_corner(3600.0) / 1e3, rel=2e-3)
     assert figures["fhp_over_min_khz"] == pytest.approx(expected_corner(800.0) / 1e3, rel=2e-3)
+
+
+def test_fhp_transimpedance_with_ambient(tmp_path, capsys):
+    gains = {("sens", 100): 10 ** (-0.85 / 20), ("over", 10): 10 ** (0.3 / 20)}
+    code, figures, _ = run_main(alr_fhp, [fhp_folder(tmp_path, gains=gains)], capsys)
+    assert code == 0
+    assert figures["zt_sens_off_dbohm"] == pytest.approx(level_at_reference(20e3), abs=1e-3)
+    low = level_at_reference(20e3 * gains[("sens", 100)], 3600.0)
+    assert figures["zt_sens_100_dbohm"] == pytest.approx(low, abs=1e-3)
+    assert figures["zt_sens_amb_min_dbohm"] == pytest.approx(low, abs=1e-3)
+    assert figures["zt_sens_amb_change_db"] == pytest.approx(level_at_reference(20e3) - low, abs=1e-3)
+    high = level_at_reference(2e3 * gains[("over", 10)], 800.0)
+    assert figures["zt_over_amb_max_dbohm"] == pytest.approx(high, abs=1e-3)
+    assert figures["zt_over_amb_change_db"] == pytest.approx(high - level_at_reference(2e3), abs=1e-3)
+
+
+def test_fhp_transimpedance_swapped_ranges(tmp_path, capsys):
+    fhp_folder(tmp_path)
+    sens = tmp_path / "alr_fhp_sens_off.raw"
+    over = tmp_path / "alr_fhp_over_off.raw"
+    swap = tmp_path / "swap.raw"
+    sens.rename(swap)
+    over.rename(sens)
+    swap.rename(over)
+    code, figures, _ = run_main(alr_fhp, [tmp_path], capsys)
+    assert code == 0
+    assert figures["zt_sens_amb_change_db"] == pytest.approx(20.0, abs=0.05)
+    assert figures["zt_over_off_dbohm"] == pytest.approx(level_at_reference(20e3), abs=1e-3)
+
+
+def test_fhp_missing_reference_fails(tmp_path, capsys):
+    fhp_folder(tmp_path)
+    (tmp_path / "alr_fhp_over_off.raw").unlink()
+    code, figures, _ = run_main(alr_fhp, [tmp_path], capsys)
+    assert code != 0 and figures == {}
 
 
 @pytest.mark.parametrize("order", [0, 1])

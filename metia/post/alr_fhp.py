@@ -29,16 +29,35 @@ def corner(directory, name):
     return 10 ** log_corner
 
 
+def transimpedance(directory, name):
+    """Level at the reference frequency in dBOhm (the AC source is 1 A)."""
+    frequency, vectors = load(directory, name, ["v(outp)", "v(outn)"])
+    try:
+        return at_frequency(frequency, decibel(differential(vectors)), REFERENCE_HZ)
+    except MeasureError as error:
+        raise MeasureError(f"{name}: {error}") from error
+
+
 def measure(args):
     figures = {}
     for label in ("sens", "over"):
         corners = []
+        levels = []
+        reference = transimpedance(args.directory, f"alr_fhp_{label}_off.raw")
+        figures[f"zt_{label}_off_dbohm"] = reference
         for ambient in AMBIENTS_UA:
-            value = corner(args.directory, f"alr_fhp_{label}_{ambient}.raw") / 1e3
+            name = f"alr_fhp_{label}_{ambient}.raw"
+            value = corner(args.directory, name) / 1e3
             figures[f"fhp_{label}_{ambient}_khz"] = value
             corners.append(value)
+            level = transimpedance(args.directory, name)
+            figures[f"zt_{label}_{ambient}_dbohm"] = level
+            levels.append(level)
         figures[f"fhp_{label}_max_khz"] = max(corners)
         figures[f"fhp_{label}_min_khz"] = min(corners)
+        figures[f"zt_{label}_amb_min_dbohm"] = min(levels)
+        figures[f"zt_{label}_amb_max_dbohm"] = max(levels)
+        figures[f"zt_{label}_amb_change_db"] = max(abs(level - reference) for level in levels)
     return figures
 
 
