@@ -20,12 +20,12 @@ build/netlist/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/netlist $<
 	@grep -q '^\.subckt $*' $@ || { echo "no .subckt $* in $@"; exit 1; }
 
-# the channel's main job at typical: transimpedance, bandwidth and pulse response
-main: netlists
+# the channel's main job at typical: transimpedance, bandwidth and pulse response, on the drawn core
+main: netlists layout
 	signoff sim signoff/metia.toml ac --corner tt
 	signoff sim signoff/metia.toml pulse --corner tt
 
-test: netlists
+test: netlists layout
 	$(PYTHON) -m pytest tests -q
 	$(MAKE) signoff
 

@@ -11,6 +11,8 @@ from helpers import DECKS, ROOT, run_main, write_raw
 from metia.records import crossings, limits, netlist, sim, stages, switches
 
 CORE = (DECKS / "rec_core.spice").read_text()
+EXTRACTED = (DECKS / "rec_core_extracted.spice").read_text()
+GROUPS = {"XMsfp": ("xp", "outp", ["X0", "X1", "X2"]), "XMsl": ("an", "ap", ["X4", "X5"])}
 
 
 def corrupt(path):
@@ -36,6 +38,24 @@ def test_short_and_probe():
     assert "vprobe_d_xmsl an probe_d_xmsl 0" in text
     assert "vprobe_s_xmsl probe_s_xmsl ap 0" in text
     assert "XMsl probe_d_xmsl rangeb probe_s_xmsl ap sg13_lv_pmos" in text
+
+
+def test_fingers_of_extracted_switch():
+    for name, (_, _, instances) in GROUPS.items():
+        assert netlist.fingers(EXTRACTED, "metia_tia_core", netlist.find_instance(CORE, "metia_tia_core", name)) \
+            == instances
+    assert netlist.subckt_text(EXTRACTED, "metia_tia_core").startswith(".subckt metia_tia_core vdd vss inp")
+
+
+def test_short_and_probe_fingers():
+    text = netlist.rewrite_switches(EXTRACTED, "metia_tia_core", ["XMsfp"], ["XMsl"], GROUPS)
+    assert text.count("rshort_xmsfp xp outp 1m") == 1
+    assert all(netlist.find_instance(text, "metia_tia_core", name) is None for name in ("X0", "X1", "X2"))
+    assert netlist.find_instance(text, "metia_tia_core", "X3") is not None
+    assert "X4 probe_d_xmsl rangeb probe_s_xmsl ap sg13_lv_pmos" in text
+    assert "X5 probe_s_xmsl rangeb probe_d_xmsl ap sg13_lv_pmos" in text
+    assert text.count("vprobe_d_xmsl an probe_d_xmsl 0") == 1
+    assert text.count("vprobe_s_xmsl probe_s_xmsl ap 0") == 1
 
 
 def test_rewrite_refuses_unknown_switch_and_cell():
@@ -134,13 +154,13 @@ def test_stages_corrupt_raw_and_missing_netlist(tmp_path, capsys):
 
 # SWITCHES
 
-def switch_run(folder, shorted, probed):
+def switch_run(folder, shorted, probed, core=CORE, groups=None):
     """The stand-in channel of tests/cases with the core rewritten, simulated."""
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not installed, so the stand-in channel cannot run")
     shutil.copyfile(DECKS / "rec_switches.sp", folder / "rec_switches.sp")
     spice = folder / "core.spice"
-    spice.write_text(netlist.rewrite_switches(CORE, "metia_tia_core", shorted, probed))
+    spice.write_text(netlist.rewrite_switches(core, "metia_tia_core", shorted, probed, groups))
     environment = dict(os.environ, HOME=str(folder))
     result = subprocess.run(["ngspice", "-b", "rec_switches.sp"], cwd=folder, env=environment,
                             capture_output=True, text=True, timeout=60)
@@ -156,6 +176,21 @@ def test_switches_probed(tmp_path, capsys):
     assert figures["z_core_over_dbohm"] == pytest.approx(20 * math.log10(4000), abs=1e-3)
     assert figures["ron_xmsfp_ohm"] == pytest.approx(100, rel=1e-4)
     assert figures["ron_xmsl_ohm"] == pytest.approx(150, rel=1e-4)
+
+
+@pytest.mark.parametrize("shorted", [[], ["XMsfp"]])
+def test_switches_probed_in_fingers(tmp_path, capsys, shorted):
+    # X3 is no switch and stays in
+    reference = tmp_path / "reference"
+    reference.mkdir()
+    spice = switch_run(reference, shorted, [name for name in GROUPS if name not in shorted], EXTRACTED, GROUPS)
+    code, figures, error = run_main(switches, [reference, "--netlist", spice], capsys)
+    assert code == 0, error
+    assert figures["ron_xmsl_ohm"] == pytest.approx(150, rel=1e-4)
+    if not shorted:
+        assert figures["ron_xmsfp_ohm"] == pytest.approx(100, rel=1e-4)
+    else:
+        assert "ron_xmsfp_ohm" not in figures
 
 
 def test_switches_one_shorted(tmp_path, capsys):
@@ -295,7 +330,7 @@ def project(tmp_path, monkeypatch):
 
 
 def fake_simulate(figures, errors=(), calls=None):
-    def simulate(config_text, benches, corners, work, schematic=True):
+    def simulate(config_text, benches, corners, work, schematic=True, jobs=sim.JOBS):
         if calls is not None:
             calls.append({"config": config_text, "schematic": schematic})
         return {(bench, corner): sim.Outcome(error="ngspice stopped") if (bench, corner) in errors
@@ -353,11 +388,22 @@ def test_switches_record(project, monkeypatch, capsys):
 
     def figures(bench, corner, work):
         label = work.name
+        if label == "extract":
+            cells = work / "sim" / "spec" / bench / corner / "cells.spice"
+            cells.parent.mkdir(parents=True, exist_ok=True)
+            cells.write_text(core)
+            return {}
         return {"z_core_over_dbohm": (levels[label], levels[label]), "ron_xmsfp_ohm": (80.0, 80.0),
                 "ron_xmsl_ohm": (120.0, 120.0)}
     monkeypatch.setattr(sim, "simulate", fake_simulate(figures))
+    core = EXTRACTED
     text, complete = switches.record(project / "work")
     assert complete, text
+    assert "metia_tia_core extracted from its layout" in text
+    written = (project / "work/netlists/xmsfp/metia_tia_core.spice").read_text()
+    assert "rshort_xmsfp xp outp 1m" in written and "X4 probe_d_xmsl" in written
+    assert netlist.find_instance(written, "metia_tia_core", "X0") is None
+    core = CORE
     assert "XMsfn" in capsys.readouterr().out
     assert "not in metia_tia_core, skipped" in text
     table = text.split("shorted  ", 1)[1].split("\n\n", 1)[0]
@@ -375,9 +421,14 @@ def test_switches_record(project, monkeypatch, capsys):
     text, complete = switches.record(project / "work")
     assert not complete and "FAILED with XMsl shorted at slow: no ron_xmsfp_ohm" in text
 
-    (project / "build/netlist/metia_tia_core.spice").write_text(CORE.replace("XMs", "XMx"))
+    core = CORE.replace("XMs", "XMx").replace("rangeb", "rangex")
     text, complete = switches.record(project / "work")
     assert not complete and "FAILED: none of the switches" in text
+
+    (project / "work/extract/sim/spec/rec_switches/tt/cells.spice").unlink()
+    monkeypatch.setattr(sim, "simulate", fake_simulate(lambda *_: {}))
+    with pytest.raises(sim.SimError, match="left no"):
+        switches.record(project / "work")
 
 
 def test_target_writes_record_then_fails(project, monkeypatch, capsys):

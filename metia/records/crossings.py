@@ -6,7 +6,15 @@ CROSSINGS = [                              # corners the specification's ranges 
     {"name": "fast_hot_low", "process": "ff", "vdd": 1.08, "temp": 85, "res": "bcs", "cap": "bcs"},
     {"name": "ss_passives_bcs", "process": "ss", "vdd": 1.08, "temp": -40, "res": "bcs", "cap": "bcs"},
     {"name": "ff_passives_wcs", "process": "ff", "vdd": 1.32, "temp": 85, "res": "wcs", "cap": "wcs"},
+    {"name": "tt_cold_high", "process": "tt", "vdd": 1.32, "temp": -40},
+    {"name": "tt_hot_low", "process": "tt", "vdd": 1.08, "temp": 85},
+    {"name": "fast_cold_high", "process": "ff", "vdd": 1.32, "temp": -40, "res": "bcs", "cap": "bcs"},
+    {"name": "sf_cold_high", "process": "sf", "vdd": 1.32, "temp": -40},
+    {"name": "sf_hot_low", "process": "sf", "vdd": 1.08, "temp": 85},
+    {"name": "fs_cold_high", "process": "fs", "vdd": 1.32, "temp": -40},
+    {"name": "fs_hot_low", "process": "fs", "vdd": 1.08, "temp": 85},
 ]
+JOBS = 4
 
 DIGITS = 5                                 # as signoff sim prints them, so a verdict near a bound reads true
 
@@ -17,6 +25,8 @@ BENCHES = {                                # each block's shortest bench
     "stab": "loop margins",
     "thd": "distortion and headroom",
     "pulse": "pulse response and headroom",
+    "clamp": "overload clamp: hold, inp floor and recovery",
+    "alr_step": "ambient-light loop: start, settling, residual and power",
 }
 
 
@@ -56,7 +66,7 @@ def record(work):
     benches = [sim.project_bench(project, name) for name in BENCHES]
     names = [corner["name"] for corner in CROSSINGS]
     outcomes = sim.simulate(sim.sim_config(project, CROSSINGS, benches, layout=True), list(BENCHES), names, work,
-                            schematic=False)
+                            schematic=False, jobs=JOBS)
     drawn = ", ".join(cell["name"] for cell in sim.drawn_cells(project)) or "no cell"
 
     lines = [

@@ -69,6 +69,28 @@ def find_instance(text, cell, name):
     return None
 
 
+def subckt_text(text, cell):
+    """The .subckt of cell alone, as logical lines."""
+    ports, body = subckt_body(text, cell)
+    return "\n".join([f".subckt {cell} {' '.join(ports)}", *body, ".ends"]) + "\n"
+
+
+def fingers(text, cell, line):
+    """Instances of cell that make up the schematic device line: the same model and gate, and the
+    same drain and source in either order. An extracted device comes in several fingers."""
+    words = line.split()
+    drain, gate, source = words[1], words[2], words[3]
+    model = words[5] if len(words) > 5 else ""
+    found = []
+    for other in subckt_body(text, cell)[1]:
+        parts = other.split()
+        if parts[0][0].upper() not in "XM" or len(parts) < 6:
+            continue
+        if parts[5] == model and parts[2] == gate and {parts[1], parts[3]} == {drain, source}:
+            found.append(parts[0])
+    return found
+
+
 def drain_source(line):
     """Drain and source of a four-terminal MOS instance (d g s b)."""
     terminals = instance_nodes(line)
@@ -89,19 +111,27 @@ def probe_names(name):
     return f"vprobe_d_{name}", f"vprobe_s_{name}", f"probe_d_{name}", f"probe_s_{name}"
 
 
-def rewrite_switches(text, cell, shorted, probed):
+def rewrite_switches(text, cell, shorted, probed, groups=None):
     """Short some switches and put 0 V probes at the ends of others.
 
     A shorted switch becomes a 1 mOhm resistor from drain to source and
     the device is removed. A probed switch keeps its device, whose drain
     and source move to new nodes of the cell behind 0 V sources, so that
     V_DS is read between two nodes of the cell even where the switch sits
-    on a port, and I_D is the current of the drain's source.
+    on a port, and I_D is the current of the drain's source. groups gives
+    each switch as (drain, source, instance names) where it comes in
+    fingers; by default a switch is the one instance of its name.
     """
     shorted = {name.lower() for name in shorted}
     probed = {name.lower() for name in probed}
     if shorted & probed:
         raise NetlistError(f"switch both shorted and probed: {', '.join(sorted(shorted & probed))}")
+    owner = {}
+    ends = {}
+    for name, (drain, source, instances) in (groups or {}).items():
+        ends[name.lower()] = (drain, source)
+        for instance in instances:
+            owner[instance.lower()] = name.lower()
 
     output = []
     inside = False
@@ -111,19 +141,31 @@ def rewrite_switches(text, cell, shorted, probed):
             inside = True
         elif re.match(r"\.ends\b", line, re.I):
             inside = False
-        name = line.split()[0].lower()
+            for name in sorted(done & probed):
+                drain, source = ends.get(name, ("", ""))
+                if name in ends:
+                    drain_probe, source_probe, drain_node, source_node = probe_names(name)
+                    output.append(f"{drain_probe} {drain} {drain_node} 0")
+                    output.append(f"{source_probe} {source_node} {source} 0")
+        instance = line.split()[0].lower()
+        name = owner.get(instance, instance)
         if inside and name in shorted:
-            drain, source = drain_source(line)
-            output.append(f"{short_name(name)} {drain} {source} 1m")
+            if name not in done:
+                drain, source = ends[name] if name in ends else drain_source(line)
+                output.append(f"{short_name(name)} {drain} {source} 1m")
             done.add(name)
         elif inside and name in probed:
-            drain, source = drain_source(line)
             drain_probe, source_probe, drain_node, source_node = probe_names(name)
             words = line.split()
-            words[1] = drain_node
-            words[3] = source_node
-            output.append(f"{drain_probe} {drain} {drain_node} 0")
-            output.append(f"{source_probe} {source_node} {source} 0")
+            if name in ends:
+                drain, source = ends[name]
+                words[1], words[3] = [drain_node if word == drain else source_node for word in (words[1], words[3])]
+            else:
+                drain, source = drain_source(line)
+                words[1] = drain_node
+                words[3] = source_node
+                output.append(f"{drain_probe} {drain} {drain_node} 0")
+                output.append(f"{source_probe} {source_node} {source} 0")
             output.append(" ".join(words))
             done.add(name)
         else:

@@ -192,7 +192,7 @@ def parse_output(text, benches, corners):
     return outcomes
 
 
-def simulate(config_text, benches, corners, work, schematic=True):
+def simulate(config_text, benches, corners, work, schematic=True, jobs=JOBS):
     """Run signoff sim on a generated configuration; outcomes by (bench, corner).
 
     schematic=False simulates the extraction of every cell that the
@@ -204,7 +204,7 @@ def simulate(config_text, benches, corners, work, schematic=True):
     config_path.write_text(config_text)
     command = ["signoff", "sim", str(config_path), *benches,
                "--corner", ",".join(corners), "--samples", "0",
-               "-j", str(JOBS), "--out", str(work / "sim")]
+               "-j", str(jobs), "--out", str(work / "sim")]
     if schematic:
         command.append("--schematic")
     try:

@@ -122,14 +122,18 @@ def record(work):
     core_netlist = project["library"]["schematic"].replace("{cell}", CORE_CELL)
     tails = tail_nodes((sim.ROOT / core_netlist).read_text())
 
+    # The post reads the tail nodes from the bench's own cells.spice, which holds the core as simulated.
     bench = {"name": "rec_stages", "deck": DECK,
-             "post": f"python3 -m metia.records.stages $SIGNOFF_DIR --netlist {core_netlist}"
+             "post": "python3 -m metia.records.stages $SIGNOFF_DIR --netlist $SIGNOFF_DIR/cells.spice"
                      f" --freq {FREQUENCY:g} --cycles {CYCLES}"}
     names = [corner["name"] for corner in corner_list]
-    outcomes = sim.simulate(sim.sim_config(project, corner_list, [bench]), ["rec_stages"], names, work)
+    outcomes = sim.simulate(sim.sim_config(project, corner_list, [bench], layout=True), ["rec_stages"], names, work,
+                            schematic=False)
+    drawn = ", ".join(cell["name"] for cell in sim.drawn_cells(project)) or "no cell"
 
     lines = [
-        report.header("stages", f"the schematic netlists ({project['library']['schematic']})"),
+        report.header("stages", f"the netlists that signoff simulates: {drawn} extracted from its layout, "
+                                f"the other cells from {project['library']['schematic']}"),
         "",
         "Distortion at each stage's differential output in the overload range, with 50 uA DC plus",
         f"50 uA peak at 1 MHz drawn out of inp ({DECK}), over the last {CYCLES} cycles of 6 us.",

@@ -31,14 +31,12 @@ def probed_switches(netlist_text):
     """Table names of the switches that carry probes in this netlist."""
     found = []
     for name in SWITCHES:
+        drain_probe, _, drain_node, source_node = netlist.probe_names(name)
         line = netlist.find_instance(netlist_text, CORE_CELL, name)
-        if line is None:
-            continue
-        drain, source = netlist.drain_source(line)
-        _, _, drain_node, source_node = netlist.probe_names(name)
-        if (drain, source) != (drain_node, source_node):
+        if netlist.find_instance(netlist_text, CORE_CELL, drain_probe) is not None:
+            found.append(name)
+        elif line is not None:
             raise MeasureError(f"{name} in {CORE_CELL} has no probes")
-        found.append(name)
     return found
 
 
@@ -95,7 +93,7 @@ def variants(found):
     return runs
 
 
-def write_netlists(project, folder, core_text, shorted, probed):
+def write_netlists(project, folder, core_text, shorted, probed, groups=None):
     """The library's netlists in folder, with the core rewritten; returns the pattern."""
     folder.mkdir(parents=True, exist_ok=True)
     pattern = project["library"]["schematic"]
@@ -104,7 +102,7 @@ def write_netlists(project, folder, core_text, shorted, probed):
         if cell == CORE_CELL:
             shorts = ", ".join(shorted) or "none"
             target.write_text(f"* {CORE_CELL}, switches shorted: {shorts}; written by metia.records\n"
-                              + netlist.rewrite_switches(core_text, CORE_CELL, shorted, probed))
+                              + netlist.rewrite_switches(core_text, CORE_CELL, shorted, probed, groups))
         else:
             shutil.copyfile(sim.ROOT / pattern.replace("{cell}", cell), target)
     return str(folder / "{cell}.spice")
@@ -114,6 +112,17 @@ def change_pct(shorted_db, reference_db):
     return 100 * (10 ** ((shorted_db - reference_db) / 20) - 1)
 
 
+def extracted_core(project, corner_list, work):
+    """The core as signoff simulates it, read from a plain run of the bench on the drawn core."""
+    bench = {"name": "rec_switches", "deck": DECK}
+    config = sim.sim_config(project, corner_list[:1], [bench], layout=True)
+    sim.simulate(config, ["rec_switches"], CORNERS[:1], work / "extract", schematic=False)
+    cells = work / "extract" / "sim" / "spec" / "rec_switches" / CORNERS[0] / "cells.spice"
+    if not cells.is_file():
+        raise sim.SimError(f"the run on the drawn core left no {cells}")
+    return netlist.subckt_text(cells.read_text(), CORE_CELL)
+
+
 # RECORD
 
 def record(work):
@@ -121,21 +130,32 @@ def record(work):
     corner_list = [sim.project_corner(project, name) for name in CORNERS]
     work = Path(work)
     core_path = sim.ROOT / project["library"]["schematic"].replace("{cell}", CORE_CELL)
-    core_text = core_path.read_text()
+    schematic_text = core_path.read_text()
+    drawn = CORE_CELL in [cell["name"] for cell in sim.drawn_cells(project)]
+    core_text = extracted_core(project, corner_list, work) if drawn else schematic_text
 
-    found, skipped = [], []
+    found, skipped, groups = [], [], {}
     for name in SWITCHES:
-        (found if netlist.find_instance(core_text, CORE_CELL, name) else skipped).append(name)
+        line = netlist.find_instance(schematic_text, CORE_CELL, name)
+        instances = netlist.fingers(core_text, CORE_CELL, line) if line else []
+        if instances:
+            found.append(name)
+            drain, source = netlist.drain_source(line)
+            groups[name] = (drain, source, instances)
+        else:
+            skipped.append(name)
     for name in skipped:
         print(f"metia.records switches: {name} ({SWITCHES[name]}) is not in {CORE_CELL}, skipped")
+    source_text = (f"{CORE_CELL} extracted from its layout, the other cells from {project['library']['schematic']}"
+                   if drawn else f"the schematic netlists ({project['library']['schematic']})")
 
     lines = [
-        report.header("switches", f"the schematic netlists ({project['library']['schematic']}),"
+        report.header("switches", f"the netlists that signoff simulates: {source_text},"
                                   f" {CORE_CELL} rewritten for each run"),
         "",
         f"Core transimpedance in the overload range at {FREQUENCY / 1e6:g} MHz, (cop - con) over the photodiode current",
-        f"({DECK}). The range switches of {CORE_CELL} are replaced by 1 mOhm",
-        "from drain to source, all together and then each alone.",
+        f"({DECK}). The range switches of {CORE_CELL} (every finger of each) are replaced by",
+        "1 mOhm from drain to source, all together and then each alone.",
         "",
     ]
     lines += report.table([["switch", "role", "status"]]
@@ -150,7 +170,7 @@ def record(work):
     outcomes = {}
     for label, shorted, probed in runs:
         folder = work / "netlists" / label.lower()
-        schematic = write_netlists(project, folder, core_text, shorted, probed)
+        schematic = write_netlists(project, folder, core_text, shorted, probed, groups)
         bench = {"name": "rec_switches", "deck": DECK,
                  "post": f"python3 -m metia.records.switches $SIGNOFF_DIR"
                          f" --netlist {folder / (CORE_CELL + '.spice')} --freq {FREQUENCY:g}"}

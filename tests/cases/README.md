@@ -14,5 +14,6 @@ The circuits are ideal networks whose figures are known in closed form, and the 
 | values.csv | none, read as it stands | a signoff values table with 12 step samples of 19.9 + 0.01 ((7 N) mod 13) dB, listed in folder order, for the datasheet tests |
 | model_cells.spice | none, read as it stands | the core drawn in fingers (pair devices named both ways round) and the post amplifier and followers as netlisted, for the model bench's device roles |
 | rec_switches.sp with rec_core.spice | rec_switches.raw | a stand-in core with two resistive range switches, for the switch record; tests/test_records.py runs it itself |
+| rec_switches.sp with rec_core_extracted.spice | rec_switches.raw | the same core as an extraction writes it, each switch in fingers of 20 um with some drains and sources swapped, and one device on outp that is no switch |
 
 When a deck changes, its file list in tests/conftest.py and the expected values in the tests must follow.
