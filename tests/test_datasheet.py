@@ -536,7 +536,8 @@ def complete_run(run, tmp_path, compression_module):
             lines += [f"{spec['name']},{corner},{value},{spec.get('unit', '')},schematic"
                       for corner, value in CORNER_VALUES.items()]
     values.write_text("\n".join(lines) + "\n")
-    for bench in ("idle", "stab", "model", "headroom", "alr_step", "alr_fhp", "alr_stab", "alr_noise", "clamp", "clamp_probe"):
+    for bench in ("idle", "stab", "model", "headroom", "alr_step", "alr_fhp", "alr_stab", "alr_noise", "alr_mismatch",
+                  "clamp", "clamp_probe"):
         if not (run / "spec" / bench / "tt").is_dir():
             bench_folder(run, bench, "tt")
     bench_folder(run, "startup", "tt", cells="* The cells of bench startup\n.subckt metia_bias vdd vss\n.ends\n")
