@@ -34,7 +34,7 @@ C {lab_pin.sym} 880 0 0 0 {name=l14 lab=sense}
 C {lab_pin.sym} 920 -30 0 0 {name=l15 lab=vdd}
 C {lab_pin.sym} 920 0 0 0 {name=l16 lab=vdd}
 T {8 times MD, so a sense current of MK/8 turns drive around} 860 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MK l=4u w=12.8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MK l=3.5u w=12.8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 0 {name=l17 lab=drive}
 C {lab_pin.sym} 1180 0 0 0 {name=l18 lab=ib}
 C {lab_pin.sym} 1220 30 0 0 {name=l19 lab=vss}
@@ -56,7 +56,7 @@ C {sg13g2_pr/cap_cmim.sym} 2100 0 0 0 {name=CK model=cap_cmim w=5.2e-6 l=5.2e-6 
 C {lab_pin.sym} 2100 -30 0 0 {name=l29 lab=inp}
 C {lab_pin.sym} 2100 30 0 0 {name=l30 lab=sense}
 T {41 fF: a fast fall of inp pulls sense down before MS1 and MS2 conduct} 2060 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 240 0 0 {name=MN l=4u w=3.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 240 0 0 {name=MN l=3.5u w=3.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 210 0 0 {name=l31 lab=pgate}
 C {lab_pin.sym} -20 240 0 0 {name=l32 lab=ib}
 C {lab_pin.sym} 20 270 0 0 {name=l33 lab=vss}

@@ -42,7 +42,7 @@ T {PMOS diode, well on its source: its V_SG falls faster with temperature than a
 C {sg13g2_pr/rppd.sym} 1000 0 0 0 {name=Rs w=0.5e-6 l=17.1e-6 model=rppd body=vss spiceprefix=X b=1 m=1}
 C {lab_pin.sym} 1000 -30 0 0 {name=l21 lab=rs}
 C {lab_pin.sym} 1000 30 0 0 {name=l22 lab=vss}
-T {17.9 kOhm: vref 0.78 V at tt; the integrating path holds vcm on vref, so this sets the tails' margin at the 100 uA peak} 960 50 0 0 0.2 0.2 {}
+T {17.9 kOhm: vref 0.77 V at tt; the integrating path holds vcm on vref, so this sets the tails' margin at the 100 uA peak} 960 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 240 0 0 {name=M7 l=2u w=192u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 210 0 0 {name=l23 lab=ct}
 C {lab_pin.sym} -20 240 0 0 {name=l24 lab=ib}

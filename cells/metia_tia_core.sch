@@ -26,20 +26,20 @@ C {lab_pin.sym} 220 -30 0 0 {name=l5 lab=outn}
 C {lab_pin.sym} 180 0 0 0 {name=l6 lab=inn}
 C {lab_pin.sym} 220 30 0 0 {name=l7 lab=sn}
 C {lab_pin.sym} 220 0 0 0 {name=l8 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=M0p l=4u w=240u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {tail: 15 x ib, L 4u for r_o} 360 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=M0p l=3.5u w=240u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {tail: 15 x ib; L 3.5u lowers V_DSAT by 15 mV at ss, 85 C for the margin at the 100 uA peak} 360 50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 -30 0 0 {name=l9 lab=sp}
 C {lab_pin.sym} 380 0 0 0 {name=l10 lab=ib}
 C {lab_pin.sym} 420 30 0 0 {name=l11 lab=vss}
 C {lab_pin.sym} 420 0 0 0 {name=l12 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=M0n l=4u w=240u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=M0n l=3.5u w=240u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {tail: matches M0p} 560 50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 -30 0 0 {name=l13 lab=sn}
 C {lab_pin.sym} 580 0 0 0 {name=l14 lab=ib}
 C {lab_pin.sym} 620 30 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 620 0 0 0 {name=l16 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=Mb l=4u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {ib diode: 1/15 of each tail} 760 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=Mb l=3.5u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {ib diode: 1/15 of each tail, at the tails' length} 760 50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 820 -30 0 0 {name=l17 lab=ib}
 C {lab_pin.sym} 780 0 0 0 {name=l18 lab=ib}
 C {lab_pin.sym} 820 30 0 0 {name=l19 lab=vss}

@@ -9,11 +9,11 @@
 # (mirrored left to right). M0pb's drain strap sits lower than M0na's because both cross the
 # centre to reach their spines.
 set mos_table {
-    M0pa sg13_lv_nmos sp     ib     vss  vss  120 4    6  -13.65   0.00 {tie {left 11.0}}
-    M0nb sg13_lv_nmos sn     ib     vss  vss  120 4    6   13.65   0.00 {}
-    M0na sg13_lv_nmos sn     ib     vss  vss  120 4    6  -13.65  21.18 {}
-    M0pb sg13_lv_nmos sp     ib     vss  vss  120 4    6   13.65  21.18 {drain 0.65}
-    Mb   sg13_lv_nmos ib     ib     vss  vss   16 4    1   31.60   0.00 {drain 0.75 source 0.3125 tie {right 8.0}}
+    M0pa sg13_lv_nmos sp     ib     vss  vss  120 3.5  6  -12.15   0.00 {tie {left 11.0}}
+    M0nb sg13_lv_nmos sn     ib     vss  vss  120 3.5  6   12.15   0.00 {}
+    M0na sg13_lv_nmos sn     ib     vss  vss  120 3.5  6  -12.15  21.18 {}
+    M0pb sg13_lv_nmos sp     ib     vss  vss  120 3.5  6   12.15  21.18 {drain 0.65}
+    Mb   sg13_lv_nmos ib     ib     vss  vss   16 3.5  1   31.60   0.00 {drain 0.75 source 0.3125 tie {right 8.0}}
     M1a  sg13_lv_nmos outp   inp    sp   vss   60 0.5  6   -9.45  44.50 {drain 0.8 source 0.6 tie {left 5.6}}
     M2a  sg13_lv_nmos outn   inn    sn   vss   60 0.5  6   -3.15  44.50 {drain 0.2 source 0.4 gate bottom}
     M2b  sg13_lv_nmos outn   inn    sn   vss   60 0.5  6    3.15  44.50 {drain 0.2 source 0.4 gate bottom}

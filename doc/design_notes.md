@@ -12,7 +12,7 @@ The core follows Revision 1 of the plan. Its pair has two matched tails with one
 |---|---|---|
 | rppd unit | w 1 um, l 3.6 um, 1.00 kOhm at typ | one unit for R_f, RL and R_S, so the step is a count of units |
 | pair | 120 um / 0.5 um at 0.33 mA each | g_m 5.2 mS near weak inversion, V_GS1 0.37 V at tt |
-| tails | two of 240 um / 4 um, 15 times the 20 uA bias each | L for r_o against the input CM swing |
+| tails | two of 240 um / 3.5 um, 15 times the 20 uA bias each | L for r_o against the input CM swing, shortened from 4 um for the margin at the 100 uA peak (see "Common-mode loop and margins") |
 | R_S, overload | one unit between the sources | D = 1 + g_m R_S / 2 of 3.6 |
 | source switch | NMOS 140 um / 0.13 um on rangeb | 17 Ohm at slow, 8 % of 1 / g_m1 |
 | loads | PMOS 320 um / 0.8 um in 20 um fingers | V_DSAT 0.19 V at ss, 1.08 V, 85 C; L 0.8 um keeps the vcmfb pole above the CM crossover |
@@ -21,7 +21,7 @@ The core follows Revision 1 of the plan. Its pair has two matched tails with one
 | RL, overload | 3 units in series on each side, PMOS switch (40 um) between the centre nodes | R_o,over raised by about D |
 | Cf | 10 fF sensitive, 60 fF switched with the overload branch | unchanged |
 | Cn | cap_cmim 4.5 um x 4.5 um from xp to outn and from xn to outp | cancels the off R_f switches' capacitance in the sensitive range |
-| CMFB | PMOS replica diode 40 um / 0.5 um over 16.5 kOhm, error pair 288 um / 0.5 um, diodes 240 um / 0.8 um at 0.25 mA each | CM reference 0.75 V at tt, rising 0.50 mV/K at ss |
+| CMFB | PMOS replica diode 40 um / 0.5 um over 17.9 kOhm, error pair 288 um / 0.5 um on 1.06 mA, diodes 360 um and 300 um / 0.4 um, integrating path into vcmfb | CM reference 0.77 V at tt; see "Common-mode loop and margins" |
 
 The switch record (`make switches`, doc/records/switches.txt) gives -2.05 % at tt and -3.38 % at slow on Z_core over with all three overload switches shorted. The R_f switch alone is -2.92 % at slow, inside its 3 % budget, and the RL switch is -0.48 %. The source switch is off in the overload range and is checked in the sensitive range instead, by an operating-point run of the channel at tt, slow and fast (R_on 13.0, 16.5 and 11.0 Ohm against 1 / g_m1 of 191, 205 and 179 Ohm).
 
@@ -133,6 +133,47 @@ Results on the extracted core (`signoff run signoff/metia.toml`, rows at 1.08 V 
 | core_cm_swing_hot_low (mV p-p) | 13.09 | 14.67 | 11.58 | at most 15 |
 
 The CMFB margin paid for it. pm_cmfb fell from 55.7 to 47.9 degrees at fast (51.0 at tt, 53.6 at slow), above the row's 45 degrees and below the plan's aim of 60 degrees, which the landed channel also missed at fast.
+
+
+## Common-mode loop and margins
+
+The error amplifier's diode M8 sets the impedance of vcmfb, and vcmfb carries the gates of 640 um of core load. Measured with the loop closed, those gates present 12.6 pF below 1 MHz and about 4.7 pF near the crossover at tt, most of it the loads' gate-drain capacitance multiplied by the core's own CM gain. With M8 at 240 um / 0.8 um (2.9 mS) the vcmfb pole sat near 89 MHz, against a CM crossover of 54 to 79 MHz, and the amplifier's gain of about 0.9 left the loop at 29 dB, 3 dB down by 2.5 MHz.
+
+The CMFB now has two paths into vcmfb:
+- The fast path is the old error pair on twice the tail current (M7 at 192 um, 1.06 mA), loaded by M8 at 360 um / 0.4 um. At L = 0.4 um the diode gives about three times the transconductance for less gate capacitance than before, so the vcmfb pole moves to about 335 MHz. M8 no longer matches the loads' length, and it does not need to, because the slow path sets the balance.
+- The slow path is a small pair (M10, M11, 8 um / 2 um on about 5 uA) with a PMOS mirror, integrating on Cx (0.5 pF MIM) at x, which drives Mx (5 um / 0.5 um) from vcmfb to vss. Mx carries 0.13 to 0.42 mA over the corners, and x stays between 0.65 and 0.80 V. The slow path raises the DC gain to 41 dB and places a zero near 1 MHz, so the gain at 1 MHz doubles while the phase at the crossover loses only a few degrees. It also holds vcm within 9 mV of vref at every corner.
+
+CM loop of the sensitive range (stab bench, extracted core, `signoff sim signoff/metia.toml stab --corner tt,slow,fast`). The vcmfb pole is the CMFB's output conductance over the node's capacitance at that frequency, taken from a current injection at vcmfb in a copy of the same deck, so it is an estimate.
+
+| CM loop | before, tt / slow / fast | now, tt / slow / fast |
+|---|---|---|
+| DC gain (dB) | 29.2 / 28.4 / 30.0 | 41.1 / 41.8 / 40.7 |
+| gain at 1 MHz (dB) | 28.2 / 27.4 / 28.9 | 34.4 / 31.9 / 35.8 |
+| -3 dB frequency (MHz) | 2.5 / 2.8 / 2.5 | 0.56 / 0.40 / 0.79 |
+| crossover, sensitive (MHz) | 76.5 / 73.1 / 79.3 | 53.6 / 51.3 / 55.2 |
+| vcmfb pole (MHz) | 89 / 84 / 89 | 335 / 335 / 355 |
+| pm_cmfb (deg) | 50.9 / 53.5 / 47.7 | 70.1 / 73.7 / 66.3 |
+
+At 1.08 V and 85 C pm_cmfb is 74.9, 78.5 and 70.8 degrees at tt, slow and fast, and core_cm_swing_hot_low is 6.40, 8.20 and 5.09 mV, against 13.08, 14.66 and 11.56 mV before.
+
+The tails' margin was set by the reference, the loads and the tails together. At ss, 1.08 V and 85 C the tails at the 100 uA overload peak and the loads at the 10 uA sensitive peak share what the supply leaves, and raising vref moves margin from one to the other. With the integrating path vcm sits on vref, about 15 mV lower than before at that point, and the sum of both margins there was 62 mV with the old tails, against the 60 mV that 20 mV for the tails and 40 mV for the loads need. Rs at 17.9 kOhm raises vref by 25 mV at tt, and the tails at L = 3.5 um (Mb and the clamp's MK and MN with them, so every copy of the tail diode keeps its ratio) lower their V_DSAT by about 15 mV when hot. The cells are drawn in the same places, with the tails moved 1.5 um towards the centre so that the cross-quad still abuts.
+
+Figures from `signoff sim signoff/metia.toml headroom` (12 points):
+
+| smallest margin (mV) | before | now | aim |
+|---|---|---|---|
+| tail_margin | 2.4 (slow, 1.08 V, -40 C) | 23.9 (slow, 1.08 V, -40 C) | 20 |
+| load_peak_margin | 46.9 (slow, 1.08 V, 85 C) | 40.6 (slow, 1.08 V, 85 C) | 40 |
+| load_rest_margin | 111.7 (slow, 1.08 V, 85 C) | 105.6 (slow, 1.08 V, 85 C) | 50 |
+
+The costs are power, 4.15 mW at tt against 3.12 mW (6.21 mW at fast), the core's bias diode at fast, 313 mV against 327 mV and a floor of 300 mV, and THD at slow, 0.85 % against 0.77 %. The load peak margin at ss, 1.08 V, 85 C is only 0.6 mV above its aim, so any further rise of vref there has to come from the loads.
+
+Attempts on the way, each on copies of the extracted netlist:
+1. The slow path with Mx at 8 um: Mx sank 176 uA with x at its lowest, so the slow OTA saturated and vcm sat 27 mV above vref.
+2. M8 at 360 um / 0.8 um with the slow path and Cx at 1.35 pF: pm_cmfb 57.9 degrees at tt, gain at 1 MHz up by only 1 dB. A Cx of 0.5 pF gave 34.2 dB at 1 MHz, but 56.5 degrees.
+3. The error amplifier's current doubled with M8 at 720 um / 0.8 um: 62.7 degrees at tt and 58.5 at fast. M8's own gate capacitance had become as large as the loads'. A narrower error pair (192 um) lost 2 degrees and a wider M8 (960 um) moved the overload range's crossover into a phase dip near 30 MHz (58.4 degrees).
+4. M8 at L = 0.4 um: 62.4 degrees at fast. With the slow pair at L = 1 um and a 2 um / 1 um mirror, M10 fell into triode at ss, 1.08 V, 85 C (mirror V_SG 0.53 V) and vcm sat 23 to 48 mV under vref at 1.08 V, 85 C. The mirror at 16 um / 2 um fixed it.
+5. The reference alone for the tails, with Rs at 16.5, 17.5 and 17.9 kOhm: tail margins of 0.6, 14.3 and 18.2 mV at ss, 1.08 V, 85 C, with load peak margins of 61.2, 45.3 and 40.6 mV.
 
 ## Ambient-light rejection
 
@@ -314,7 +355,7 @@ metia_clamp (cells/metia_clamp.sch) sits on inp and inn beside the core. It sour
 
 Each trip level follows a different reference, on purpose. The 100 uA peak of the thd and pulse benches sits 0.16 to 0.19 V below vcm at every corner, so the clamp's current there depends on the trip relative to vcm. The room below the trip for a fast edge, before inp reaches 0.1 V, is absolute, and vcm less one V_GS is lowest at ss and -40 C, where it was 0.34 V. MS1 alone either leaked at the peak at fast or let inp fall below 0.1 V at slow. MS2 puts an absolute floor under the trip, so the cold corners trip at level and the hot corners follow vcm.
 
-The clamp draws ib from ib_core rather than a new output of metia_bias. It needs only two sinks, MK and MN, whose currents set the trip current and the level chain, not a voltage, and both copy the core's tail diode at its length of 4 um. A new 20 uA bias output would cost more current than the whole clamp. ib_core already carries the gates of the core's 480 um tails, so the clamp's gates add a few per cent to it, and MK's drain, which swings by 0.6 V in an overload, reaches it through about 4 fF of overlap, a fraction of a millivolt.
+The clamp draws ib from ib_core rather than a new output of metia_bias. It needs only two sinks, MK and MN, whose currents set the trip current and the level chain, not a voltage, and both copy the core's tail diode at its length of 3.5 um. A new 20 uA bias output would cost more current than the whole clamp. ib_core already carries the gates of the core's 480 um tails, so the clamp's gates add a few per cent to it, and MK's drain, which swings by 0.6 V in an overload, reaches it through about 4 fF of overlap, a fraction of a millivolt.
 
 | device | size | reason |
 |---|---|---|
@@ -322,11 +363,11 @@ The clamp draws ib from ib_core rather than a new output of metia_bias. It needs
 | MS2, MR | 2 um / 1 um | MR replicates MS2 at the chain current, so MS2 trips at level |
 | ML | 2 um / 1.5 um | level of 0.31 to 0.38 V over the corners, the lowest trip |
 | MD, MM | 1 um and 8 um / 0.13 um | mirror of 8; short L keeps the sense node small |
-| MK | 12.8 um / 4 um | 8 to 19 uA over the corners: the trip current, and the discharge of drive |
+| MK | 12.8 um / 3.5 um | 8 to 19 uA over the corners: the trip current, and the discharge of drive |
 | MH | 40 um / 0.5 um | holds drive at rest one V_GS under floor |
 | MC | 88 um / 0.13 um | 2 mA at V_GS of 0.51 to 0.68 V with inp at 0.35 to 0.44 V |
 | CK | cap_cmim 5.2 um x 5.2 um, 41 fF | edge kick into sense |
-| MN, MP1, MP2 | 3.2 um / 4 um; 4 um / 2 um | 1.6 to 4.5 uA for the level chain, 0.29 V of V_SD for MP2 at 1.08 V, -40 C |
+| MN, MP1, MP2 | 3.2 um / 3.5 um; 4 um / 2 um | 1.6 to 4.5 uA for the level chain, 0.29 V of V_SD for MP2 at 1.08 V, -40 C |
 | CF | cap_cmim 12 um x 12 um, 218 fF | holds floor against the gate charge of MS2 and MH |
 
 DC operating points of the clamp alone (bias block, a copy of the core's tail diode, vcm held at each corner's rest level), with inp swept:
