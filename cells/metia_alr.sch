@@ -49,36 +49,36 @@ C {lab_pin.sym} 1980 0 0 0 {name=l22 lab=pb}
 C {lab_pin.sym} 2020 -30 0 0 {name=l23 lab=vdd}
 C {lab_pin.sym} 2020 0 0 0 {name=l24 lab=vdd}
 T {0.25 uA into MK} 1960 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 240 0 0 {name=MPCX l=4u w=18u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 240 0 0 {name=MPCX l=4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 270 0 0 {name=l25 lab=vcx}
 C {lab_pin.sym} -20 240 0 0 {name=l26 lab=pb}
 C {lab_pin.sym} 20 210 0 0 {name=l27 lab=vdd}
 C {lab_pin.sym} 20 240 0 0 {name=l28 lab=vdd}
-T {nine more fingers into MK in overload} -40 290 0 0 0.2 0.2 {}
+T {one more finger into MK in overload; ten lifted vc past gp's floor at ss, 1.08 V, 85 C} -40 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 240 0 0 {name=MSC l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 210 0 0 {name=l29 lab=vc}
 C {lab_pin.sym} 380 240 0 0 {name=l30 lab=range}
 C {lab_pin.sym} 420 270 0 0 {name=l31 lab=vcx}
 C {lab_pin.sym} 420 240 0 0 {name=l32 lab=vss}
-T {on in overload: MK follows the tail x10} 360 290 0 0 0.2 0.2 {}
+T {on in overload: MK's current doubles} 360 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 240 0 0 {name=MNT l=8u w=10u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 210 0 0 {name=l33 lab=nt}
 C {lab_pin.sym} 780 240 0 0 {name=l34 lab=nt}
 C {lab_pin.sym} 820 270 0 0 {name=l35 lab=vss}
 C {lab_pin.sym} 820 240 0 0 {name=l36 lab=vss}
 T {diode, 25 nA a finger for the OTA tail and the n path} 760 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 240 0 0 {name=MDB l=4u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 240 0 0 {name=MDB l=4u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 210 0 0 {name=l37 lab=vb}
 C {lab_pin.sym} 1180 240 0 0 {name=l38 lab=vb}
 C {lab_pin.sym} 1220 270 0 0 {name=l39 lab=vss}
 C {lab_pin.sym} 1220 240 0 0 {name=l40 lab=vss}
-T {vb: pair V_GS plus about 0.2 V of tail V_DS} 1160 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 240 0 0 {name=MK l=20u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {vb: pair V_GS plus about 0.15 V of tail V_DS; 20 um lowers gp's floor at 100 uA} 1160 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 240 0 0 {name=MK l=20u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 210 0 0 {name=l41 lab=vc}
 C {lab_pin.sym} 1580 240 0 0 {name=l42 lab=vc}
 C {lab_pin.sym} 1620 270 0 0 {name=l43 lab=vb}
 C {lab_pin.sym} 1620 240 0 0 {name=l44 lab=vss}
-T {vc = vb + V_GS at 20x the cascode density, so the pair keeps its V_DS in both ranges} 1560 290 0 0 0.2 0.2 {}
+T {vc = vb + V_GS of MK; 2 um keeps M2C saturated at gp's lowest, ss, 1.08 V, 85 C} 1560 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 2000 240 0 0 {name=R1P[8:0] w=0.5e-6 l=67.6e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 210 0 0 {name=l45 lab=outp,sp[7:0]}
 C {lab_pin.sym} 2000 270 0 0 {name=l46 lab=sp[7:0],ap}
