@@ -9,6 +9,9 @@ metia alr_mismatch: output offset with the ALR on, and its hold with 50 uA of am
 vdd vdd 0 {vdd}
 vrange rs 0 0
 rrange rs range 1k
+* A driver's pin capacitance on range: without it one sample stopped 0.15 ms in with a timestep
+* too small on the range node, which only gates load.
+crange range 0 1p
 valr as 0 pwl(0 0 10u 0 10.1u {vdd})
 ralr as alr 1k
 
