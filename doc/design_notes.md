@@ -205,7 +205,9 @@ The loop works as follows:
 
 The attenuation sets the error amplifier's linear range to about 0.7 V at the output, so a channel held at its 0.65 V limit by a new ambient still drives the integrator at about 3/4 of its slew rate (2 I_D / C_int). f_HP at 100 uA is 3.1 kHz at tt. The spread over corners comes from g_m,src (mobility), the MIM corner and the process dependence of the bias, because Z and g_m,int, which follow R_f and 1/R_B, cancel.
 
-The DC residual at 100 uA has two parts, both of the form I / (alpha g_m1) at the output: the gate current of MSP and MPR, which rises with their V_SG, and the error amplifier's finite gain. C_int sets alpha g_m1 for a given f_HP, so only a larger C_int or a smaller gate area helps. The finite gain falls once gp nears the cascode M2C's source. At ss, 1.08 V, 85 C and 100 uA, gp sits at 0.515 V and d2 at 0.481 V, so M2C has 34 mV of V_DS and the residual reaches 8.7 mV. This floor on gp, not MSP's own V_SD, is what limits V_SG and so the source's V_DSAT at 100 uA.
+The DC residual at 100 uA has two parts, both of the form I / (alpha g_m1) at the output: the gate current of MSP and MPR, which rises with their V_SG, and the error amplifier's finite gain. C_int sets alpha g_m1 for a given f_HP, so only a larger C_int or a smaller gate area helps. The finite gain falls once gp nears the cascode M2C's source. At ss, 1.08 V, 85 C and 100 uA, gp sits at 0.515 V and d2 at 0.481 V, so M2C has 34 mV of V_DS and the residual reaches 8.7 mV. This floor on gp, not MSP's own V_SD, is what limits V_SG and so the source's V_DSAT at 100 uA. The cascode's gate vc sits one V_GS of MK above vb, so both set that floor. MDB at 20 um (was 10 um) lowers vb, MK at 2 um (was 1 um) lowers vc, and in overload MK takes twice its current instead of ten times (one finger of MPCX instead of nine), because ten times lifted vc past gp's floor. With these the sensitive residual at 100 uA is 3.93 mV at ss, 1.08 V, 85 C (8.77 mV before) and the overload residual 1.93 mV (6.80 mV), from `signoff sim signoff/metia.toml alr_step --corner tt,slow,fast`, which also runs the rows at 1.08 V and 85 C. The cost is 19 us of sensitive settling there (1009.5 us against 990.9 us), which is not a row at that point.
+
+At ff, 1.08 V, 85 C the sensitive residual is 7.47 mV (6.93 mV before the change), over the 6 mV that the own row alr_residual_sens_hot_low asks. There M2 and M2C are saturated, and the residual comes from the gate current of MSP (about 0.16 nA at 100 uA from an operating point there) and of MPR and MCP, which the error amplifier must supply through an input offset. A cascoded source with twice the width (below) gave 9.42 mV there. Less gate area or more alpha g_m1 would help, and both cost f_HP or the noise, so the row stays pending.
 
 The n path lets the loop null offsets of either sign at zero ambient. A positive output offset is nulled to any size. A negative one is nulled only as far as the n source's largest current moves the output, less what the start clamp keeps in MSP. DC sweeps of gp with the loop open at gp, no ambient, give these limits on the sensitive range (overload 16.4 to 22.8 mV without the clamp and 14.8 to 20.5 mV with it):
 
@@ -217,7 +219,9 @@ The n path lets the loop null offsets of either sign at zero ambient. A positive
 | ss, 1.08 V, 85 C | 22.6 mV | 20.1 mV |
 | ff, 1.32 V, -40 C | 13.9 mV | 12.3 mV |
 
-Beyond that the rest is taken up only once ambient arrives. The cold fast case is about three times the channel's offset sigma (4.04 mV). The ALR's own offset, which becomes the channel's offset with the loop on, is estimated from the kit's Pelgrom figures at about 5 mV sigma at the output (the pair and mirror, 0.5 mV at the pair, over alpha). No mismatch run has been made with the ALR on.
+Beyond that the rest is taken up only once ambient arrives. The cold fast case is about 2.5 times the channel's offset sigma (4.96 mV).
+
+The bench alr_mismatch runs 30 mismatch samples at tt in the sensitive range. Each starts from the operating point with alr low, raises alr 10 us in, reads the output offset from 3.8 to 4.0 ms, steps the ambient to 50 uA at 4 ms and reads the output again from 5.3 to 5.5 ms. With the loop on, the output offset is the ALR's own offset, the error pair's and mirror's over alpha, and its sigma is 6.52 mV (row alr_offset, at most 15 mV). Every sample holds its output within 10 mV of its own value without ambient (row alr_hold), the worst being sample 17 at 7.66 mV, and the offsets run from -7.0 to +13.6 mV, so every sample's offset is nulled. Some samples are still settling at 3 ms (up to 3.2 mV of drift from 3.1 to 3.9 ms), and that drift is part of their hold figure. The figures are from `signoff sim signoff/metia.toml alr_mismatch --corner tt --samples 30` on the extracted core.
 
 ### Start
 
@@ -259,7 +263,20 @@ The margins at ss, 1.08 V, 85 C are thin: 16 us on the sensitive settling and 1.
 
 With the ALR in place and alr low, the ac bench at tt gives 79.39 and 94.61 MHz (sensitive, overload) against 79.20 and 94.25 MHz with the cell as merged, because the narrower sources put less drain capacitance on the inputs. Z and the step are unchanged, the pulse error stays at 0.331 dB, and the pulse bench's headroom figures move by under 0.1 mV.
 
-Headroom of the inp source at 100 uA, ss, 1.08 V, 85 C, from an operating point of the channel: V_SD 0.304 V against a V_DSAT of 0.215 V (89 mV of margin, 40 mV required). Its output resistance there is 38.7 kOhm, about three times R_f of the sensitive range, short of the 10 R_f that the plan asks. Meeting it would need a longer device, whose gate leakage breaks the residual. The cost at 100 uA of ambient is a transimpedance about 0.2 dB low in the sensitive range there, estimated from the core's input resistance over r_o and not simulated.
+Headroom of the inp source at 100 uA, ss, 1.08 V, 85 C, from an operating point of the channel: V_SD 0.304 V against a V_DSAT of 0.215 V (89 mV of margin, 40 mV required). Its output resistance there is 38.7 kOhm, about three times R_f of the sensitive range, short of the 10 R_f that the plan asks.
+
+### Transimpedance with ambient
+
+The alr_fhp bench also reads Z at 1 MHz with alr high at 10, 50 and 100 uA of ambient, and with alr low and no ambient, in both ranges. With 100 uA the sensitive Z falls by 0.90, 1.38 and 0.60 dB at tt, slow and fast and by 1.34, 1.67 and 1.07 dB at 1.08 V and 85 C, so at ff, 1.08 V, 85 C it reaches 83.84 dBOhm, under the window's 84.02. The overload range loses at most 0.46 dB. These are the rows zt_sens_ambient_* and zt_over_ambient_*, from the last `signoff run`.
+
+The loss is the source's own output conductance at inp, not the loop: a run with gp held by an ideal source at its operating point loses the same, flat from 10 kHz to 1 MHz. A current drawn from inp alone is half a common-mode current, and the input common mode sees about R_f / 2 to the held output common mode, so a conductance on one input turns part of that common mode into a differential error. The half-circuit estimate g R_f / (1 + a) gives only about 0.1 dB at 68 kOhm, while a 68 kOhm shunt at inp costs 0.76 dB at tt (0.055 dB per uS) and the same shunt on inn raises Z by 0.66 dB. The source's r_o at 100 uA and 1 MHz is 66.6 kOhm at tt, 61.6 kOhm at ss and 38.2 kOhm at ss, 1.08 V, 85 C (channel with the loop on, hand deck on the netlist before the CM loop change). 0.1 dB needs about 0.7 MOhm.
+
+Attempts, each on metia_alr alone with the channel as it was before the CM loop change (`signoff sim` of alr_fhp, alr_step and alr_noise at tt, slow and fast and at 1.08 V, 85 C):
+1. A supply-side cascode: MSP runs from a node xp that a wide PMOS (MTP, 400 um / 0.5 um) feeds from vdd, with a slow local loop holding xp about 0.11 V below vdd, so that above a few tens of kHz MTP is a fixed source that MSP cascodes. A drain-side cascode needs the same headroom, and the ALR's loop break (metia/loop_break.py) opens the loop at the one PMOS with its drain on inp and its gate on gp, so it would have to find the source through the cascode. It was not tried. With the n path also on xp, Z fell by 0.14, 0.29 and 0.08 dB at tt, slow and fast and 0.55 dB at ss, 1.08 V, 85 C, but xp and gn ran a 1.4 ms relaxation in overload (start 7.8 ms), and below the local loop's crossover MSP near V_DSAT left a 3 dB shelf at 10 kHz that the f_HP post read as a 10.5 kHz corner.
+2. The n path back on vdd: the relaxation was gone, but Z fell by 0.59 dB at ss, 1.08 V, 85 C.
+3. A drop of about 0.11 V on xp and C_int at 47.4 pF: 0.17, 0.35 and 0.09 dB at tt, slow and fast, 0.56 dB at ss, 1.08 V, 85 C, with r_o of 335 kOhm at tt and 114 kOhm at ss, 1.08 V, 85 C. MTP's channel noise reaches inp through MSP above the local loop's crossover, so alr_noise_ambient rose from 35.4 to 61.6 nA at tt, the residual at ff, 1.08 V, 85 C reached 9.42 mV, and the sensitive start at ss, 1.08 V, 85 C took 5.7 ms. Not kept.
+
+A longer MSP was swept alone: r_o grows about as L^0.6, so four times the length gives 2.5 times r_o for ten times the gate current (0.52 nA at 100 uA), which breaks the residual. At ss, 1.08 V, 85 C the 0.30 V left above inp cannot hold MSP at its V_DSAT (about 0.18 V) and give a cascode device the 0.15 V it needs for a high r_o, so the rows stay pending with the last run's figures. More headroom would come from a lower input common mode at low supply, which the core's tails cannot give.
 
 ### Failures met on the way
 
@@ -292,13 +309,13 @@ The row alr_noise_ambient is unmet. Designs run at tt:
 3. Sources of 120 um / 1.2 um, four times the gate area, against flicker and gate noise: 36.1 nA, with the residual at fast rising to 13 mV. Not kept.
 4. Sources of 30 um / 0.6 um, for V_DSAT of about 0.245 V at 100 uA, ss, 1.08 V, 85 C (device sweep) with the 0.30 V of V_SD that the reworked core leaves: 33.5 nA, and f_HP at ff, 1.32 V, -40 C fell to 3.79 and 3.91 kHz. But gp then falls to about 0.48 V at 100 uA, ss, 1.08 V, 85 C, past the cascode's floor, and the residual there reached 18.6 mV (sensitive) and 14.3 mV (overload), with 1138 us of sensitive settling. At slow the settling was 994 us and the residual 6.9 mV. Not kept.
 5. Sources of 45 um / 0.6 um, kept for f_HP: 35.4 nA at tt, 32.8 nA at slow and 38.5 nA at fast.
+6. The cascoded source of "Transimpedance with ambient", attempt 3, with 1 kOhm of rppd from vdd to MTP's source: 43.6 nA at tt (61.6 nA without the resistor), and Z with 100 uA fell by 0.51 dB at tt and 1.04 dB at tt, 1.08 V, 85 C, because the 0.1 V drop pushed MTP towards triode. Degenerating MSP itself would change only its noise below the local loop's crossover, because MTP's noise is what reaches inp at MHz. Not kept.
 
-The source's white noise at 50 uA is close to full shot noise, about 25 nA over 1 kHz to 50 MHz, and with the channel's own 14.5 nA that alone gives 29 nA. Meeting 25 nA needs the source's noise under about 15 nA, a g_m at 50 uA three times lower, which neither MSP's V_SD nor gp's floor allows. Resistive degeneration of the sources would lower their noise and the spread of f_HP at once, at about 50 mV of drop at 100 uA, but it moves gp down by the same amount and needs every copy in the n path degenerated in proportion. It was not tried. Note also that .noise refers the output noise to the photodiode through the channel's transfer, which the loop lowers below f_HP, so the error amplifier's and the post amplifier's noise between 1 and 10 kHz appear magnified.
+The source's white noise at 50 uA is close to full shot noise, about 25 nA over 1 kHz to 50 MHz, and with the channel's own 14.5 nA that alone gives 29 nA. Meeting 25 nA needs the source's noise under about 15 nA, a g_m at 50 uA three times lower, which neither MSP's V_SD nor gp's floor allows. A source of current I with a drop V across its degeneration has a noise current of at least about 4kT I / V, so 25 nA over 50 MHz at 50 uA needs at least 66 mV of drop (132 mV at 100 uA). Beside MSP's 0.18 V of V_DSAT that does not fit in the 0.30 V left at ss, 1.08 V, 85 C, and it would move gp down by the same amount, past the cascode's floor. Note also that .noise refers the output noise to the photodiode through the channel's transfer, which the loop lowers below f_HP, so the error amplifier's and the post amplifier's noise between 1 and 10 kHz appear magnified.
 
 ### Not done
 
-- No mismatch run with the ALR on, so the residual over samples and the ALR's offset are estimates.
-- alr_stab and alr_noise were not run at the two crossings, and sf and fs corners and the other crossings were not run with the ALR on.
+- alr_stab, alr_fhp and alr_noise were not run at the crossings. `make crossings` runs alr_step there.
 
 ### Stretch bandwidth
 
@@ -469,3 +486,4 @@ The datasheet's plot of f_HP against ambient (make datasheet, signoff run of 202
 
 - rppd makes thermal noise in .noise: a 1.0004 kOhm unit gave 4.061 nV/rtHz against 4.072 nV/rtHz for 4kTR at 27 C.
 - The bias block's start-up on a 1 us ramp at slow crosses 10 uA at 1.7 us, and at fast leakage alone starts it (start-up bench, scratch ramps outside CI).
+- The offset row read 4.04 mV sigma before the ALR and 4.96 mV after, with no change to the core's circuit in between. Runs of `signoff sim signoff/metia.toml idle --corner tt --samples 30` on the same netlist (the channel before this revision) gave 4.96, 4.58, 6.05 and 4.64 mV with seeds 1 to 4, about 5.1 mV over the 120 samples. Removing the ALR or the clamp from the channel left 4.96 mV, and on the commits before and after metia_bias gained its fifth output the same seed gave 4.04 and 4.71 mV. The new devices change every later device's mismatch draw, so the change is the spread of a 30-sample sigma, not a new source of offset.
