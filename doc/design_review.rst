@@ -7,7 +7,7 @@ A second reading of the plan and the specification added cases R1 and R2. Measur
 channel gave R3 to R9, and the plan's Revision 1 was read once more by a reviewer given only the
 specification and the plan, which added DR10 to DR12. Operating points and runs of the drawn channel over
 the whole supply and temperature range gave R10 to R15, and Revision 2 was read in the same way as Revision 1
-and gave DR18 to DR22. The table keeps each finding,
+and gave DR18 to DR22. A review of the landed channel with the clamp and the ALR gave R16 to R23. The table keeps each finding,
 what was done about it and the run that covers it. Runs are ``signoff run signoff/metia.toml`` unless
 another command is named, and every figure quoted here comes from the schematic.
 
@@ -356,3 +356,86 @@ core's operating range and the ambient-light loop.
        input at worst. Edges faster than 10 ns still take inp below 0.1 V at slow.
      - Rows ``clamp_hold_sens`` to ``clamp_capacitance`` at every corner; ``make compression`` to
        2 mA in both ranges; ``make clamp-edges``.
+
+Review of the landed channel: margins and the ALR
+-------------------------------------------------
+
+The channel with the clamp and the ALR was run as a new user would run it, on a clean clone with an empty
+HOME, and its last whole run was read row by row. The fixes were run with ``signoff run
+signoff/metia.toml`` on the extracted core unless another command is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - R16
+     - Rows that pass by a hair: tail_margin 2.4 mV at slow, 1.08 V, -40 C; pm_cmfb 47.7 degrees at fast
+       against the plan's 60; core_cm_swing_hot_low 14.66 mV of 15 at slow; zt_sens_hot_low and
+       zt_over_hot_low 0.91 and 0.68 dB inside their floors at fast; the ALR residual 8.75 mV of 10 at
+       ss, 1.08 V, 85 C; clamp_hold_over 0.97 at slow.
+     - medium
+     - The CMFB gains an integrating path into vcmfb and a short, faster diode on twice the current:
+       pm_cmfb 70.1 / 73.7 / 66.3 degrees, 74.9 / 78.5 / 70.8 at 1.08 V, 85 C, CM swing there 6.4 /
+       8.2 / 5.1 mV. Tails and their diode at L = 3.5 um and vref 25 mV higher: tail margin at least
+       23.9 mV, load peak margin at least 40.6 mV. Lower vb and vc in the ALR: residual 3.93 mV at ss,
+       1.08 V, 85 C, but 7.47 mV at ff, 1.08 V, 85 C (pending). The Z windows keep 0.65 / 0.55 dB
+       (overload) and 0.88 / 0.67 dB (sensitive) below and above; moving them down would take the
+       rows with ambient further out. clamp_hold_over is 0.967 at slow. Costs: power 4.15 mW at tt
+       (3.12 before), THD 0.85 % at slow (0.75).
+     - Rows ``pm_cmfb``, ``core_cm_swing_hot_low``, ``tail_margin``, ``load_peak_margin``,
+       ``alr_residual_sens_hot_low`` and ``alr_residual_over_hot_low``; stab at 1.08 V, 85 C with
+       ``signoff sim``.
+   * - R17
+     - With the ALR carrying 100 uA the sensitive Z at 1 MHz falls by 0.85 dB at tt and 1.33 dB at slow,
+       from the inp source's own output conductance, and at ff, 1.08 V, 85 C it would leave its window.
+     - high
+     - Own rows from the alr_fhp bench's AC: Z with ambient inside the windows and its change from alr
+       low at most 0.5 dB. The sensitive change is 0.90 / 1.38 / 0.60 dB and 83.84 dBOhm at ff, 1.08 V,
+       85 C, pending. Three cascoded sources were run; the best gave 0.56 dB at ss, 1.08 V, 85 C but
+       61.6 nA of noise with ambient and was not kept (design notes).
+     - Rows ``zt_sens_ambient_*`` and ``zt_over_ambient_*`` at every corner and at 1.08 V, 85 C.
+   * - R18
+     - DR21 named the ALR residual over mismatch as its cover, and no such run existed.
+     - medium
+     - Bench alr_mismatch: 30 samples at tt, alr high, offset sigma 6.52 mV with the loop on, every
+       sample within 7.66 mV of its own zero-ambient output with 50 uA of ambient, every offset nulled.
+     - Rows ``alr_offset`` and ``alr_hold`` (30 samples).
+   * - R19
+     - The offset row went from 4.04 to 4.96 mV sigma with no change to the core, and the notes did not
+       say why.
+     - low
+     - Four seeds on one netlist give 4.58 to 6.05 mV, and the ALR and clamp removed leave 4.96 mV. The
+       fifth bias output re-deals every later device's mismatch draw (design notes, checks made once).
+     - Row ``offset``.
+   * - R20
+     - A pending line carried a stale figure, and the design notes' stretch section the same.
+     - low
+     - Every pending line now carries the last whole run's figure.
+     - signoff/pending against the last run.
+   * - R21
+     - The ALR and clamp benches had not run at sf and fs, nor at the crossings.
+     - medium
+     - ``make crossings`` runs the clamp and alr_step benches too, at twelve crossings including sf and fs
+       at 1.08 V, 85 C and 1.32 V, -40 C.
+     - doc/records/crossings.txt.
+   * - R22
+     - Resistive degeneration of the ALR's sources, named as the next step for alr_noise_ambient, was not
+       tried.
+     - low
+     - Tried on the cascoded source's top device: 43.6 nA at tt and 0.51 dB of Z with ambient, not kept.
+       The floor 4kT I / V needs 66 mV of drop at 50 uA for 25 nA, which the headroom at 1.08 V cannot
+       give. The row stays pending.
+     - Row ``alr_noise_ambient``.
+   * - R23
+     - ``make main`` on a fresh clone failed for want of the core's layout, and the stages, switches and
+       postamp-alone records still came from the first drawn channel's schematic.
+     - low
+     - ``make main`` and ``make test`` build the netlists and the layout first. Stages and switches run
+       the netlist that signoff simulates, the switches as every extracted finger, and the three
+       records were rerun.
+     - ``make main`` on a fresh clone; doc/records/stages.txt, switches.txt and postamp_alone.txt.
