@@ -67,12 +67,12 @@ C {lab_pin.sym} 780 240 0 0 {name=l34 lab=nt}
 C {lab_pin.sym} 820 270 0 0 {name=l35 lab=vss}
 C {lab_pin.sym} 820 240 0 0 {name=l36 lab=vss}
 T {diode, 25 nA a finger for the OTA tail and the n path} 760 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 240 0 0 {name=MDB l=4u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 240 0 0 {name=MDB l=4u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 210 0 0 {name=l37 lab=vb}
 C {lab_pin.sym} 1180 240 0 0 {name=l38 lab=vb}
 C {lab_pin.sym} 1220 270 0 0 {name=l39 lab=vss}
 C {lab_pin.sym} 1220 240 0 0 {name=l40 lab=vss}
-T {vb: pair V_GS plus the tail's V_DS; 20 um lowers it, and gp's floor at 100 uA with it} 1160 290 0 0 0.2 0.2 {}
+T {vb: pair V_GS plus about 0.2 V of tail V_DS} 1160 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 240 0 0 {name=MK l=20u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 210 0 0 {name=l41 lab=vc}
 C {lab_pin.sym} 1580 240 0 0 {name=l42 lab=vc}
