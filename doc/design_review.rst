@@ -382,8 +382,8 @@ signoff/metia.toml`` on the extracted core unless another command is named.
      - The CMFB gains an integrating path into vcmfb and a short, faster diode on twice the current:
        pm_cmfb 70.1 / 73.7 / 66.3 degrees, 74.9 / 78.5 / 70.8 at 1.08 V, 85 C, CM swing there 6.4 /
        8.2 / 5.1 mV. Tails and their diode at L = 3.5 um and vref 25 mV higher: tail margin at least
-       23.9 mV, load peak margin at least 40.6 mV. Lower vb and vc in the ALR: residual 3.93 mV at ss,
-       1.08 V, 85 C, but 7.47 mV at ff, 1.08 V, 85 C (pending). The Z windows keep 0.65 / 0.55 dB
+       23.9 mV, load peak margin at least 40.6 mV. A lower vc in the ALR: residual 4.51 mV at ss,
+       1.08 V, 85 C, but 7.23 mV at ff, 1.08 V, 85 C (pending). The Z windows keep 0.65 / 0.55 dB
        (overload) and 0.88 / 0.67 dB (sensitive) below and above; moving them down would take the
        rows with ambient further out. clamp_hold_over is 0.967 at slow. Costs: power 4.15 mW at tt
        (3.12 before), THD 0.85 % at slow (0.75).
@@ -395,7 +395,7 @@ signoff/metia.toml`` on the extracted core unless another command is named.
        from the inp source's own output conductance, and at ff, 1.08 V, 85 C it would leave its window.
      - high
      - Own rows from the alr_fhp bench's AC: Z with ambient inside the windows and its change from alr
-       low at most 0.5 dB. The sensitive change is 0.90 / 1.38 / 0.60 dB and 83.84 dBOhm at ff, 1.08 V,
+       low at most 0.5 dB. The sensitive change is 0.90 / 1.38 / 0.60 dB and 83.83 dBOhm at ff, 1.08 V,
        85 C, pending. Three cascoded sources were run; the best gave 0.56 dB at ss, 1.08 V, 85 C but
        61.6 nA of noise with ambient and was not kept (design notes).
      - Rows ``zt_sens_ambient_*`` and ``zt_over_ambient_*`` at every corner and at 1.08 V, 85 C.
@@ -403,7 +403,7 @@ signoff/metia.toml`` on the extracted core unless another command is named.
      - DR21 named the ALR residual over mismatch as its cover, and no such run existed.
      - medium
      - Bench alr_mismatch: 30 samples at tt, alr high, offset sigma 6.52 mV with the loop on, every
-       sample within 7.66 mV of its own zero-ambient output with 50 uA of ambient, every offset nulled.
+       sample within 7.34 mV of its own zero-ambient output with 50 uA of ambient, every offset nulled.
      - Rows ``alr_offset`` and ``alr_hold`` (30 samples).
    * - R19
      - The offset row went from 4.04 to 4.96 mV sigma with no change to the core, and the notes did not

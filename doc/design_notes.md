@@ -168,6 +168,8 @@ Figures from `signoff sim signoff/metia.toml headroom` (12 points):
 
 The costs are power, 4.15 mW at tt against 3.12 mW (6.21 mW at fast), the core's bias diode at fast, 313 mV against 327 mV and a floor of 300 mV, and THD at slow, 0.85 % against 0.77 %. The load peak margin at ss, 1.08 V, 85 C is only 0.6 mV above its aim, so any further rise of vref there has to come from the loads.
 
+The transimpedance windows were left where they are. Over tt, slow, fast and the rows at 1.08 V and 85 C the overload Z runs from 64.67 to 67.47 dBOhm, 0.65 dB above the window's floor and 0.55 dB under its top, and the sensitive Z from 84.90 to 87.35 dBOhm, 0.88 and 0.67 dB inside. Equal margins would need the post amplifier's gain about 0.05 dB lower for the overload range and 0.1 dB lower for the sensitive range. With 100 uA of ambient, though, the sensitive Z at ff, 1.08 V, 85 C is already 0.19 dB under the floor ("Transimpedance with ambient"), and any step down would take it further out, so no trim was made.
+
 Attempts on the way, each on copies of the extracted netlist:
 1. The slow path with Mx at 8 um: Mx sank 176 uA with x at its lowest, so the slow OTA saturated and vcm sat 27 mV above vref.
 2. M8 at 360 um / 0.8 um with the slow path and Cx at 1.35 pF: pm_cmfb 57.9 degrees at tt, gain at 1 MHz up by only 1 dB. A Cx of 0.5 pF gave 34.2 dB at 1 MHz, but 56.5 degrees.
@@ -205,9 +207,14 @@ The loop works as follows:
 
 The attenuation sets the error amplifier's linear range to about 0.7 V at the output, so a channel held at its 0.65 V limit by a new ambient still drives the integrator at about 3/4 of its slew rate (2 I_D / C_int). f_HP at 100 uA is 3.1 kHz at tt. The spread over corners comes from g_m,src (mobility), the MIM corner and the process dependence of the bias, because Z and g_m,int, which follow R_f and 1/R_B, cancel.
 
-The DC residual at 100 uA has two parts, both of the form I / (alpha g_m1) at the output: the gate current of MSP and MPR, which rises with their V_SG, and the error amplifier's finite gain. C_int sets alpha g_m1 for a given f_HP, so only a larger C_int or a smaller gate area helps. The finite gain falls once gp nears the cascode M2C's source. At ss, 1.08 V, 85 C and 100 uA, gp sits at 0.515 V and d2 at 0.481 V, so M2C has 34 mV of V_DS and the residual reaches 8.7 mV. This floor on gp, not MSP's own V_SD, is what limits V_SG and so the source's V_DSAT at 100 uA. The cascode's gate vc sits one V_GS of MK above vb, so both set that floor. MDB at 20 um (was 10 um) lowers vb, MK at 2 um (was 1 um) lowers vc, and in overload MK takes twice its current instead of ten times (one finger of MPCX instead of nine), because ten times lifted vc past gp's floor. With these the sensitive residual at 100 uA is 3.93 mV at ss, 1.08 V, 85 C (8.77 mV before) and the overload residual 1.93 mV (6.80 mV), from `signoff sim signoff/metia.toml alr_step --corner tt,slow,fast`, which also runs the rows at 1.08 V and 85 C. The cost is 19 us of sensitive settling there (1009.5 us against 990.9 us), which is not a row at that point.
+The DC residual at 100 uA has two parts, both of the form I / (alpha g_m1) at the output: the gate current of MSP and MPR, which rises with their V_SG, and the error amplifier's finite gain. C_int sets alpha g_m1 for a given f_HP, so only a larger C_int or a smaller gate area helps. The finite gain falls once gp nears the cascode M2C's source. At ss, 1.08 V, 85 C and 100 uA, gp sits at 0.515 V and d2 at 0.481 V, so M2C has 34 mV of V_DS and the residual reaches 8.7 mV. This floor on gp, not MSP's own V_SD, is what limits V_SG and so the source's V_DSAT at 100 uA. The cascode's gate vc sits one V_GS of MK above vb, so both set that floor. MK at 2 um (was 1 um) lowers vc, and in overload MK takes twice its current instead of ten times (one finger of MPCX instead of nine), because ten times lifted vc past gp's floor. The sensitive residual at 100 uA at ss, 1.08 V, 85 C is now 4.51 mV (8.77 mV before) and the overload residual 2.50 mV (6.80 mV), from the last `signoff run`.
 
-At ff, 1.08 V, 85 C the sensitive residual is 7.47 mV (6.93 mV before the change), over the 6 mV that the own row alr_residual_sens_hot_low asks. There M2 and M2C are saturated, and the residual comes from the gate current of MSP (about 0.16 nA at 100 uA from an operating point there) and of MPR and MCP, which the error amplifier must supply through an input offset. A cascoded source with twice the width (below) gave 9.42 mV there. Less gate area or more alpha g_m1 would help, and both cost f_HP or the noise, so the row stays pending.
+Attempts, with `signoff sim signoff/metia.toml alr_step` at 1.08 V and 85 C:
+1. As landed: 8.77 mV at ss and 6.93 mV at ff (sensitive).
+2. vb lowered as well (MDB at 20 um): 3.93 mV at ss and 7.47 mV at ff, but the sensitive settling at ss reached 1009.5 us against 990.9 us before. Not kept.
+3. vc alone (kept): 4.51 mV at ss and 7.23 mV at ff, settling 989.4 us at ss.
+
+At ff, 1.08 V, 85 C the sensitive residual is 7.23 mV (6.93 mV before the change), over the 6 mV that the own row alr_residual_sens_hot_low asks. There M2 and M2C are saturated, and the residual comes from the gate current of MSP (about 0.16 nA at 100 uA from an operating point there) and of MPR and MCP, which the error amplifier must supply through an input offset. A cascoded source with twice the width (below) gave 9.42 mV there. Less gate area or more alpha g_m1 would help, and both cost f_HP or the noise, so the row stays pending.
 
 The n path lets the loop null offsets of either sign at zero ambient. A positive output offset is nulled to any size. A negative one is nulled only as far as the n source's largest current moves the output, less what the start clamp keeps in MSP. DC sweeps of gp with the loop open at gp, no ambient, give these limits on the sensitive range (overload 16.4 to 22.8 mV without the clamp and 14.8 to 20.5 mV with it):
 
@@ -221,7 +228,7 @@ The n path lets the loop null offsets of either sign at zero ambient. A positive
 
 Beyond that the rest is taken up only once ambient arrives. The cold fast case is about 2.5 times the channel's offset sigma (4.96 mV).
 
-The bench alr_mismatch runs 30 mismatch samples at tt in the sensitive range. Each starts from the operating point with alr low, raises alr 10 us in, reads the output offset from 3.8 to 4.0 ms, steps the ambient to 50 uA at 4 ms and reads the output again from 5.3 to 5.5 ms. With the loop on, the output offset is the ALR's own offset, the error pair's and mirror's over alpha, and its sigma is 6.52 mV (row alr_offset, at most 15 mV). Every sample holds its output within 10 mV of its own value without ambient (row alr_hold), the worst being sample 17 at 7.66 mV, and the offsets run from -7.0 to +13.6 mV, so every sample's offset is nulled. Some samples are still settling at 3 ms (up to 3.2 mV of drift from 3.1 to 3.9 ms), and that drift is part of their hold figure. The figures are from `signoff sim signoff/metia.toml alr_mismatch --corner tt --samples 30` on the extracted core.
+The bench alr_mismatch runs 30 mismatch samples at tt in the sensitive range. Each starts from the operating point with alr low, raises alr 10 us in, reads the output offset from 3.8 to 4.0 ms, steps the ambient to 50 uA at 4 ms and reads the output again from 5.3 to 5.5 ms. With the loop on, the output offset is the ALR's own offset, the error pair's and mirror's over alpha, and its sigma is 6.52 mV (row alr_offset, at most 15 mV). Every sample holds its output within 10 mV of its own value without ambient (row alr_hold), the worst being sample 17 at 7.34 mV, and the offsets run from -7.2 to +13.4 mV, so every sample's offset is nulled. Some samples are still settling at 3 ms (up to 3.2 mV of drift from 3.1 to 3.9 ms), and that drift is part of their hold figure. The figures are from the last `signoff run` on the extracted core.
 
 ### Start
 
@@ -240,26 +247,26 @@ At ff, 1.32 V, -40 C the clamp lets go only 2.3 mV outside the band, hence the s
 
 ### Results
 
-Figures from `signoff sim signoff/metia.toml BENCH --corner C --samples 0` on the netlist that sign-off simulates (extracted core, the other blocks from their schematics). The crossings add `--at vdd=1.08 --at temp=85` at slow and `--at vdd=1.32 --at temp=-40` at fast.
+Figures from the last `signoff run signoff/metia.toml` on the netlist that sign-off simulates (extracted core, the other blocks from their schematics), and for the two crossings from `make crossings` (doc/records/crossings.txt), which runs alr_step there.
 Start, settling and residuals are read against the output without ambient and with alr low, taken from a short run before each long one (DR22).
 
 | row (limit) | tt | slow | fast | ss, 1.08 V, 85 C | ff, 1.32 V, -40 C |
 |---|---|---|---|---|---|
-| alr_settle_sens, 0 to 50 uA (at most 1000 us) | 681 | 880 | 489 | 984 | 492 |
-| alr_settle_over (at most 1000 us) | 276 | 311 | 234 | 407 | 181 |
-| alr_start_sens (at most 5000 us) | 1847 | 2412 | 1214 | 3167 | 175 |
-| alr_start_over (at most 5000 us) | 418 | 604 | 264 | 584 | 271 |
-| alr_residual_sens, 100 uA (within 10 mV) | 3.07 | 2.91 | 5.93 | 8.75 | 2.71 |
-| alr_residual_over (within 10 mV) | 1.41 | 1.28 | 1.59 | 6.80 | 1.03 |
-| alr_fhp_sens, largest of 10, 50, 100 uA (at most 4.8 kHz) | 3.11 | 2.70 | 4.12 | 2.15 | 4.49 |
-| alr_fhp_over (at most 4.8 kHz) | 3.17 | 2.92 | 3.53 | 2.29 | 4.67 |
-| alr_pm_sens, 100 uA (at least 60 deg) | 88.5 | 88.6 | 88.4 | not run | not run |
-| alr_pm_over (at least 60 deg) | 89.8 | 89.8 | 90.1 | not run | not run |
-| alr_noise, on over off, no ambient (at most 1.05) | 1.035 | 1.036 | 1.042 | not run | not run |
-| alr_noise_ambient, 50 uA (at most 25 nA) | 35.4 (missed) | 32.8 (missed) | 38.5 (missed) | not run | not run |
-| alr_power (at most 0.15 mW) | 0.036 | 0.022 | 0.054 | 0.033 | 0.037 |
+| alr_settle_sens, 0 to 50 uA (at most 1000 us) | 685 | 886 | 504 | 989 | 493 |
+| alr_settle_over (at most 1000 us) | 283 | 314 | 246 | 407 | 188 |
+| alr_start_sens (at most 5000 us) | 1803 | 2346 | 1193 | 3150 | 167 |
+| alr_start_over (at most 5000 us) | 416 | 601 | 263 | 585 | 255 |
+| alr_residual_sens, 100 uA (within 10 mV) | 3.05 | 1.88 | 6.52 | 4.51 | 2.71 |
+| alr_residual_over (within 10 mV) | 1.35 | 1.17 | 1.51 | 2.50 | 1.02 |
+| alr_fhp_sens, largest of 10, 50, 100 uA (at most 4.8 kHz) | 3.07 | 2.67 | 4.01 | not run | not run |
+| alr_fhp_over (at most 4.8 kHz) | 3.11 | 2.90 | 3.41 | not run | not run |
+| alr_pm_sens, 100 uA (at least 60 deg) | 88.5 | 88.5 | 88.5 | not run | not run |
+| alr_pm_over (at least 60 deg) | 89.7 | 89.6 | 89.9 | not run | not run |
+| alr_noise, on over off, no ambient (at most 1.05) | 1.033 | 1.034 | 1.040 | not run | not run |
+| alr_noise_ambient, 50 uA (at most 25 nA) | 35.4 (missed) | 32.8 (missed) | 38.6 (missed) | not run | not run |
+| alr_power (at most 0.15 mW) | 0.035 | 0.022 | 0.052 | 0.033 | 0.034 |
 
-The margins at ss, 1.08 V, 85 C are thin: 16 us on the sensitive settling and 1.3 mV on the sensitive residual. Both follow from gp's floor above.
+The sensitive settling at ss, 1.08 V, 85 C keeps 11 us of margin. The sensitive residual there is 4.51 mV against the own row's 6 mV. At ff, 1.08 V, 85 C it is 7.23 mV and at sf, 1.08 V, 85 C 6.30 mV, both over 6 mV and pending. Before this revision f_HP at ff, 1.32 V, -40 C was 4.49 and 4.67 kHz, and it has not been run there since.
 
 With the ALR in place and alr low, the ac bench at tt gives 79.39 and 94.61 MHz (sensitive, overload) against 79.20 and 94.25 MHz with the cell as merged, because the narrower sources put less drain capacitance on the inputs. Z and the step are unchanged, the pulse error stays at 0.331 dB, and the pulse bench's headroom figures move by under 0.1 mV.
 
@@ -267,7 +274,7 @@ Headroom of the inp source at 100 uA, ss, 1.08 V, 85 C, from an operating point 
 
 ### Transimpedance with ambient
 
-The alr_fhp bench also reads Z at 1 MHz with alr high at 10, 50 and 100 uA of ambient, and with alr low and no ambient, in both ranges. With 100 uA the sensitive Z falls by 0.90, 1.38 and 0.60 dB at tt, slow and fast and by 1.34, 1.67 and 1.07 dB at 1.08 V and 85 C, so at ff, 1.08 V, 85 C it reaches 83.84 dBOhm, under the window's 84.02. The overload range loses at most 0.46 dB. These are the rows zt_sens_ambient_* and zt_over_ambient_*, from the last `signoff run`.
+The alr_fhp bench also reads Z at 1 MHz with alr high at 10, 50 and 100 uA of ambient, and with alr low and no ambient, in both ranges. With 100 uA the sensitive Z falls by 0.90, 1.38 and 0.60 dB at tt, slow and fast and by 1.34, 1.66 and 1.07 dB at 1.08 V and 85 C, so at ff, 1.08 V, 85 C it reaches 83.83 dBOhm, under the window's 84.02. The overload range loses at most 0.46 dB. These are the rows zt_sens_ambient_* and zt_over_ambient_*, from the last `signoff run`.
 
 The loss is the source's own output conductance at inp, not the loop: a run with gp held by an ideal source at its operating point loses the same, flat from 10 kHz to 1 MHz. A current drawn from inp alone is half a common-mode current, and the input common mode sees about R_f / 2 to the held output common mode, so a conductance on one input turns part of that common mode into a differential error. The half-circuit estimate g R_f / (1 + a) gives only about 0.1 dB at 68 kOhm, while a 68 kOhm shunt at inp costs 0.76 dB at tt (0.055 dB per uS) and the same shunt on inn raises Z by 0.66 dB. The source's r_o at 100 uA and 1 MHz is 66.6 kOhm at tt, 61.6 kOhm at ss and 38.2 kOhm at ss, 1.08 V, 85 C (channel with the loop on, hand deck on the netlist before the CM loop change). 0.1 dB needs about 0.7 MOhm.
 
@@ -325,14 +332,18 @@ The sensitive bandwidth stays a stretch miss. The attempts, each on the extracte
 3. With metia_alr's sources on both inputs (drain capacitance about 0.1 pF each), 77.7 to 79.3 MHz with 60 um sources, and 79.4, 79.1 and 80.5 MHz with the 45 um sources kept.
 4. With metia_clamp's 70 to 74 fF on each input as well (signoff run of 2026-12-22): 77.2, 77.0 and 78.3 MHz.
 
-The figure as built is 77.0 MHz at slow; the best reached with every block in the channel was 79.1 MHz at slow, before the clamp. A smaller source would cost the ALR's residual at ss, 1.08 V, 85 C, and the core has no more loop gain to spend without the CMFB margin (47.8 degrees at fast).
+The figure as built is 76.9 MHz at slow (last `signoff run`, with the CM loop's integrating path and the tails at 3.5 um); the best reached with every block in the channel was 79.1 MHz at slow, before the clamp. A smaller source would cost the ALR's residual at ss, 1.08 V, 85 C. The CMFB margin, which held the core's loop gain back (47.8 degrees at fast), is now 66.3 degrees, so more core loop gain is the next attempt. It was not made.
 
 ## Crossings
 
-`make crossings` (doc/records/crossings.txt) runs the startup, idle, ac, stab, thd and pulse benches at five crossings beyond the sign-off corners, on the netlist that signoff simulates (the extracted core). Every row that holds there is met except one, which stands in signoff/pending:
-- ff, 1.32 V, 85 C with res and cap wcs: the core's bias diode reads 299.3 mV against the 300 mV floor of its own window, with the bias running. The window exists to catch a dead bias.
+`make crossings` (doc/records/crossings.txt) runs the startup, idle, ac, stab, thd, pulse, clamp and alr_step benches at twelve crossings beyond the sign-off corners, on the netlist that signoff simulates (the extracted core): ss, ff, tt, sf and fs each at 1.08 V with 85 C and at 1.32 V with -40 C, and ss and ff with the passives at the other extreme. Every row that holds there is met except these, which stand in signoff/pending:
+- ff, 1.32 V, 85 C with res and cap wcs: the core's bias diode reads 286.9 mV against the 300 mV floor of its own window, with the bias running (299.3 mV before the tails' diode went to L = 3.5 um). The window exists to catch a dead bias.
+- ff, 1.32 V, -40 C with res and cap bcs: the start-up branch carries 0.115 uA against 0.1 uA once running. This crossing was first run in this revision.
+- ff and sf at 1.08 V, 85 C: the ALR's sensitive residual, 7.23 and 6.30 mV against the own row's 6 mV (section "Ambient-light rejection").
 
-The first drawn channel, run on the schematic, also missed the CM swing at ff, 1.08 V, 85 C (40.3 mV). With the reworked core it is 11.6 mV there and 14.7 mV at ss, 1.08 V, 85 C (section "Operating range at 1.08 V and 85 C"). The CMFB margin is at least 49.5 degrees at the crossings, and the step at nominal is 20.19 dB at ss and 20.23 dB at ff at 1.08 V and 85 C.
+The CMFB margin is at least 64.1 degrees at the crossings (ff, 1.32 V, -40 C), the core's CM swing at most 8.2 mV (ss, 1.08 V, 85 C), and the clamp holds at least 0.925 of full scale in overload (ff, 1.32 V, 85 C, wcs). The pulse error is highest at ss, 1.32 V, -40 C, 1.81 dB against 2 dB.
+
+The first drawn channel, run on the schematic, also missed the CM swing at ff, 1.08 V, 85 C (40.3 mV), which the reworked core and then the CM loop's integrating path brought down.
 
 ## Overload full scale
 
