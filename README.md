@@ -136,14 +136,14 @@ The overload clamp's own rows (design notes, "Overload clamp"), for pulses drawn
 | own row | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
 | lowest output over the full-scale output, sensitive (sign kept) | at least 0.8 | 1.57 | 1.22 | 1.88 | met |
-| lowest output over the full-scale output, overload (sign kept) | at least 0.8 | 1.05 | 0.97 | 1.13 | met |
-| lowest inp, sensitive (V) | at least 0.1 | 0.146 | 0.139 | 0.183 | met |
-| lowest inp, overload (V) | at least 0.1 | 0.180 | 0.165 | 0.218 | met |
-| recovery after 2 mA, 20 ns, to 10 mV, sensitive (ns) | at most 150 | 17.5 | 15.1 | 16.4 | met |
-| recovery after 2 mA, 20 ns, to 10 mV, overload (ns) | at most 150 | 11.2 | 11.4 | 10.5 | met |
-| clamp current at the 100 uA overload peak (uA) | at most 1 | 0.007 | 0.005 | 0.040 | met |
-| clamp leakage at 85 C (nA) | at most 10 | 0.093 | 0.043 | 0.29 | met |
-| clamp capacitance per input (fF) | at most 80 | 71.8 | 73.7 | 70.2 | met |
+| lowest output over the full-scale output, overload (sign kept) | at least 0.8 | 1.05 | 0.967 | 1.13 | met |
+| lowest inp, sensitive (V) | at least 0.1 | 0.147 | 0.133 | 0.188 | met |
+| lowest inp, overload (V) | at least 0.1 | 0.184 | 0.163 | 0.224 | met |
+| recovery after 2 mA, 20 ns, to 10 mV, sensitive (ns) | at most 150 | 17.9 | 13.7 | 16.7 | met |
+| recovery after 2 mA, 20 ns, to 10 mV, overload (ns) | at most 150 | 11.2 | 11.4 | 10.4 | met |
+| clamp current at the 100 uA overload peak (uA) | at most 1 | 0.004 | 0.002 | 0.032 | met |
+| clamp leakage at 85 C (nA) | at most 10 | 0.076 | 0.037 | 0.24 | met |
+| clamp capacitance per input (fF) | at most 80 | 71.7 | 73.8 | 70.0 | met |
 
 Edges faster than 10 ns take inp below 0.1 V at slow (`make clamp-edges`, a record of the clamp's first cut on the channel before the core's rework, not rerun).
 

@@ -39,82 +39,98 @@ Values of `signoff run` of 2026-12-22 on signoff/metia.toml and signoff/metia_ti
 
 | Parameter | Conditions | Min | Typ | Max | Limit | Unit | Source |
 |---|---|---|---|---|---|---|---|
-| transimpedance at 1 MHz, sensitive range: 20 kOhm within 2 dB | tt, slow, fast | 85.28 | 86.35 | 87.35 | 84.0206 to 88.0206 | dBohm | extracted core, ac bench |
-| transimpedance at 1 MHz, overload range: 2 kOhm within 2 dB | tt, slow, fast | 65.13 | 66.31 | 67.48 | 64.0206 to 68.0206 | dBohm | extracted core, ac bench |
-| -3 dB bandwidth of the transimpedance, sensitive range | tt, slow, fast | 77.02 | 77.21 | 78.29 | at least 50 | MHz | extracted core, ac bench |
-| -3 dB bandwidth of the transimpedance, overload range | tt, slow, fast | 83.73 | 90.67 | 98.62 | at least 50 | MHz | extracted core, ac bench |
-| larger over smaller of the two ranges' bandwidths | tt, slow, fast | 1.087 | 1.174 | 1.26 | at most 1.5 |  | extracted core, ac bench |
-| transimpedance step between ranges at 1 MHz, every mismatch sample | tt only | 19.86 | 20.03 | 20.13 | 19.6 to 20.4 | dB | extracted core, ac bench |
-| differential output offset, sensitive range, no photocurrent: sigma over mismatch | tt only | 4.963 | 4.963 | 4.963 | at most 15 | mV | extracted core, idle bench |
-| THD of the differential output, overload range, photocurrent drawn from inp of 50 uA plus 50 uA peak at 1 MHz (100 uA peak-to-peak; -40 dB = 1 %) | tt, slow, fast | 0.3097 | 0.3097 | 0.7502 | at most 1 | % | extracted core, thd bench |
-| supply power of the whole channel, idle, from a transient | tt only | 3.117 | 3.117 | 3.117 | at most 5.5 | mW | extracted core, idle bench |
-| whole channel from a supply ramp: largest error of pulse height over current against 20 kOhm and 2 kOhm, unipolar pulses drawn from inp | tt only | 0.3308 | 0.3308 | 0.3308 | at most 2 | dB | extracted core, pulse bench |
-| whole channel from a supply ramp: largest error of pulse height over current against 20 kOhm and 2 kOhm, unipolar pulses drawn from inp | tt, slow, fast | 0.3308 | 0.3308 | 1.44 | at most 2 | dB | extracted core, pulse bench |
-| phase margin of the TIA core's differential loop, sensitive range; a loop without negative feedback at low frequency fails the run | tt, slow, fast | 71.73 | 75.45 | 78.07 | at least 45 | deg | extracted core, stab bench |
-| phase margin of the TIA core's differential loop, overload range; a loop without negative feedback at low frequency fails the run | tt, slow, fast | 98.26 | 99.36 | 100.2 | at least 45 | deg | extracted core, stab bench |
-| phase margin of the common-mode feedback loop, worse of the two ranges; a loop without negative feedback at low frequency fails the run | tt, slow, fast | 47.69 | 50.88 | 53.47 | at least 45 | deg | extracted core, stab bench |
+| transimpedance at 1 MHz, sensitive range: 20 kOhm within 2 dB | tt, slow, fast | 85.25 | 86.33 | 87.35 | 84.0206 to 88.0206 | dBohm | extracted core, ac bench |
+| transimpedance at 1 MHz, overload range: 2 kOhm within 2 dB | tt, slow, fast | 65.11 | 66.29 | 67.47 | 64.0206 to 68.0206 | dBohm | extracted core, ac bench |
+| -3 dB bandwidth of the transimpedance, sensitive range | tt, slow, fast | 76.85 | 76.92 | 77.95 | at least 50 | MHz | extracted core, ac bench |
+| -3 dB bandwidth of the transimpedance, overload range | tt, slow, fast | 83.9 | 90.84 | 98.83 | at least 50 | MHz | extracted core, ac bench |
+| larger over smaller of the two ranges' bandwidths | tt, slow, fast | 1.092 | 1.181 | 1.268 | at most 1.5 |  | extracted core, ac bench |
+| transimpedance step between ranges at 1 MHz, every mismatch sample | tt only | 19.86 | 20.03 | 20.16 | 19.6 to 20.4 | dB | extracted core, ac bench |
+| differential output offset, sensitive range, no photocurrent: sigma over mismatch | tt only | 4.592 | 4.592 | 4.592 | at most 15 | mV | extracted core, idle bench |
+| THD of the differential output, overload range, photocurrent drawn from inp of 50 uA plus 50 uA peak at 1 MHz (100 uA peak-to-peak; -40 dB = 1 %) | tt, slow, fast | 0.3473 | 0.3473 | 0.8498 | at most 1 | % | extracted core, thd bench |
+| supply power of the whole channel, idle, from a transient | tt only | 4.15 | 4.15 | 4.15 | at most 5.5 | mW | extracted core, idle bench |
+| whole channel from a supply ramp: largest error of pulse height over current against 20 kOhm and 2 kOhm, unipolar pulses drawn from inp | tt only | 0.3112 | 0.3112 | 0.3112 | at most 2 | dB | extracted core, pulse bench |
+| whole channel from a supply ramp: largest error of pulse height over current against 20 kOhm and 2 kOhm, unipolar pulses drawn from inp | tt, slow, fast | 0.3112 | 0.3112 | 1.429 | at most 2 | dB | extracted core, pulse bench |
+| phase margin of the TIA core's differential loop, sensitive range; a loop without negative feedback at low frequency fails the run | tt, slow, fast | 71.88 | 75.68 | 78.31 | at least 45 | deg | extracted core, stab bench |
+| phase margin of the TIA core's differential loop, overload range; a loop without negative feedback at low frequency fails the run | tt, slow, fast | 98.3 | 99.44 | 100.3 | at least 45 | deg | extracted core, stab bench |
+| phase margin of the common-mode feedback loop, worse of the two ranges; a loop without negative feedback at low frequency fails the run | tt, slow, fast | 66.32 | 70.06 | 73.67 | at least 45 | deg | extracted core, stab bench |
 | from the start of a 10 us supply ramp until the bias reference current first exceeds half its typical value; a bias that never starts fails the run | tt, slow, fast | 3.975 | 7.293 | 9.142 | at most 20 | us | schematic, startup bench |
-| largest error of the model's transimpedance against the transistors', both ranges, at 1 MHz and 50 MHz | tt, slow, fast | 0.08154 | 0.1049 | 0.1299 | at most 0.5 | dB | model, model bench |
-| -3 dB bandwidth, sensitive range | tt, slow, fast | 77.02 | 77.21 | 78.29 | at least 80 (stretch) | MHz | extracted core, ac bench |
-| -3 dB bandwidth, overload range | tt, slow, fast | 83.73 | 90.67 | 98.62 | at least 80 (stretch) | MHz | extracted core, ac bench |
-| input-referred noise current integrated from 1 kHz to 50 MHz, sensitive range, estimated from .noise | tt, slow, fast | 12.8 | 15 | 17.06 | at most 20 (stretch) | nA rms | extracted core, noise bench |
-| output common mode less the CMFB reference; a latched or wrong-way CM loop lands far outside | tt, slow, fast | 7.215 | 8.875 | 10.79 | -60 to 60 | mV | extracted core, idle bench |
-| gate voltage of the core's bias diode, which stands for the bias current: near 0 when the bias is dead | tt, slow, fast | 326.9 | 338.6 | 361.3 | 300 to 700 | mV | extracted core, idle bench |
-| smallest V_DS less V_DSAT of the core's tails, at rest and at the peaks, both ranges | 1.08 and 1.32 V, -40 and 85 C | 2.428 | 37.75 | 80.8 | at least 0 | mV | extracted core, headroom bench |
-| smallest V_SD less V_DSAT of the core's PMOS loads at rest, both ranges | 1.08 and 1.32 V, -40 and 85 C | 111.7 | 292.4 | 499.2 | at least 50 | mV | extracted core, headroom bench |
-| smallest V_SD less V_DSAT of the core's PMOS loads at the peaks, both ranges | 1.08 and 1.32 V, -40 and 85 C | 46.85 | 232.5 | 444.7 | at least 0 | mV | extracted core, headroom bench |
-| peak-to-peak swing of the core's output common mode at the overload full scale of the thd bench | tt, slow, fast | 10.88 | 11.45 | 11.86 | at most 15 | mV | extracted core, thd bench |
-| lowest V_DS of the outp follower's sink during the pulses | tt, slow, fast | 0.3979 | 0.5533 | 0.7294 | at least 0.15 | V | extracted core, pulse bench |
-| lowest V_DS of the outn follower's sink during the pulses | tt, slow, fast | 0.2812 | 0.4511 | 0.6408 | at least 0.15 | V | extracted core, pulse bench |
+| largest error of the model's transimpedance against the transistors', both ranges, at 1 MHz and 50 MHz | tt, slow, fast | 0.08051 | 0.1044 | 0.1297 | at most 0.5 | dB | model, model bench |
+| -3 dB bandwidth, sensitive range | tt, slow, fast | 76.85 | 76.92 | 77.95 | at least 80 (stretch) | MHz | extracted core, ac bench |
+| -3 dB bandwidth, overload range | tt, slow, fast | 83.9 | 90.84 | 98.83 | at least 80 (stretch) | MHz | extracted core, ac bench |
+| input-referred noise current integrated from 1 kHz to 50 MHz, sensitive range, estimated from .noise | tt, slow, fast | 12.8 | 15 | 17.05 | at most 20 (stretch) | nA rms | extracted core, noise bench |
+| output common mode less the CMFB reference; a latched or wrong-way CM loop lands far outside | tt, slow, fast | -1.69 | 3.624 | 8.954 | -60 to 60 | mV | extracted core, idle bench |
+| gate voltage of the core's bias diode, which stands for the bias current: near 0 when the bias is dead | tt, slow, fast | 313 | 329.4 | 356.4 | 300 to 700 | mV | extracted core, idle bench |
+| smallest V_DS less V_DSAT of the core's tails, at rest and at the peaks, both ranges | 1.08 and 1.32 V, -40 and 85 C | 23.9 | 66.28 | 123.6 | at least 0 | mV | extracted core, headroom bench |
+| smallest V_SD less V_DSAT of the core's PMOS loads at rest, both ranges | 1.08 and 1.32 V, -40 and 85 C | 105.6 | 272.3 | 475.3 | at least 50 | mV | extracted core, headroom bench |
+| smallest V_SD less V_DSAT of the core's PMOS loads at the peaks, both ranges | 1.08 and 1.32 V, -40 and 85 C | 40.55 | 210.4 | 417.6 | at least 0 | mV | extracted core, headroom bench |
+| peak-to-peak swing of the core's output common mode at the overload full scale of the thd bench | tt, slow, fast | 4.552 | 5.112 | 6.459 | at most 15 | mV | extracted core, thd bench |
+| lowest V_DS of the outp follower's sink during the pulses | tt, slow, fast | 0.3926 | 0.5489 | 0.726 | at least 0.15 | V | extracted core, pulse bench |
+| lowest V_DS of the outn follower's sink during the pulses | tt, slow, fast | 0.2797 | 0.4481 | 0.6366 | at least 0.15 | V | extracted core, pulse bench |
 | start-up on a 1 ms supply ramp: time until the reference current first exceeds half its typical value | tt, slow, fast | 373.8 | 469.8 | 596 | at most 1000 | us | schematic, startup bench |
 | current of the start-up branch once running, under 1 % of the 10 uA reference branch | tt, slow, fast | 0.0236 | 0.05542 | 0.0899 | at most 0.1 | uA | schematic, startup bench |
-| the model's transimpedance at 1 MHz in the overload range, built from block runs alone | tt, slow, fast | 65.13 | 66.31 | 67.48 | 64.0206 to 68.0206 | dBOhm | model, model bench |
-| largest error of the model's ALR high-pass corner at 50 uA of ambient against the channel's, both ranges | tt, slow, fast | 5.051 | 6.865 | 11 | at most 20 | % | model, model bench |
-| pulse transimpedance error at 1.08 V and 85 C, each process corner | 1.08 V, 85 C | 0.42 | 0.42 | 1.367 | at most 2 | dB | extracted core, pulse bench |
-| lowest follower sink V_DS at 1.08 V and 85 C, each process corner | 1.08 V, 85 C | 0.2854 | 0.3551 | 0.4229 | at least 0.15 | V | extracted core, pulse bench |
-| THD in the overload range at 1.08 V and 85 C, each process corner | 1.08 V, 85 C | 0.1606 | 0.223 | 0.2831 | at most 1 | % | extracted core, thd bench |
-| transimpedance at 1 MHz, sensitive range, at 1.08 V and 85 C, each process corner | 1.08 V, 85 C | 84.93 | 85.85 | 86.81 | 84.0206 to 88.0206 | dBOhm | extracted core, ac bench |
-| transimpedance at 1 MHz, overload range, at 1.08 V and 85 C, each process corner | 1.08 V, 85 C | 64.7 | 65.64 | 66.62 | 64.0206 to 68.0206 | dBOhm | extracted core, ac bench |
-| -3 dB bandwidth, sensitive range, at 1.08 V and 85 C, each process corner | 1.08 V, 85 C | 63.97 | 68.86 | 74.92 | at least 50 | MHz | extracted core, ac bench |
-| -3 dB bandwidth, overload range, at 1.08 V and 85 C, each process corner | 1.08 V, 85 C | 79.37 | 87.3 | 96.87 | at least 50 | MHz | extracted core, ac bench |
-| larger over smaller of the two ranges' bandwidths at 1.08 V and 85 C, each process corner | 1.08 V, 85 C | 1.241 | 1.268 | 1.293 | at most 1.4 |  | extracted core, ac bench |
-| peak-to-peak swing of the core's output common mode at the overload full scale, at 1.08 V and 85 C | 1.08 V, 85 C | 11.56 | 13.08 | 14.66 | at most 15 | mV | extracted core, thd bench |
-| sensitive range, ambient step from 0 to 50 uA: time until the output stays within 10 mV of its value without ambient | tt, slow, fast | 489.5 | 680.8 | 880.1 | at most 1000 | us | extracted core, alr_step bench |
-| overload range, ambient step from 0 to 50 uA: time until the output stays within 10 mV of its value without ambient | tt, slow, fast | 233.5 | 276.3 | 311.3 | at most 1000 | us | extracted core, alr_step bench |
-| sensitive range, alr raised from the operating point with alr low: time until the output stays within 10 mV of its value without ambient, which the ambient step 8 ms later needs | tt, slow, fast | 1214 | 1847 | 2412 | at most 5000 | us | extracted core, alr_step bench |
-| overload range, alr raised from the operating point with alr low: time until the output stays within 10 mV of its value without ambient, which the ambient step 8 ms later needs | tt, slow, fast | 264.5 | 417.5 | 604 | at most 5000 | us | extracted core, alr_step bench |
-| sensitive range: output at the end of the transient with 100 uA of ambient, less its value without ambient | tt, slow, fast | 2.912 | 3.072 | 5.925 | -10 to 10 | mV | extracted core, alr_step bench |
-| overload range: output at the end of the transient with 100 uA of ambient, less its value without ambient | tt, slow, fast | 1.275 | 1.405 | 1.594 | -10 to 10 | mV | extracted core, alr_step bench |
-| sensitive range: largest high-pass corner of the closed loop at 10, 50 and 100 uA of ambient | tt, slow, fast | 2.705 | 3.11 | 4.12 | at most 4.8 | kHz | extracted core, alr_fhp bench |
-| overload range: largest high-pass corner of the closed loop at 10, 50 and 100 uA of ambient | tt, slow, fast | 2.92 | 3.166 | 3.534 | at most 4.8 | kHz | extracted core, alr_fhp bench |
-| ALR loop at 100 uA of ambient, sensitive range; the bench fails a loop without negative feedback at 1 Hz | tt, slow, fast | 88.4 | 88.51 | 88.65 | at least 60 | deg | extracted core, alr_stab bench |
-| ALR loop at 100 uA of ambient, overload range; the bench fails a loop without negative feedback at 1 Hz | tt, slow, fast | 89.8 | 89.82 | 90.08 | at least 60 | deg | extracted core, alr_stab bench |
-| input-referred noise, 1 kHz to 50 MHz, sensitive range, ALR on without ambient over ALR off | tt, slow, fast | 1.034 | 1.034 | 1.041 | at most 1.05 |  | extracted core, alr_noise bench |
-| input-referred noise, 1 kHz to 50 MHz, sensitive range, ALR on with 50 uA of ambient, photodiode shot noise excluded | tt, slow, fast | 32.84 | 35.45 | 38.61 | at most 25 | nA | extracted core, alr_noise bench |
-| supply power of metia_alr with its 20 uA bias current, no ambient, larger of the two ranges | tt, slow, fast | 0.02186 | 0.03591 | 0.05447 | at most 0.15 | mW | extracted core, alr_step bench |
-| sensitive range, pulses of 200 uA and 2 mA, 20 ns and 1 us wide: lowest output over the second half of each pulse, over the full-scale pulse's level; a reversed output reads negative | tt, slow, fast | 1.221 | 1.571 | 1.877 | at least 0.8 |  | extracted core, clamp bench |
-| overload range, pulses of 600 uA and 2 mA, 20 ns and 1 us wide: lowest output over the second half of each pulse, over the full-scale pulse's level; a reversed output reads negative | tt, slow, fast | 0.9712 | 1.054 | 1.133 | at least 0.8 |  | extracted core, clamp bench |
-| lowest voltage of inp during the clamp bench's pulses, sensitive range | tt, slow, fast | 0.1385 | 0.1462 | 0.1825 | at least 0.1 | V | extracted core, clamp bench |
-| lowest voltage of inp during the clamp bench's pulses, overload range | tt, slow, fast | 0.1648 | 0.1802 | 0.2181 | at least 0.1 | V | extracted core, clamp bench |
-| after a 2 mA, 20 ns pulse, time from its falling edge until the output stays within 10 mV of its baseline, sensitive range | tt, slow, fast | 15.12 | 17.45 | 17.45 | at most 150 | ns | extracted core, clamp bench |
-| after a 2 mA, 20 ns pulse, time from its falling edge until the output stays within 10 mV of its baseline, overload range | tt, slow, fast | 10.45 | 11.23 | 11.39 | at most 150 | ns | extracted core, clamp bench |
-| current of the clamp into inp at a 100 uA photocurrent in the overload range, the peak of the thd and pulse benches (operating point) | tt, slow, fast | 0.004588 | 0.006815 | 0.04003 | at most 1 | uA | extracted core, clamp_probe bench |
-| larger current of the clamp into inp or inn with no photocurrent, at 85 C for each process corner | 85 C | 0.0434 | 0.09346 | 0.2935 | at most 10 | nA | extracted core, clamp_probe bench |
-| larger capacitance of the clamp at inp or inn, off, at 50 MHz; it is part of C_in | tt, slow, fast | 70.18 | 71.8 | 73.74 | at most 80 | fF | extracted core, clamp_probe bench |
-| core alone in the overload range: differential core output over photodiode current at 1 MHz, with its bias, its CMFB and the post amplifier as load | tt, slow, fast | 60.53 | 61.5 | 62.47 | 60.3 to 63 | dBOhm | extracted core alone, core bench |
-| -3 dB bandwidth, sensitive range | tt, slow, fast | 77.97 | 78.36 | 79.53 | none | MHz | model, model bench |
-| -3 dB bandwidth, overload range | tt, slow, fast | 87.47 | 94.52 | 102.5 | none | MHz | model, model bench |
-| differential output offset sigma, sensitive range | tt, slow, fast | 3.364 | 3.423 | 3.466 | none | mV | model, model bench |
-| differential output offset sigma, overload range | tt, slow, fast | 3.381 | 3.441 | 3.485 | none | mV | model, model bench |
-| input noise current, 1 kHz to 50 MHz, sensitive range | tt, slow, fast | 12.71 | 14.89 | 16.92 | none | nA rms | model, model bench |
-| input noise current, 1 kHz to 50 MHz, overload range | tt, slow, fast | 74.15 | 90.83 | 106.4 | none | nA rms | model, model bench |
-| sensitive range full scale (pulse transimpedance down 1 dB) | tt, slow, fast | 21.42 | 29.56 | 30.77 | none | uA | model, model bench |
-| overload full scale (pulse transimpedance down 1 dB) | tt, slow, fast | 192.1 | 230 | 240.2 | none | uA | model, model bench |
-| dynamic range, overload full scale over sensitive-range noise | tt, slow, fast | 83.04 | 83.78 | 83.78 | none | dB | model, model bench |
-| ALR high-pass corner at 50 uA of ambient, sensitive range | tt, slow, fast | 2.165 | 2.323 | 2.946 | none | kHz | model, model bench |
-| ALR high-pass corner at 50 uA of ambient, overload range | tt, slow, fast | 2.064 | 2.162 | 2.351 | none | kHz | model, model bench |
-| overload full scale (pulse transimpedance down 1 dB) | tt, slow, fast | 185.7 | 222.4 | 226.9 | none | uA | extracted core, make compression |
-| sensitive range full scale (pulse transimpedance down 1 dB) | tt, slow, fast | 21.4 | 27.2 | 28.4 | none | uA | extracted core, make compression |
+| the model's transimpedance at 1 MHz in the overload range, built from block runs alone | tt, slow, fast | 65.11 | 66.29 | 67.47 | 64.0206 to 68.0206 | dBOhm | model, model bench |
+| largest error of the model's ALR high-pass corner at 50 uA of ambient against the channel's, both ranges | tt, slow, fast | 6.499 | 6.929 | 11.19 | at most 20 | % | model, model bench |
+| pulse transimpedance error at 1.08 V and 85 C, each process corner | 1.08 V, 85 C | 0.4974 | 0.4974 | 1.433 | at most 2 | dB | extracted core, pulse bench |
+| lowest follower sink V_DS at 1.08 V and 85 C, each process corner | 1.08 V, 85 C | 0.2848 | 0.3536 | 0.4207 | at least 0.15 | V | extracted core, pulse bench |
+| THD in the overload range at 1.08 V and 85 C, each process corner | 1.08 V, 85 C | 0.4181 | 0.4265 | 0.4607 | at most 1 | % | extracted core, thd bench |
+| transimpedance at 1 MHz, sensitive range, at 1.08 V and 85 C, each process corner | 1.08 V, 85 C | 84.9 | 85.83 | 86.8 | 84.0206 to 88.0206 | dBOhm | extracted core, ac bench |
+| transimpedance at 1 MHz, overload range, at 1.08 V and 85 C, each process corner | 1.08 V, 85 C | 64.67 | 65.62 | 66.61 | 64.0206 to 68.0206 | dBOhm | extracted core, ac bench |
+| -3 dB bandwidth, sensitive range, at 1.08 V and 85 C, each process corner | 1.08 V, 85 C | 63.7 | 68.41 | 74.35 | at least 50 | MHz | extracted core, ac bench |
+| -3 dB bandwidth, overload range, at 1.08 V and 85 C, each process corner | 1.08 V, 85 C | 79.48 | 87.37 | 96.94 | at least 50 | MHz | extracted core, ac bench |
+| larger over smaller of the two ranges' bandwidths at 1.08 V and 85 C, each process corner | 1.08 V, 85 C | 1.248 | 1.277 | 1.304 | at most 1.4 |  | extracted core, ac bench |
+| peak-to-peak swing of the core's output common mode at the overload full scale, at 1.08 V and 85 C | 1.08 V, 85 C | 5.09 | 6.399 | 8.197 | at most 15 | mV | extracted core, thd bench |
+| sensitive range, ambient step from 0 to 50 uA: time until the output stays within 10 mV of its value without ambient | tt, slow, fast | 503.6 | 685.2 | 885.7 | at most 1000 | us | extracted core, alr_step bench |
+| overload range, ambient step from 0 to 50 uA: time until the output stays within 10 mV of its value without ambient | tt, slow, fast | 245.7 | 283.2 | 313.9 | at most 1000 | us | extracted core, alr_step bench |
+| sensitive range, alr raised from the operating point with alr low: time until the output stays within 10 mV of its value without ambient, which the ambient step 8 ms later needs | tt, slow, fast | 1193 | 1803 | 2346 | at most 5000 | us | extracted core, alr_step bench |
+| overload range, alr raised from the operating point with alr low: time until the output stays within 10 mV of its value without ambient, which the ambient step 8 ms later needs | tt, slow, fast | 262.9 | 416 | 601.3 | at most 5000 | us | extracted core, alr_step bench |
+| sensitive range: output at the end of the transient with 100 uA of ambient, less its value without ambient | tt, slow, fast | 1.88 | 3.048 | 6.52 | -10 to 10 | mV | extracted core, alr_step bench |
+| overload range: output at the end of the transient with 100 uA of ambient, less its value without ambient | tt, slow, fast | 1.175 | 1.353 | 1.512 | -10 to 10 | mV | extracted core, alr_step bench |
+| sensitive range: largest high-pass corner of the closed loop at 10, 50 and 100 uA of ambient | tt, slow, fast | 2.672 | 3.075 | 4.009 | at most 4.8 | kHz | extracted core, alr_fhp bench |
+| overload range: largest high-pass corner of the closed loop at 10, 50 and 100 uA of ambient | tt, slow, fast | 2.903 | 3.109 | 3.406 | at most 4.8 | kHz | extracted core, alr_fhp bench |
+| sensitive range, alr high: lowest transimpedance at 1 MHz with 10, 50 or 100 uA of ambient | tt, slow, fast | 84.65 | 85.43 | 85.97 | at least 84.0206 | dBOhm | extracted core, alr_fhp bench |
+| sensitive range, alr high: highest transimpedance at 1 MHz with 10, 50 or 100 uA of ambient | tt, slow, fast | 85.2 | 86.24 | 87.2 | at most 88.0206 | dBOhm | extracted core, alr_fhp bench |
+| sensitive range: largest change of the transimpedance at 1 MHz with alr high and 10, 50 or 100 uA of ambient from its value with alr low and no ambient | tt, slow, fast | 0.6037 | 0.9008 | 1.378 | at most 0.5 | dB | extracted core, alr_fhp bench |
+| sensitive range, alr high: lowest transimpedance at 1 MHz with 10, 50 or 100 uA of ambient at 1.08 V and 85 C | 1.08 V, 85 C | 83.83 | 84.48 | 85.13 | at least 84.0206 | dBOhm | extracted core, alr_fhp bench |
+| sensitive range, alr high: highest transimpedance at 1 MHz with 10, 50 or 100 uA of ambient at 1.08 V and 85 C | 1.08 V, 85 C | 84.82 | 85.73 | 86.68 | at most 88.0206 | dBOhm | extracted core, alr_fhp bench |
+| sensitive range: largest change of the transimpedance at 1 MHz with alr high and 10, 50 or 100 uA of ambient from its value with alr low and no ambient at 1.08 V and 85 C | 1.08 V, 85 C | 1.066 | 1.344 | 1.663 | at most 0.5 | dB | extracted core, alr_fhp bench |
+| overload range, alr high: lowest transimpedance at 1 MHz with 10, 50 or 100 uA of ambient | tt, slow, fast | 64.96 | 66.06 | 67.1 | at least 64.0206 | dBOhm | extracted core, alr_fhp bench |
+| overload range, alr high: highest transimpedance at 1 MHz with 10, 50 or 100 uA of ambient | tt, slow, fast | 65.09 | 66.27 | 67.44 | at most 68.0206 | dBOhm | extracted core, alr_fhp bench |
+| overload range: largest change of the transimpedance at 1 MHz with alr high and 10, 50 or 100 uA of ambient from its value with alr low and no ambient | tt, slow, fast | 0.1503 | 0.2329 | 0.3739 | at most 0.5 | dB | extracted core, alr_fhp bench |
+| overload range, alr high: lowest transimpedance at 1 MHz with 10, 50 or 100 uA of ambient at 1.08 V and 85 C | 1.08 V, 85 C | 64.39 | 65.26 | 66.16 | at least 64.0206 | dBOhm | extracted core, alr_fhp bench |
+| overload range, alr high: highest transimpedance at 1 MHz with 10, 50 or 100 uA of ambient at 1.08 V and 85 C | 1.08 V, 85 C | 64.65 | 65.59 | 66.58 | at most 68.0206 | dBOhm | extracted core, alr_fhp bench |
+| overload range: largest change of the transimpedance at 1 MHz with alr high and 10, 50 or 100 uA of ambient from its value with alr low and no ambient at 1.08 V and 85 C | 1.08 V, 85 C | 0.2805 | 0.3608 | 0.4545 | at most 0.5 | dB | extracted core, alr_fhp bench |
+| sensitive range at 1.08 V and 85 C, where the error amplifier's output floor on gp is highest: residual with 100 uA of ambient | 1.08 V, 85 C | 4.513 | 4.807 | 7.231 | -6 to 6 | mV | extracted core, alr_step bench |
+| overload range at 1.08 V and 85 C, where the error amplifier's output floor on gp is highest: residual with 100 uA of ambient | 1.08 V, 85 C | 1.796 | 1.813 | 2.499 | -6 to 6 | mV | extracted core, alr_step bench |
+| differential output offset with alr high and no ambient, sensitive range: sigma over mismatch at typical | tt only | 6.523 | 6.523 | 6.523 | at most 15 | mV | extracted core, alr_mismatch bench |
+| sensitive range, alr high: output with 50 uA of ambient less the same sample's output without ambient, every mismatch sample at typical | tt only | -5.222 | -1.521 | 7.344 | -10 to 10 | mV | extracted core, alr_mismatch bench |
+| ALR loop at 100 uA of ambient, sensitive range; the bench fails a loop without negative feedback at 1 Hz | tt, slow, fast | 88.47 | 88.53 | 88.55 | at least 60 | deg | extracted core, alr_stab bench |
+| ALR loop at 100 uA of ambient, overload range; the bench fails a loop without negative feedback at 1 Hz | tt, slow, fast | 89.6 | 89.74 | 89.94 | at least 60 | deg | extracted core, alr_stab bench |
+| input-referred noise, 1 kHz to 50 MHz, sensitive range, ALR on without ambient over ALR off | tt, slow, fast | 1.033 | 1.033 | 1.04 | at most 1.05 |  | extracted core, alr_noise bench |
+| input-referred noise, 1 kHz to 50 MHz, sensitive range, ALR on with 50 uA of ambient, photodiode shot noise excluded | tt, slow, fast | 32.84 | 35.45 | 38.57 | at most 25 | nA | extracted core, alr_noise bench |
+| supply power of metia_alr with its 20 uA bias current, no ambient, larger of the two ranges | tt, slow, fast | 0.02185 | 0.03498 | 0.0517 | at most 0.15 | mW | extracted core, alr_step bench |
+| sensitive range, pulses of 200 uA and 2 mA, 20 ns and 1 us wide: lowest output over the second half of each pulse, over the full-scale pulse's level; a reversed output reads negative | tt, slow, fast | 1.218 | 1.568 | 1.875 | at least 0.8 |  | extracted core, clamp bench |
+| overload range, pulses of 600 uA and 2 mA, 20 ns and 1 us wide: lowest output over the second half of each pulse, over the full-scale pulse's level; a reversed output reads negative | tt, slow, fast | 0.9672 | 1.046 | 1.125 | at least 0.8 |  | extracted core, clamp bench |
+| lowest voltage of inp during the clamp bench's pulses, sensitive range | tt, slow, fast | 0.1334 | 0.1468 | 0.1885 | at least 0.1 | V | extracted core, clamp bench |
+| lowest voltage of inp during the clamp bench's pulses, overload range | tt, slow, fast | 0.1635 | 0.1838 | 0.2236 | at least 0.1 | V | extracted core, clamp bench |
+| after a 2 mA, 20 ns pulse, time from its falling edge until the output stays within 10 mV of its baseline, sensitive range | tt, slow, fast | 13.69 | 17.85 | 17.85 | at most 150 | ns | extracted core, clamp bench |
+| after a 2 mA, 20 ns pulse, time from its falling edge until the output stays within 10 mV of its baseline, overload range | tt, slow, fast | 10.36 | 11.22 | 11.4 | at most 150 | ns | extracted core, clamp bench |
+| current of the clamp into inp at a 100 uA photocurrent in the overload range, the peak of the thd and pulse benches (operating point) | tt, slow, fast | 0.001815 | 0.004217 | 0.03233 | at most 1 | uA | extracted core, clamp_probe bench |
+| larger current of the clamp into inp or inn with no photocurrent, at 85 C for each process corner | 85 C | 0.03744 | 0.0764 | 0.2425 | at most 10 | nA | extracted core, clamp_probe bench |
+| larger capacitance of the clamp at inp or inn, off, at 50 MHz; it is part of C_in | tt, slow, fast | 69.96 | 71.71 | 73.77 | at most 80 | fF | extracted core, clamp_probe bench |
+| core alone in the overload range: differential core output over photodiode current at 1 MHz, with its bias, its CMFB and the post amplifier as load | tt, slow, fast | 60.54 | 61.5 | 62.46 | 60.3 to 63 | dBOhm | extracted core alone, core bench |
+| -3 dB bandwidth, sensitive range | tt, slow, fast | 77.8 | 78.06 | 79.19 | none | MHz | model, model bench |
+| -3 dB bandwidth, overload range | tt, slow, fast | 87.65 | 94.71 | 102.7 | none | MHz | model, model bench |
+| differential output offset sigma, sensitive range | tt, slow, fast | 3.358 | 3.419 | 3.466 | none | mV | model, model bench |
+| differential output offset sigma, overload range | tt, slow, fast | 3.381 | 3.444 | 3.492 | none | mV | model, model bench |
+| input noise current, 1 kHz to 50 MHz, sensitive range | tt, slow, fast | 12.71 | 14.88 | 16.92 | none | nA rms | model, model bench |
+| input noise current, 1 kHz to 50 MHz, overload range | tt, slow, fast | 74.22 | 90.91 | 106.5 | none | nA rms | model, model bench |
+| sensitive range full scale (pulse transimpedance down 1 dB) | tt, slow, fast | 21.69 | 29.14 | 29.18 | none | uA | model, model bench |
+| overload full scale (pulse transimpedance down 1 dB) | tt, slow, fast | 199.7 | 240.3 | 249.4 | none | uA | model, model bench |
+| dynamic range, overload full scale over sensitive-range noise | tt, slow, fast | 83.37 | 84.16 | 84.16 | none | dB | model, model bench |
+| ALR high-pass corner at 50 uA of ambient, sensitive range | tt, slow, fast | 2.154 | 2.305 | 2.918 | none | kHz | model, model bench |
+| ALR high-pass corner at 50 uA of ambient, overload range | tt, slow, fast | 2.056 | 2.121 | 2.298 | none | kHz | model, model bench |
+| overload full scale (pulse transimpedance down 1 dB) | tt, slow, fast | 192.2 | 225 | 241.1 | none | uA | extracted core, make compression |
+| sensitive range full scale (pulse transimpedance down 1 dB) | tt, slow, fast | 21.6 | 27.4 | 28.7 | none | uA | extracted core, make compression |
 
 <!-- end of the generated table -->
 
@@ -148,23 +164,23 @@ The photodiode's cathode goes to inp and its anode to vss (or a lower bias), so 
 
 ### Range pin
 
-The range pin is static. Low selects the sensitive range (20 kOhm), in which the core's feedback resistor is one string of 13 rppd units a side and its shunt load is two 30 kOhm halves. High selects the overload range (2 kOhm): PMOS switches add a parallel feedback branch and a differential shunt load, and an NMOS switch opens the source degeneration of the core's pair, so the core's loop gain falls from about 15 to about 2.8 and the bandwidth stays within a ratio of 1.34 of the sensitive range's. The step between ranges is 19.94 to 20.20 dB over 30 mismatch samples. The pin is not meant to toggle during a measurement, and no settling time after a change is specified.
+The range pin is static. Low selects the sensitive range (20 kOhm), in which the core's feedback resistor is one string of 13 rppd units a side and its shunt load is two 30 kOhm halves. High selects the overload range (2 kOhm): PMOS switches add a parallel feedback branch and a differential shunt load, and an NMOS switch opens the source degeneration of the core's pair, so the core's loop gain falls from about 15 to about 2.8 and the bandwidth stays within a ratio of 1.31 of the sensitive range's, 1.08 V and 85 C included. The step between ranges is 19.86 to 20.16 dB over 30 mismatch samples. The pin is not meant to toggle during a measurement, and no settling time after a change is specified.
 
 ### Photodiode capacitance
 
-The bandwidth depends on the photodiode's capacitance through the core's input pole. The model (plot above) gives at least 50 MHz in both ranges at every corner up to 2.38 pF, and 80 MHz up to about 1.0 pF in the sensitive range and 1.3 pF in the overload range. The model's bandwidths read 1 to 4 % above the transistors', which give 77.2 MHz at 1 pF in the sensitive range at tt. The core adds about 0.5 pF of its own in the sensitive range and 0.2 pF in the overload range (model, tt). Every other figure in this datasheet is for 1 pF.
+The bandwidth depends on the photodiode's capacitance through the core's input pole. The model (plot above) gives at least 50 MHz in both ranges at every corner up to 2.28 pF, and 80 MHz at every corner up to about 0.92 pF in the sensitive range and 1.18 pF in the overload range. The model's bandwidths read 1 to 5 % above the transistors', which give 76.9 MHz at 1 pF in the sensitive range at tt. The core adds about 0.6 pF of its own in the sensitive range and 0.3 pF in the overload range (model, tt). Every other figure in this datasheet is for 1 pF.
 
 ### Dynamic range
 
-Full scale is the peak of a unipolar photocurrent pulse at which the pulse transimpedance has fallen by 1 dB. On the transistors (`make compression`, extracted core) the sensitive range reaches it at 21.4 uA (slow) to 28.4 uA (fast), and the overload range at 185.7 uA (slow) to 226.9 uA (fast). Against the sensitive range's input noise of 12.8 to 17.1 nA rms (1 kHz to 50 MHz, noise bench), the channel spans 80.7 dB with the worst corner of each, and 83.4 dB at tt. A photocurrent that may exceed about 20 uA belongs in the overload range.
+Full scale is the peak of a unipolar photocurrent pulse at which the pulse transimpedance has fallen by 1 dB. On the transistors (`make compression`, extracted core) the sensitive range reaches it at 21.6 uA (slow) to 28.7 uA (fast), and the overload range at 192.2 uA (slow) to 241.1 uA (fast). Against the sensitive range's input noise of 12.8 to 17.1 nA rms (1 kHz to 50 MHz, noise bench), the channel spans 81.0 dB with the worst corner of each, and 83.5 dB at tt. A photocurrent that may exceed about 20 uA belongs in the overload range.
 
-Beyond the full scale the output saturates. An input clamp sources current into inp once inp falls one V_GS below the core's output common mode, or to an absolute floor when cold, so the core never carries much more than its full scale. Up to 2 mA, in pulses of 20 ns or 1 us with 10 ns edges, the output keeps its sign and stays at or above 80 % of its full-scale value, inp stays above 0.1 V, and after a 2 mA, 20 ns pulse the output is back within 10 mV of its baseline in at most 17.5 ns (clamp rows of the table above). Edges faster than 10 ns can take inp below 0.1 V at slow. The clamp adds 70 to 74 fF to each input and leaks under 0.3 nA at 85 C.
+Beyond the full scale the output saturates. An input clamp sources current into inp once inp falls one V_GS below the core's output common mode, or to an absolute floor when cold, so the core never carries much more than its full scale. Up to 2 mA, in pulses of 20 ns or 1 us with 10 ns edges, the output keeps its sign and stays at or above 80 % of its full-scale value, inp stays above 0.1 V, and after a 2 mA, 20 ns pulse the output is back within 10 mV of its baseline in at most 17.9 ns (clamp rows of the table above). Edges faster than 10 ns can take inp below 0.1 V at slow. The clamp adds 70 to 74 fF to each input and leaks under 0.3 nA at 85 C.
 
 ### Ambient light
 
-With alr high, the ALR senses the output's DC through high-value rhigh strings and sources current back into inp, so ambient light up to at least 100 uA leaves the output's DC within 10 mV of its value in the dark. The channel then has a high-pass corner, f_HP = Z(0) g_m,int g_m,src / (2 pi C_int), of at most 4.8 kHz at 10 to 100 uA of ambient in both ranges, so a 1 us pulse droops by at most 3 %. The integrator's transconductance switches with the range pin, so f_HP is the same in both ranges. After ambient steps from 0 to 50 uA the output's DC is back within 10 mV in at most 1 ms. When alr goes high, the loop takes up to 2.4 ms (slow, sensitive range) to start. The ALR adds the shot noise of its source: with 50 uA of ambient, the circuit's input noise is 33 to 39 nA rms (1 kHz to 50 MHz), over the 25 nA aimed at, on top of the photodiode's own shot noise of about 28 nA. Its figures are the ALR rows of the table above.
+With alr high, the ALR senses the output's DC through high-value rhigh strings and sources current back into inp, so ambient light up to at least 100 uA leaves the output's DC within 10 mV of its value in the dark. The channel then has a high-pass corner, f_HP = Z(0) g_m,int g_m,src / (2 pi C_int), of at most 4.8 kHz at 10 to 100 uA of ambient in both ranges, so a 1 us pulse droops by at most 3 %. The integrator's transconductance switches with the range pin, so f_HP is the same in both ranges. After ambient steps from 0 to 50 uA the output's DC is back within 10 mV in at most 1 ms. When alr goes high, the loop takes up to 2.4 ms (slow, sensitive range) to start. With 100 uA of ambient the sensitive range's transimpedance at 1 MHz is 0.6 to 1.4 dB lower than with alr low (1.1 to 1.7 dB at 1.08 V and 85 C), because the ALR's source loads inp, and at ff, 1.08 V, 85 C it falls 0.19 dB under the window's floor. The overload range loses at most 0.46 dB. The ALR adds the shot noise of its source: with 50 uA of ambient, the circuit's input noise is 33 to 39 nA rms (1 kHz to 50 MHz), over the 25 nA aimed at, on top of the photodiode's own shot noise of about 28 nA. Its figures are the ALR rows of the table above.
 
-The plot of f_HP against ambient draws the model's corner from 5 to 120 uA (lines, model bench at each corner) over the transistors' at 10, 50 and 100 uA (markers, alr_fhp bench). The two agree within 11 % at 10 and 50 uA in both ranges (the largest, +10.8 %, at slow, 50 uA, sensitive range). At 100 uA the model reads high in the sensitive range, by 14 % at tt, 19 % at slow and 10 % at fast, and by at most 5 % in the overload range, which the model's own row (at 50 uA) does not cover. The cause is not established: a scratch run of the ALR block with its integrator node held at the 10, 50 and 100 uA gate levels at tt gave the same g_m,int within 0.1 %, so the difference lies in the source's g_m or the channel's Z(0) at that ambient. The plot of the ambient step is the alr_step bench at tt: alr rises 10 us in, with no ambient, and the output settles within 1 mV of its final value after 5.9 ms in the sensitive range and 0.9 ms in the overload range. Then 50 uA arrives at 8 ms and another 50 uA at 9.2 ms, each in 100 ns. In the sensitive range the steps drive the output to its limit of about 0.65 V, where it stays above 90 % of that for 293 us after the first step and 39 us after the second, and the loop brings it back within 10 mV of its final value 665 us and 271 us after the steps. In the overload range it peaks near 0.10 V and is back within 10 mV after 272 us and 132 us. The alr_settle rows read the first step against the output without ambient instead, 681 us and 276 us at tt. A pulse measurement during the first millisecond after a change of ambient is not valid.
+The plot of f_HP against ambient draws the model's corner from 5 to 120 uA (lines, model bench at each corner) over the transistors' at 10, 50 and 100 uA (markers, alr_fhp bench). The two agree within 12 % at 10 and 50 uA in both ranges (the largest, +11.2 %, at slow, 50 uA, sensitive range, the model_fhp row). At 100 uA the model reads high in the sensitive range, by about 14 % at tt, 20 % at slow and 11 % at fast, and by at most 5 % in the overload range, which the model's own row (at 50 uA) does not cover. The cause is not established: a scratch run of the ALR block with its integrator node held at the 10, 50 and 100 uA gate levels at tt gave the same g_m,int within 0.1 %, so the difference lies in the source's g_m or the channel's Z(0) at that ambient. The plot of the ambient step is the alr_step bench at tt: alr rises 10 us in, with no ambient, and the output settles within 1 mV of its final value after 6.0 ms in the sensitive range and 1.0 ms in the overload range. Then 50 uA arrives at 8 ms and another 50 uA at 9.2 ms, each in 100 ns. In the sensitive range the steps drive the output to its limit of about 0.65 V, where it stays above 90 % of that for 291 us after the first step and 38 us after the second, and the loop brings it back within 10 mV of its final value 669 us and 270 us after the steps. In the overload range it peaks near 0.10 V and is back within 10 mV after 277 us and 133 us. The alr_settle rows read the first step against the output without ambient instead, 685 us and 283 us at tt. A pulse measurement during the first millisecond after a change of ambient is not valid.
 
 ## Model
 
@@ -172,17 +188,17 @@ metia/model.py describes each block by its small-signal parameters and composes 
 
 | Parameter (model, tt) | Sensitive | Overload | Unit |
 |---|---|---|---|
-| loop gain a = g_m R_o | 15.0 | 2.85 | |
+| loop gain a = g_m R_o | 14.9 | 2.84 | |
 | R_f | 12.93 | 2.35 | kOhm |
-| R_o | 2.97 | 2.12 | kOhm |
-| g_m (degenerated in overload) | 5.05 | 1.35 | mS |
-| C_in, 1 pF photodiode included | 1.53 | 1.24 | pF |
+| R_o | 2.94 | 2.10 | kOhm |
+| g_m (degenerated in overload) | 5.08 | 1.35 | mS |
+| C_in, 1 pF photodiode included | 1.60 | 1.31 | pF |
 | C_out, post amplifier included | 0.73 | 0.78 | pF |
 | core transimpedance at low frequency | 11.94 | 1.19 | kOhm |
 | post amplifier gain, pole | 1.99, 505 MHz | | |
-| follower gain, pole | 0.872, 1.55 GHz | | |
-| ALR integrator drive g_m,int, sense divider included | 43.0 | 402 | nS |
+| follower gain, pole | 0.873, 1.55 GHz | | |
+| ALR integrator drive g_m,int, sense divider included | 42.9 | 397 | nS |
 | ALR integrator capacitance C_int | 39.6 | 39.6 | pF |
-| ALR inp source g_m at 50 uA of ambient | 0.647 | 0.647 | mS |
+| ALR inp source g_m at 50 uA of ambient | 0.645 | 0.645 | mS |
 
-The model's transimpedance agrees with the transistors within 0.08 to 0.13 dB at 1 and 50 MHz in both ranges at every corner. Its bandwidths read 1 to 4 % above the ac bench's, its offset sigma is 3.42 mV against 4.96 mV from the 30-sample mismatch run, and its noise is within 1 % of the noise bench. Its overload full scale, from compression laws fitted to the blocks' DC transfers (the core's with the clamp on its input), is 230, 192 and 240 uA at tt, slow and fast, against 222.4, 185.7 and 226.9 uA on the transistors. Its ALR high-pass corner at 50 uA of ambient is 2.32 and 2.16 kHz at tt (sensitive and overload), within 11 % of the transistors' at every corner.
+The model's transimpedance agrees with the transistors within 0.08 to 0.13 dB at 1 and 50 MHz in both ranges at every corner. Its bandwidths read 1 to 5 % above the ac bench's, its offset sigma is 3.42 mV against 4.59 mV from the 30-sample mismatch run, and its noise is within 1 % of the noise bench. Its overload full scale, from compression laws fitted to the blocks' DC transfers (the core's with the clamp on its input), is 240, 200 and 249 uA at tt, slow and fast, against 225.0, 192.2 and 241.1 uA on the transistors. Its ALR high-pass corner at 50 uA of ambient is 2.30 and 2.12 kHz at tt (sensitive and overload), within 12 % of the transistors' at every corner.
