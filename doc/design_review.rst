@@ -262,8 +262,8 @@ named below were made on the schematic after the review.
        1/45 copies, with about 0.2 uA each at balance. Negative offsets are nulled down to -12.3 mV
        (ff, 1.32 V, -40 C) to -22.0 mV (fast) in the sensitive range, a tenth less than before the start
        clamp; the rest is left until ambient arrives.
-     - Rows ``alr_residual_sens``, ``alr_residual_over`` and ``alr_noise``. No mismatch run with the ALR
-       on yet.
+     - Rows ``alr_residual_sens``, ``alr_residual_over`` and ``alr_noise``; rows ``alr_offset`` and
+       ``alr_hold`` over 30 mismatch samples (R18).
    * - DR22
      - A fault with the error amplifier's inputs swapped is invisible to AC and to an operating point,
        which can land on the right equilibrium.

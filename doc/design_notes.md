@@ -23,7 +23,7 @@ The core follows Revision 1 of the plan. Its pair has two matched tails with one
 | Cn | cap_cmim 4.5 um x 4.5 um from xp to outn and from xn to outp | cancels the off R_f switches' capacitance in the sensitive range |
 | CMFB | PMOS replica diode 40 um / 0.5 um over 17.9 kOhm, error pair 288 um / 0.5 um on 1.06 mA, diodes 360 um and 300 um / 0.4 um, integrating path into vcmfb | CM reference 0.77 V at tt; see "Common-mode loop and margins" |
 
-The switch record (`make switches`, doc/records/switches.txt) gives -2.05 % at tt and -3.38 % at slow on Z_core over with all three overload switches shorted. The R_f switch alone is -2.92 % at slow, inside its 3 % budget, and the RL switch is -0.48 %. The source switch is off in the overload range and is checked in the sensitive range instead, by an operating-point run of the channel at tt, slow and fast (R_on 13.0, 16.5 and 11.0 Ohm against 1 / g_m1 of 191, 205 and 179 Ohm).
+The switch record (`make switches`, doc/records/switches.txt, on the extracted core with every finger of each switch shorted) gives -2.29 % at tt and -3.61 % at slow on Z_core over with all three overload switches shorted. The R_f switch alone is -1.98 % at tt, inside its 3 % budget there, and -3.12 % at slow. The RL switch is -0.51 % at slow. The source switch is off in the overload range and is checked in the sensitive range instead, by an operating-point run of the channel at tt, slow and fast (R_on 13.0, 16.5 and 11.0 Ohm against 1 / g_m1 of 191, 205 and 179 Ohm).
 
 ## Z over corners
 
@@ -166,7 +166,7 @@ Figures from `signoff sim signoff/metia.toml headroom` (12 points):
 | load_peak_margin | 46.9 (slow, 1.08 V, 85 C) | 40.6 (slow, 1.08 V, 85 C) | 40 |
 | load_rest_margin | 111.7 (slow, 1.08 V, 85 C) | 105.6 (slow, 1.08 V, 85 C) | 50 |
 
-The costs are power, 4.15 mW at tt against 3.12 mW (6.21 mW at fast), the core's bias diode at fast, 313 mV against 327 mV and a floor of 300 mV, and THD at slow, 0.85 % against 0.77 %. The load peak margin at ss, 1.08 V, 85 C is only 0.6 mV above its aim, so any further rise of vref there has to come from the loads.
+The costs are power, 4.15 mW at tt against 3.12 mW (6.21 mW at fast), the core's bias diode at fast, 313 mV against 327 mV and a floor of 300 mV, and THD at slow, 0.85 % against 0.75 % in the last whole run before the change. The load peak margin at ss, 1.08 V, 85 C is only 0.6 mV above its aim, so any further rise of vref there has to come from the loads.
 
 The transimpedance windows were left where they are. Over tt, slow, fast and the rows at 1.08 V and 85 C the overload Z runs from 64.67 to 67.47 dBOhm, 0.65 dB above the window's floor and 0.55 dB under its top, and the sensitive Z from 84.90 to 87.35 dBOhm, 0.88 and 0.67 dB inside. Equal margins would need the post amplifier's gain about 0.05 dB lower for the overload range and 0.1 dB lower for the sensitive range. With 100 uA of ambient, though, the sensitive Z at ff, 1.08 V, 85 C is already 0.19 dB under the floor ("Transimpedance with ambient"), and any step down would take it further out, so no trim was made.
 
