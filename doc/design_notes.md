@@ -276,7 +276,7 @@ Headroom of the inp source at 100 uA, ss, 1.08 V, 85 C, from an operating point 
 
 The alr_fhp bench also reads Z at 1 MHz with alr high at 10, 50 and 100 uA of ambient, and with alr low and no ambient, in both ranges. With 100 uA the sensitive Z falls by 0.90, 1.38 and 0.60 dB at tt, slow and fast and by 1.34, 1.66 and 1.07 dB at 1.08 V and 85 C, so at ff, 1.08 V, 85 C it reaches 83.83 dBOhm, under the window's 84.02. The overload range loses at most 0.46 dB. These are the rows zt_sens_ambient_* and zt_over_ambient_*, from the last `signoff run`.
 
-The loss is the source's own output conductance at inp, not the loop: a run with gp held by an ideal source at its operating point loses the same, flat from 10 kHz to 1 MHz. A current drawn from inp alone is half a common-mode current, and the input common mode sees about R_f / 2 to the held output common mode, so a conductance on one input turns part of that common mode into a differential error. The half-circuit estimate g R_f / (1 + a) gives only about 0.1 dB at 68 kOhm, while a 68 kOhm shunt at inp costs 0.76 dB at tt (0.055 dB per uS) and the same shunt on inn raises Z by 0.66 dB. The source's r_o at 100 uA and 1 MHz is 66.6 kOhm at tt, 61.6 kOhm at ss and 38.2 kOhm at ss, 1.08 V, 85 C (channel with the loop on, hand deck on the netlist before the CM loop change). 0.1 dB needs about 0.7 MOhm.
+The loss is the source's own output conductance at inp, not the loop: a run with gp held by an ideal source at its operating point loses the same, flat from 10 kHz to 1 MHz. A current drawn from inp alone is half a common-mode current, and the input common mode sees about R_f / 2 to the held output common mode, so a conductance on one input turns part of that common mode into a differential error. The half-circuit estimate g R_f / (1 + a) gives only about 0.1 dB at 68 kOhm, while a 68 kOhm shunt at inp costs 0.76 dB at tt (0.055 dB per uS) and the same shunt on inn raises Z by 0.66 dB. The source's r_o at 100 uA and 1 MHz is 66.6 kOhm at tt, 61.6 kOhm at ss, 1.2 V, 27 C and 38.2 kOhm at ss, 1.08 V, 85 C (channel with the loop on, hand deck on the netlist before the CM loop change). 0.1 dB needs about 0.7 MOhm.
 
 Attempts, each on metia_alr alone with the channel as it was before the CM loop change (`signoff sim` of alr_fhp, alr_step and alr_noise at tt, slow and fast and at 1.08 V, 85 C):
 1. A supply-side cascode: MSP runs from a node xp that a wide PMOS (MTP, 400 um / 0.5 um) feeds from vdd, with a slow local loop holding xp about 0.11 V below vdd, so that above a few tens of kHz MTP is a fixed source that MSP cascodes. A drain-side cascode needs the same headroom, and the ALR's loop break (metia/loop_break.py) opens the loop at the one PMOS with its drain on inp and its gate on gp, so it would have to find the source through the cascode. It was not tried. With the n path also on xp, Z fell by 0.14, 0.29 and 0.08 dB at tt, slow and fast and 0.55 dB at ss, 1.08 V, 85 C, but xp and gn ran a 1.4 ms relaxation in overload (start 7.8 ms), and below the local loop's crossover MSP near V_DSAT left a 3 dB shelf at 10 kHz that the f_HP post read as a 10.5 kHz corner.
