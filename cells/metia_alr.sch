@@ -78,7 +78,7 @@ C {lab_pin.sym} 1620 210 0 0 {name=l41 lab=vc}
 C {lab_pin.sym} 1580 240 0 0 {name=l42 lab=vc}
 C {lab_pin.sym} 1620 270 0 0 {name=l43 lab=vb}
 C {lab_pin.sym} 1620 240 0 0 {name=l44 lab=vss}
-T {vc = vb + V_GS of MK; 2 um keeps M2C saturated at gp's lowest, ss, 1.08 V, 85 C} 1560 290 0 0 0.2 0.2 {}
+T {vc = vb + V_GS of MK; 2 um lowers vc, and the residual at 100 uA, ss, 1.08 V, 85 C falls from 8.8 to 4.5 mV} 1560 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 2000 240 0 0 {name=R1P[8:0] w=0.5e-6 l=67.6e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 210 0 0 {name=l45 lab=outp,sp[7:0]}
 C {lab_pin.sym} 2000 270 0 0 {name=l46 lab=sp[7:0],ap}

@@ -39,7 +39,7 @@ C {lab_pin.sym} 1220 -30 0 0 {name=l17 lab=drive}
 C {lab_pin.sym} 1180 0 0 0 {name=l18 lab=ib}
 C {lab_pin.sym} 1220 30 0 0 {name=l19 lab=vss}
 C {lab_pin.sym} 1220 0 0 0 {name=l20 lab=vss}
-T {8 to 19 uA from ib_core over the corners, 13 uA at tt: the trip current, and it discharges drive after a pulse} 1160 50 0 0 0.2 0.2 {}
+T {8 to 19 uA from ib_core over the corners, 13 uA at tt: the trip current, and it discharges drive after a pulse. L as the core's tail diode, so the copy ratio holds} 1160 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=MH l=0.5u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 -30 0 0 {name=l21 lab=vdd}
 C {lab_pin.sym} 1480 0 0 0 {name=l22 lab=floor}
@@ -61,7 +61,7 @@ C {lab_pin.sym} 20 210 0 0 {name=l31 lab=pgate}
 C {lab_pin.sym} -20 240 0 0 {name=l32 lab=ib}
 C {lab_pin.sym} 20 270 0 0 {name=l33 lab=vss}
 C {lab_pin.sym} 20 240 0 0 {name=l34 lab=vss}
-T {1.6 to 4.5 uA for the floor chain} -40 290 0 0 0.2 0.2 {}
+T {1.6 to 4.5 uA for the floor chain; L as the core's tail diode} -40 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 240 0 0 {name=MP1 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 270 0 0 {name=l35 lab=pgate}
 C {lab_pin.sym} 280 240 0 0 {name=l36 lab=pgate}

@@ -214,7 +214,7 @@ Attempts, with `signoff sim signoff/metia.toml alr_step` at 1.08 V and 85 C:
 2. vb lowered as well (MDB at 20 um): 3.93 mV at ss and 7.47 mV at ff, but the sensitive settling at ss reached 1009.5 us against 990.9 us before. Not kept.
 3. vc alone (kept): 4.51 mV at ss and 7.23 mV at ff, settling 989.4 us at ss.
 
-At ff, 1.08 V, 85 C the sensitive residual is 7.23 mV (6.93 mV before the change), over the 6 mV that the own row alr_residual_sens_hot_low asks. There M2 and M2C are saturated, and the residual comes from the gate current of MSP (about 0.16 nA at 100 uA from an operating point there) and of MPR and MCP, which the error amplifier must supply through an input offset. A cascoded source with twice the width (below) gave 9.42 mV there. Less gate area or more alpha g_m1 would help, and both cost f_HP or the noise, so the row stays pending.
+At ff, 1.08 V, 85 C the sensitive residual is 7.23 mV (6.93 mV before the change), over the 6 mV that the own row alr_residual_sens_hot_low asks. There M2 and M2C are saturated, and the residual comes from the gate current of MSP (about 0.16 nA at 100 uA, from a hand operating point of the cell before this change) and of MPR and MCP, which the error amplifier must supply through an input offset. A cascoded source with twice the width (below) gave 9.42 mV there. Less gate area or more alpha g_m1 would help, and both cost f_HP or the noise, so the row stays pending.
 
 The n path lets the loop null offsets of either sign at zero ambient. A positive output offset is nulled to any size. A negative one is nulled only as far as the n source's largest current moves the output, less what the start clamp keeps in MSP. DC sweeps of gp with the loop open at gp, no ambient, give these limits on the sensitive range (overload 16.4 to 22.8 mV without the clamp and 14.8 to 20.5 mV with it):
 
