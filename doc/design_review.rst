@@ -7,8 +7,9 @@ A second reading of the plan and the specification added cases R1 and R2. Measur
 channel gave R3 to R9, and the plan's Revision 1 was read once more by a reviewer given only the
 specification and the plan, which added DR10 to DR12. Operating points and runs of the drawn channel over
 the whole supply and temperature range gave R10 to R15, and Revision 2 was read in the same way as Revision 1
-and gave DR18 to DR22. A review of the landed channel with the clamp and the ALR gave R16 to R23. The table keeps each finding,
-what was done about it and the run that covers it. Runs are ``signoff run signoff/metia.toml`` unless
+and gave DR18 to DR22. A review of the landed channel with the clamp and the ALR gave R16 to R23, and a
+reading of the documents against the runs gave R24. The table keeps each finding, what was done about it
+and the run that covers it. Runs are ``signoff run signoff/metia.toml`` unless
 another command is named, and every figure quoted here comes from the schematic.
 
 .. list-table::
@@ -402,8 +403,9 @@ signoff/metia.toml`` on the extracted core unless another command is named.
    * - R18
      - DR21 named the ALR residual over mismatch as its cover, and no such run existed.
      - medium
-     - Bench alr_mismatch: 30 samples at tt, alr high, offset sigma 6.52 mV with the loop on, every
-       sample within 7.34 mV of its own zero-ambient output with 50 uA of ambient, every offset nulled.
+     - Bench alr_mismatch: 30 samples at tt, alr high, settled offset sigma 8.15 mV with the loop on,
+       every sample within 7.04 mV of its own zero-ambient output with 50 uA of ambient, every offset
+       nulled.
      - Rows ``alr_offset`` and ``alr_hold`` (30 samples).
    * - R19
      - The offset row went from 4.04 to 4.96 mV sigma with no change to the core, and the notes did not
@@ -439,3 +441,9 @@ signoff/metia.toml`` on the extracted core unless another command is named.
        the netlist that signoff simulates, the switches as every extracted finger, and the three
        records were rerun.
      - ``make main`` on a fresh clone; doc/records/stages.txt, switches.txt and postamp_alone.txt.
+   * - R24
+     - The datasheet gave the ALR's start and the outputs' common mode for fewer conditions than the
+       range, and alr_offset read unsettled samples (6.52 against 8.15 mV).
+     - low
+     - Both given over corners and crossings; the offset is read 9.8 ms after alr rises.
+     - Rows ``alr_offset``, ``alr_hold``; ``make crossings``.

@@ -48,7 +48,7 @@ An ambient-light rejection loop after section 3.2 of the same thesis is switched
 
 ## Results
 
-The TIA core is simulated from its capacitance-only extraction (layout/metia_tia_core.tcl, built by `make layout`), and the other six blocks from their schematics with estimated wire loads. Every figure below comes from one `signoff run signoff/metia.toml` on that netlist, made on 2026-12-22, which ended SIGNOFF OPEN: every locked row is met except the ALR's noise with 50 uA of ambient, and the own rows of the transimpedance with ambient and of the ALR's residual at ff, 1.08 V, 85 C are missed. Each stands in signoff/pending. signoff labels these rows "on the schematic" because six blocks are not drawn; its notes name the blocks that are simulated from schematics. The step, the offset and the ALR's mismatch rows come from 30 mismatch samples at tt. Every locked row is judged with alr low. The datasheet (doc/datasheet.md) lists every figure with its minimum, typical and maximum, its source and its run.
+The TIA core is simulated from its capacitance-only extraction (layout/metia_tia_core.tcl, built by `make layout`), and the other six blocks from their schematics with estimated wire loads. Every figure below comes from one `signoff run signoff/metia.toml` on that netlist, made on 2026-12-23, which ended SIGNOFF OPEN: every locked row is met except the ALR's noise with 50 uA of ambient, and the own rows of the transimpedance with ambient and of the ALR's residual at ff, 1.08 V, 85 C are missed. Each stands in signoff/pending. signoff labels these rows "on the schematic" because six blocks are not drawn; its notes name the blocks that are simulated from schematics. The step, the offset and the ALR's mismatch rows come from 30 mismatch samples at tt. Every locked row is judged with alr low. The datasheet (doc/datasheet.md) lists every figure with its minimum, typical and maximum, its source and its run.
 
 | figure | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
@@ -122,8 +122,8 @@ The ALR's own rows, with alr high (design notes, "Ambient-light rejection"):
 | the same at 1.08 V, 85 C (dB) | at most 0.5 | 1.34 | 1.67 | 1.07 | missed (pending) |
 | Z with ambient, overload, lowest, also at 1.08 V, 85 C (dBOhm) | at least 64.02 | 65.26 | 66.16 | 64.39 | met |
 | change of that Z from alr low, overload, also at 1.08 V, 85 C (dB) | at most 0.5 | 0.36 | 0.45 | 0.28 | met |
-| offset sigma with the loop on, 30 samples at tt (mV) | at most 15 | 6.52 | | | met |
-| output with 50 uA less without, worst of 30 samples at tt (mV) | -10 to 10 | 7.34 | | | met |
+| offset sigma with the loop on, settled, 30 samples at tt (mV) | at most 15 | 8.15 | | | met |
+| output with 50 uA less without, worst of 30 samples at tt (mV) | -10 to 10 | 7.04 | | | met |
 
 The highest Z with ambient stays under the windows' tops (87.20 and 67.44 dBOhm). The Z rows with ambient read the alr_fhp bench's AC at 1 MHz, and the mismatch rows the alr_mismatch bench (design notes, "Ambient-light rejection").
 

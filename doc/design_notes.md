@@ -226,9 +226,9 @@ The n path lets the loop null offsets of either sign at zero ambient. A positive
 | ss, 1.08 V, 85 C | 22.6 mV | 20.1 mV |
 | ff, 1.32 V, -40 C | 13.9 mV | 12.3 mV |
 
-Beyond that the rest is taken up only once ambient arrives. The cold fast case is about 2.5 times the channel's offset sigma (4.96 mV).
+Beyond that the rest is taken up only once ambient arrives. The cold fast case is about 2.7 times the channel's offset sigma (4.59 mV, last `signoff run`).
 
-The bench alr_mismatch runs 30 mismatch samples at tt in the sensitive range. Each starts from the operating point with alr low, raises alr 10 us in, reads the output offset from 3.8 to 4.0 ms, steps the ambient to 50 uA at 4 ms and reads the output again from 5.3 to 5.5 ms. With the loop on, the output offset is the ALR's own offset, the error pair's and mirror's over alpha, and its sigma is 6.52 mV (row alr_offset, at most 15 mV). Every sample holds its output within 10 mV of its own value without ambient (row alr_hold), the worst being sample 17 at 7.34 mV, and the offsets run from -7.2 to +13.4 mV, so every sample's offset is nulled. Some samples are still settling at 3 ms (up to 3.2 mV of drift from 3.1 to 3.9 ms), and that drift is part of their hold figure. The figures are from the last `signoff run` on the extracted core.
+The bench alr_mismatch runs 30 mismatch samples at tt in the sensitive range. Each starts from the operating point with alr low, raises alr 10 us in, reads the output offset from 9.8 to 10.0 ms, steps the ambient to 50 uA at 10 ms and reads the output again from 11.3 to 11.5 ms. From 9.0 to 9.8 ms no sample moves by more than 0.24 mV (alr_drift_mv), so the offset read is the settled one. With the loop on, the output offset is the ALR's own offset, the error pair's and mirror's over alpha, and its sigma is 8.15 mV (row alr_offset, at most 15 mV). Every sample holds its output within 10 mV of its own value without ambient (row alr_hold), from 1.74 mV to 7.04 mV at sample 17. The offsets run from -14.2 to +12.6 mV, and the most negative lies inside the 16.8 mV that the n path nulls at tt (table above), so every sample's offset is nulled. The figures are from the last `signoff run` on the extracted core.
 
 ### Start
 
@@ -240,8 +240,10 @@ The clamp compares MCP's copy of I_p / 15 with MCN's copy of the n path's diode 
 
 | start after alr rises (us) | tt | slow | fast | ss, 1.08 V, 85 C | ff, 1.32 V, -40 C |
 |---|---|---|---|---|---|
-| sensitive | 1847 | 2412 | 1214 | 3167 | 175 |
-| overload | 418 | 604 | 264 | 584 | 271 |
+| sensitive | 1803 | 2346 | 1193 | 3150 | 167 |
+| overload | 416 | 601 | 263 | 585 | 255 |
+
+The first three columns are the last `signoff run`, the other two `make crossings` (crossings slow_hot_low and fast_cold_high). The longest start of the twelve crossings is that at ss, 1.08 V, 85 C.
 
 At ff, 1.32 V, -40 C the clamp lets go only 2.3 mV outside the band, hence the short figure. Rows alr_start_sens and alr_start_over hold the start at 5 ms or less, so that the ambient step 8 ms after alr rises meets a loop that has started. The output before the step is within 1.9 mV of its value without ambient at every corner above.
 
