@@ -1,9 +1,9 @@
 metia alr_mismatch: output offset with the ALR on, and its hold with 50 uA of ambient, sensitive range
 * One mismatch sample a run. The loop is started from the operating point with alr low, as a part
 * is switched on, because an operating point with the loop on cannot tell a latched loop from the
-* right one. The offset is read 9.8 to 10 ms in, when every sample has settled (alr_drift_mv gives
-* each sample's move over the 0.8 ms before), and the ambient step 10 ms in is read 1.3 ms later,
-* after the settling time of the alr_step bench (0.7 ms at tt).
+* right one. The offset is read 9.8 to 10 ms in, when the samples' slow crawl from the start has
+* nearly ended (alr_drift_mv gives each sample's move over the 0.8 ms before), and the ambient step
+* 10 ms in is read 1.3 ms later, after the settling time of the alr_step bench (0.7 ms at tt).
 .include ../spice/metia_channel.spice
 
 * SUPPLY, RANGE AND ALR PINS

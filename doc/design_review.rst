@@ -403,9 +403,9 @@ signoff/metia.toml`` on the extracted core unless another command is named.
    * - R18
      - DR21 named the ALR residual over mismatch as its cover, and no such run existed.
      - medium
-     - Bench alr_mismatch: 30 samples at tt, alr high, settled offset sigma 8.15 mV with the loop on,
-       every sample within 7.04 mV of its own zero-ambient output with 50 uA of ambient, every offset
-       nulled.
+     - Bench alr_mismatch: 30 samples at tt, alr high, offset sigma 8.15 mV with the loop on, read
+       9.8 ms after alr rises, every sample within 7.04 mV of its own zero-ambient output with 50 uA of
+       ambient.
      - Rows ``alr_offset`` and ``alr_hold`` (30 samples).
    * - R19
      - The offset row went from 4.04 to 4.96 mV sigma with no change to the core, and the notes did not

@@ -122,7 +122,7 @@ The ALR's own rows, with alr high (design notes, "Ambient-light rejection"):
 | the same at 1.08 V, 85 C (dB) | at most 0.5 | 1.34 | 1.67 | 1.07 | missed (pending) |
 | Z with ambient, overload, lowest, also at 1.08 V, 85 C (dBOhm) | at least 64.02 | 65.26 | 66.16 | 64.39 | met |
 | change of that Z from alr low, overload, also at 1.08 V, 85 C (dB) | at most 0.5 | 0.36 | 0.45 | 0.28 | met |
-| offset sigma with the loop on, settled, 30 samples at tt (mV) | at most 15 | 8.15 | | | met |
+| offset sigma with the loop on, 9.8 ms after alr rises, 30 samples at tt (mV) | at most 15 | 8.15 | | | met |
 | output with 50 uA less without, worst of 30 samples at tt (mV) | -10 to 10 | 7.04 | | | met |
 
 The highest Z with ambient stays under the windows' tops (87.20 and 67.44 dBOhm). The Z rows with ambient read the alr_fhp bench's AC at 1 MHz, and the mismatch rows the alr_mismatch bench (design notes, "Ambient-light rejection").

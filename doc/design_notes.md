@@ -228,7 +228,7 @@ The n path lets the loop null offsets of either sign at zero ambient. A positive
 
 Beyond that the rest is taken up only once ambient arrives. The cold fast case is about 2.7 times the channel's offset sigma (4.59 mV, last `signoff run`).
 
-The bench alr_mismatch runs 30 mismatch samples at tt in the sensitive range. Each starts from the operating point with alr low, raises alr 10 us in, reads the output offset from 9.8 to 10.0 ms, steps the ambient to 50 uA at 10 ms and reads the output again from 11.3 to 11.5 ms. From 9.0 to 9.8 ms no sample moves by more than 0.24 mV (alr_drift_mv), so the offset read is the settled one. With the loop on, the output offset is the ALR's own offset, the error pair's and mirror's over alpha, and its sigma is 8.15 mV (row alr_offset, at most 15 mV). Every sample holds its output within 10 mV of its own value without ambient (row alr_hold), from 1.74 mV to 7.04 mV at sample 17. The offsets run from -14.2 to +12.6 mV, and the most negative lies inside the 16.8 mV that the n path nulls at tt (table above), so every sample's offset is nulled. The figures are from the last `signoff run` on the extracted core.
+The bench alr_mismatch runs 30 mismatch samples at tt in the sensitive range. Each starts from the operating point with alr low, raises alr 10 us in, reads the output offset from 9.8 to 10.0 ms, steps the ambient to 50 uA at 10 ms and reads the output again from 11.3 to 11.5 ms. From 9.0 to 9.8 ms no sample moves by more than 0.24 mV (alr_drift_mv), and 25 ms transients of samples 2, 11, 17, 23 and 30 (scratch copies of the bench's decks, no ambient) moved them by at most 0.44 mV more after 10 ms. With the loop on, the output offset is the ALR's own offset, the error pair's and mirror's over alpha, and its sigma is 8.15 mV (row alr_offset, at most 15 mV). Every sample holds its output within 10 mV of its own value without ambient (row alr_hold), from 1.74 mV to 7.04 mV at sample 17. The offsets run from -14.2 to +12.6 mV. With 50 uA of ambient, where the inp source carries the loop, every sample lies 1.7 to 7.0 mV above its output without ambient, so the n path's limit holds none of them off by more than that; the limits in the table above were swept on the cell before its last two changes and were not rerun. The figures are from the last `signoff run` on the extracted core.
 
 ### Start
 
